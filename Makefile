@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+BUILD := build
+TILE_CELLS := ring_s ring_l mirror_s mirror_l
+TILE_SOURCES := $(wildcard tiles/*.tcl)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all views layouts netlists signoff test lock clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+views: layouts netlists
+layouts: $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
+netlists: $(TILE_CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/gds/%.gds: cells/%.tcl $(TILE_SOURCES)
+	@mkdir -p $(BUILD)/log
+	TILE_CELL=$* TILE_BUILD=$(BUILD) $(MAGIC) tiles/build.tcl < /dev/null > $(BUILD)/log/$*.magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# xschem wants a .xschem folder in HOME, so it gets one of its own under build
+$(BUILD)/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/home/.xschem $(BUILD)/log
+	cd $(BUILD)/netlist && HOME=$(abspath $(BUILD)/home) PDK=ihp-sg13g2 $(XSCHEM) -o . $(abspath $<) \
+		> $(abspath $(BUILD)/log/$*.xschem.log) 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+signoff: views
+	signoff run signoff/tiles.toml
+	signoff run signoff/lna.toml
+
+test: views
+	tclsh tests/all.tcl
+	tclsh benches/mirror_hand.tcl
+	$(MAKE) signoff
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

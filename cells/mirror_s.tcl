@@ -1,0 +1,2 @@
+set plan [tiles::mirror::plan {-order DABBAD}]
+tiles::mirror::draw mirror_s $plan [file join $build pcell]
