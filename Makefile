@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views layouts netlists signoff test lock clean
+.PHONY: all views layouts netlists signoff test review lock clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -39,6 +39,14 @@ test: views
 	tclsh tests/all.tcl
 	tclsh benches/mirror_hand.tcl
 	$(MAKE) signoff
+
+# shortest runs behind the design review rows, outside CI
+review:
+	@mkdir -p $(BUILD)/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/
+	cd $(BUILD)/review && for deck in soa_osdi source_noise_temperature; do \
+		PDK=ihp-sg13g2 ngspice -b $(abspath design/review)/$$deck.sp > $$deck.log 2>&1 || exit 1; \
+		echo "$$deck:"; grep -E 'exceeded|= ' $$deck.log; done
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

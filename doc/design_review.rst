@@ -1,0 +1,113 @@
+Design review
+=============
+
+The LNA plan was reviewed against the requirements before any design work. Each row below is a fault that was shown with a failing case, the fix taken into the plan, and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
+
+Rows 1 to 12 come from the first review of the plan. Rows 13 to 16 come from a second review, and each was checked by the shortest run or calculation named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - 1
+     - Magic writes an npn13G2 with one emitter unconnected and le and we exchanged, and it cannot extract an inductor. A whole-LNA netlist given to ``signoff`` as ``extracted`` is then refused as no extraction of its cell, and it lacks the spirals' capacitance (about 300 fF for five single-turn coils).
+     - blocks sign-off
+     - The block is split into ``lna_core`` (every device and all routing up to the spiral terminals, extracted by ``signoff`` with the npn13G2 mended) and ``lna`` (``lna_core`` abutted to five spiral cells, with an own netlist holding the inductors and their shunt networks once).
+     - pex of ``lna_core`` and ``lna`` in ``signoff run signoff/lna.toml``; pex of ``spiral_s`` and ``spiral_l`` in ``signoff run signoff/tiles.toml``
+     - open
+   * - 2
+     - A bank gate cut only in the layout either leaves the given netlist unmatched (the S11 row ends in error) or is never simulated (the row passes).
+     - blocks sign-off
+     - The cut is made in ``lna_core``, whose netlist ``signoff`` extracts itself, so the open gate reaches the bench. Benches set ``rshunt`` to 1e12 ohm. The fault has two entries (``lvs`` and ``spec:s11_6g0``).
+     - faults check of ``signoff run signoff/lna.toml``
+     - open
+   * - 3
+     - A self-biased sg13_lv beta multiplier with an rppd resistor moves Q1's current by -27 % to +48 % over the row's grid, because its current goes as 1/(mu R^2). Even an ideal zero-TC voltage across rppd gives +11.6 % at fast_cold and -10.1 % at slow_hot.
+     - misses a row
+     - The reference is a temperature-compensated current in rppd (a Vgs/R term summed with a PTAT term) with cascoded outputs, budgeted term by term. The row stays binding and is recorded out of reach after three attempts if it stays just outside its limit.
+     - ``bias`` bench over the 27-point grid at three corners, printing reference, mirror and feed terms
+     - open
+   * - 4
+     - Le's series resistance sits in Q1's emitter with nothing matching it under QR. 0.5 ohm costs about 3 % on a 1:10 mirror.
+     - misses a row
+     - QR's emitter carries N times Le's series resistance in rppd, and its base lead N times Rfeed.
+     - ``bias`` bench, mirror term
+     - open
+   * - 5
+     - With one code per band for every part, a 10 % cap_cmim shift at the few-ohm middle node of the pi network detunes S11 to about -8.8 dB at the best Cm, and to -7.5 dB to -9.8 dB at a capacitor corner in at least one band.
+     - misses rows
+     - Codes are chosen on the worst of the three corners, and the middle node is raised (Lc near 1.3 nH, X_eqv from the exact form of equation 3.31) until each band holds -10 dB over a Cm window of 10 % plus half an LSB on each side.
+     - the procedure's code search (S11 per band at three corners); ``sp`` rows ``s11_*``
+     - open
+   * - 6
+     - Each ohm of switch resistance at the middle node costs about 0.46 dB of NF. 10 um sg13_lv_nmos switches cost 1.2 dB at the 5.0 GHz code, and wider ones add off capacitance (about 63 fF at the 6.0 GHz code).
+     - degrades margin
+     - The switches are sized for at most 0.5 ohm of effective series resistance at the 5.0 GHz code, and their off capacitance is part of every code search.
+     - NF budget table of the procedure with a switch term; ``sp`` row ``nf_5g0``
+     - open
+   * - 7
+     - Doubling QR's emitters halves Q1's current, but the gain at match follows fT and drops only 2.2 dB to 3.1 dB, so a design with 15 dB or more keeps ``s21_5g0`` above 12 dB under the fault. The ``ic_error`` entry cannot be judged while that row fails on the clean design.
+     - blocks sign-off until listed
+     - The fault gets a third entry on ``spec:mc_yield``, which tests current and gain together at 1.35 V. The ``s21_5g0`` and ``ic_error`` entries stay and are listed as misses while not caught. The design is not weakened.
+     - faults check of ``signoff run signoff/lna.toml``
+     - open
+   * - 8
+     - A Monte Carlo bench that prints only a pass flag gives 40 equal values, which ``signoff`` refuses as showing no mismatch.
+     - blocks sign-off
+     - The ``mc`` bench prints S21 at 5.0 GHz and Q1's collector current in every sample beside ``pass``.
+     - ``mc_yield`` row of ``signoff run signoff/lna.toml``
+     - open
+   * - 9
+     - Bank gates driven at VCC and a reference across the whole supply put 1.65 V on sg13_lv devices whose models carry 1.6 V limits, and ``signoff`` does not check device voltages.
+     - degrades reliability
+     - Bank gates are driven at 1.2 V, the reference is cascoded, and the binding row ``soa`` counts safe-operating warnings at 1.65 V (see row 16 for what that count cannot see).
+     - ``soa`` bench at three corners
+     - open
+   * - 10
+     - Scanning Cm with real sg13_lv_nmos switches (about 0.68 fF/um of junction capacitance on RFIN, and an off branch acting as a shunt), only 4 of 54 bank designs cover all four bands at all three corners, the best at -11.1 dB.
+     - misses rows
+     - Lc, Lm, C0 and the LSB are chosen from the window common to all corners and bands with switch and spiral shunt capacitance included from the start, keeping at least 2 dB of S11 margin at schematic level.
+     - the procedure's bank search report; ``sp`` rows ``s11_*``
+     - open
+   * - 11
+     - Where codes 2 to 5 all pass at 6.0 GHz and code 3 is picked for margin, opening the 1-unit branch leaves code 2 at -11.3 dB, so the fault is not caught.
+     - blocks sign-off
+     - The fault opens the largest branch that is on at the 6.0 GHz code, and the catch is checked at schematic level first. The code stays chosen for margin.
+     - schematic-level run of the fault patch; faults check of ``signoff run signoff/lna.toml``
+     - open
+   * - 12
+     - A spiral model with DC sheet resistance misses the skin effect (skin depth 1.29 um in 3 um TopMetal2, about +15 % at 5 GHz). Going from Q 15 to Q 10 costs 0.6 dB of NF and 2.5 dB of S21 at slow_hot.
+     - degrades margin
+     - The model's series resistance includes the skin effect, and its Q is compared with a hand calculation at one geometry beside the inductance check.
+     - ``spiral`` bench and its test
+     - open
+   * - 13
+     - The leads from ``lna_core`` to the spirals are extracted by Magic without series inductance. A lead 150 um long and 10 um wide on TopMetal2 (3 um thick) has about 0.11 nH by the straight-bar formula L = 2 l (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) nH with l in cm, which is more than the Le that R_in = 30 ohm needs (about 0.09 nH with gm 0.135 S and C_pi + Cex 0.4 pF). Sign-off would pass while the silicon is mismatched.
+     - misses rows on silicon
+     - Each RF lead's inductance, ground return included, is computed from its drawn length and width, added in series in the ``lna`` netlist and the benches, and included when Le, Lc, Lm and Lload are sized.
+     - the procedure's lead table and the ``lna`` netlist; checked so far by the hand calculation in this row
+     - open
+   * - 14
+     - The locked corners pair ff with bcs and ss with wcs only, but the MOS threshold and the rppd sheet resistance vary independently. A reference whose MOS term moves it by 8 % gives about +2 % and -2 % at the locked corners but -16 % at ff with wcs and +20 % at ss with bcs.
+     - misses a row on silicon
+     - Reference candidates are judged at ss with bcs and at ff with wcs as well as at the locked corners, and the reference's MOS-process sensitivity is made small instead of being used to cancel rppd. Not checked by a run yet, because the reference is not built.
+     - ``bias`` bench at the two crossed corners, as rows of the project's own configuration
+     - open
+   * - 15
+     - ngspice gives the source resistor its noise at the circuit temperature, not at 290 K. At 85 C a noise factor of 2.40 (3.80 dB) would read 1 + 1.40 x 290 / 358 = 2.13 (3.29 dB) and pass the 3.5 dB row. ``make review`` (deck ``source_noise_temperature``) shows the source noise of a 50 ohm divider rising from 6.437e-10 to 7.032e-10 V/sqrt(Hz) between 27 C and 85 C, as the square root of the absolute temperatures.
+     - misses a row
+     - Every NF, NFmin and C_A figure uses source noise at 290 K: F = 1 + (output noise without the source's share) / (gain x 4 k 290 K x Rs). One point at 85 C is checked against a hand calculation.
+     - ``sp`` bench and the procedure's NF check, with a hand calculation at 85 C
+     - open
+   * - 16
+     - ngspice makes safe-operating checks only in its built-in models. The sg13_lv devices are PSP103 through OSDI and print no warning. ``make review`` (deck ``soa_osdi``) shows an sg13_lv_nmos at Vds 2.5 V and Vgs 2.0 V with no warning, while an npn13G2 at Vce 1.9 V gets one, so the ``soa`` count would read 0 for an sg13_lv device across the whole 1.65 V supply.
+     - degrades reliability
+     - The ``soa`` bench also measures every sg13_lv terminal-pair voltage and counts each one above 1.6 V, and it is tested with one sg13_lv device placed across 1.65 V on purpose.
+     - ``soa`` bench and its planted case
+     - open

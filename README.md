@@ -1,0 +1,42 @@
+# jujube-tiles
+
+jujube-tiles is a Tcl library of layout primitives (tiles) for the IHP SG13G2 process. Each tile is a Tcl procedure that draws a parameterised cell in Magic 8.3 with the PDK's tech file. Devices are placed as SG13_dev PCells by a KLayout script that the library writes and runs with `klayout -zz`, and Magic reads the result after `gds readonly true`. Magic then paints the taps, rings, contacts, wiring and port labels itself.
+
+The library is proved by one block, a 5 GHz cascode npn13G2 LNA with emitter degeneration, a pi input match, a 3-bit cap_cmim tuning bank and its own bias network, carried to extracted sign-off. The LNA is not built yet, so its configuration lists every row as open.
+
+## Set-up
+
+A fresh machine needs only these two commands, run from the project's root:
+
+```
+make        # builds every layout and netlist into build/ and runs signoff on both configurations
+make test   # runs the project's tests, then the same signoff runs
+```
+
+The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`). The tools it calls are Magic 8.3, KLayout with the SG13_dev PCells, xschem 3.4, ngspice 45, tclsh 8.6 with tcltest, and `signoff`.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which is installed and tested on the machine (`signoff help`). The project needs it and never wraps or reimplements what it checks. `signoff run signoff/tiles.toml` judges the tiles and `signoff run signoff/lna.toml` the LNA. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`, which CI prints. The corners and limits are the locked copies `signoff/tiles.limits.toml` and `signoff/lna.limits.toml`, refreshed by `make lock`.
+
+## Tiles
+
+| tile | cells | contents |
+|---|---|---|
+| ring | `ring_s`, `ring_l` | closed ptap guard ring, contacted along its whole length, around one npn13G2 (Nx 1), inner span 20 um and 60 um |
+| mirror | `mirror_s`, `mirror_l` | npn13G2 reference (A) and output (B) units in common centroid with a dummy (D) at each end inside a guard ring: DABBAD (1:1) and DBBABBBBABBD (1:4) |
+
+The mirror ports are IN (reference collector and every base), OUT (output collectors), E (emitters and dummies) and SUB (guard ring). The ring ports are C, B and E of the enclosed device and SUB. Every port is labelled on metal in the top cell. The datasheet is in `doc/tiles.md`.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `tiles/` | Tcl library, loaded by `tiles/tiles.tcl` |
+| `cells/` | one Magic Tcl script per signed-off cell |
+| `xschem/` | schematics of every cell |
+| `benches/` | ngspice decks that `signoff` runs on extracted netlists, and the mirror hand check |
+| `design/review/` | shortest runs behind the design review rows (`make review`, outside CI) |
+| `signoff/` | configurations, locked limits and `pending` |
+| `tests/` | tcltest suites; `cases/` holds own inputs, `fixtures/` files from elsewhere |
+| `doc/` | datasheet and design review table |

@@ -1,0 +1,54 @@
+# Tiles datasheet
+
+Every tile is drawn by a Tcl procedure in `tiles/` and signed off as two cells by `signoff run signoff/tiles.toml`. npn13G2 devices are SG13_dev PCells (le 0.9 um, we 0.07 um) placed by a KLayout script that `tiles::pcell::build` writes. Magic paints the rest with the PDK's tech file. The figures below come from the `make test` run of the commit that added this file, read from `build/signoff/tiles/spec/values.csv` and the GDS that the same run wrote.
+
+## Guard ring
+
+The ring is a closed strip of p+ substrate diffusion (psd) with Metal1 over its whole width and contacts along its whole length, so no part of the tie lies more than one contact pitch from a contact (the PDK's LU.d1 allows 6 um). Contacts are inset 0.12 um from the diffusion edge on every side. `tiles::ring::shapes` draws a ring around any opening, and the mirror uses it too.
+
+The ring cells enclose one npn13G2 (Nx 1) at the centre, because a cell with no device cannot be compared in LVS.
+
+| parameter | range | `ring_s` | `ring_l` |
+|---|---|---|---|
+| inner span | enclosed device plus 1 um on each side, up to 200 um | 20 um | 60 um |
+| ring width | 0.5 um to 10 um | 1.0 um | 1.0 um |
+| enclosed npn13G2 Nx | 1 to 10 | 1 | 1 |
+| cell size | | 22.06 um x 22.06 um | 62.06 um x 62.06 um |
+
+| port | layer | net |
+|---|---|---|
+| C, B, E | Metal1, Metal1, Metal2 | terminals of the enclosed npn13G2 |
+| SUB | Metal1 | guard ring and substrate |
+
+## HBT mirror
+
+The mirror is a row of npn13G2 units given by an order string of reference (A), output (B) and dummy (D) units. The string must begin and end with a dummy, and the reference and output centroids must agree within one 5 nm grid step, so only common-centroid orders are drawn. The units sit at a pitch of 6.3 um (plus 1.85 um per extra emitter), where the PCells' own substrate rings overlap. Each reference unit is diode-connected by a Metal1 link beside it. Every base joins the IN bus below the row and the output collectors join the OUT bus above it, both on Metal1. The emitters share one Metal2 strap through the middle of the row. The dummies have collector, base and emitter shorted to that strap. The row sits inside a 1 um guard ring 1 um clear of the buses.
+
+| cell | order | ratio | cell size |
+|---|---|---|---|
+| `mirror_s` | DABBAD | 1:1 | 42.26 um x 14.77 um |
+| `mirror_l` | DBBABBBBABBD | 1:4 | 80.06 um x 14.77 um |
+
+| port | layer | net |
+|---|---|---|
+| IN | Metal1 | reference collectors and every base |
+| OUT | Metal1 | output collectors |
+| E | Metal2 | emitters and dummies |
+| SUB | Metal1 | guard ring and substrate |
+
+### Current ratio
+
+The `mirror` bench forces 0.1 mA per reference unit into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners.
+
+| row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| `mirror_s_ratio` | within 2 % | +0.630 % | +0.278 % | +0.791 % |
+| `mirror_l_ratio` | within 3 % | +0.250 % | -0.665 % | +0.626 % |
+
+The error is the Early term of the output units, which sit 0.21 V higher in Vce than the diode-connected reference, less the base currents that the reference supplies to every unit. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least.
+
+`benches/mirror_hand.tcl` checks the `mirror_s` figure at tt against a hand calculation. A single Nx 1 unit at 0.1 mA gives beta 800.2, an Early voltage of 23.77 V and Vbe 0.7902 V, and the formula (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 then predicts +0.631 %, against +0.630 % from the bench. The check fails where the two differ by more than 0.1 percentage points.
+
+## Sign-off status
+
+All four cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.

@@ -1,0 +1,1 @@
+Planted faults go here, one patch each, added with the part that they test.
