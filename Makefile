@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+export OMP_NUM_THREADS := 1
 
 BUILD := build
 TILE_CELLS := ring_s ring_l mirror_s mirror_l

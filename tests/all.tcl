@@ -3,6 +3,7 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 tcltest::configure -verbose {error}
+source [file join $here helpers.tcl]
 
 foreach file [lsort [glob -directory $here *.test]] {
     source $file

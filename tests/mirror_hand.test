@@ -3,16 +3,6 @@ namespace import -force tcltest::test
 
 source [file join $root benches mirror_hand.tcl]
 
-proc refused {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted"
-    }
-    if {![string match $pattern $message]} {
-        return "refused with '$message'"
-    }
-    return refused
-}
-
 test hand-1 {figures are read from ngspice print lines and signoff sim lines} {
     set text "beta = 8.002000e+02\nmirror tt: iout_s=0.00020126, ratio_error_s=0.62963"
     set result [mirror_hand::figures $text {beta ratio_error_s}]

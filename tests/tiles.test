@@ -3,16 +3,6 @@ namespace import -force tcltest::test
 
 source [file join $root tiles tiles.tcl]
 
-proc refused {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        return "accepted"
-    }
-    if {![string match $pattern $message]} {
-        return "refused with '$message'"
-    }
-    return refused
-}
-
 proc covered {shapes layer x y} {
     foreach shape $shapes {
         lassign $shape name box
