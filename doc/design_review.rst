@@ -1,9 +1,9 @@
 Design review
 =============
 
-The LNA plan was reviewed against the requirements before any design work. Each row below is a fault that was shown with a failing case, the fix taken into the plan, and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
+Each row below is a fault found in the LNA plan before any design work, shown with a failing case, together with the fix taken into the plan and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
 
-Rows 1 to 12 come from the first review of the plan. Rows 13 to 16 come from a second review, and each was checked by the shortest run or calculation named in its row.
+Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row.
 
 .. list-table::
    :header-rows: 1
