@@ -47,6 +47,8 @@ The `mirror` bench forces 0.1 mA per reference unit into IN, holds OUT at 1.0 V 
 
 The error is the Early term of the output units, which sit 0.21 V higher in Vce than the diode-connected reference, less the base currents that the reference supplies to every unit. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least.
 
+The extracted netlists carry no wire resistance, because `signoff` gives the wires of npn13G2 cells none, so the drop along the Metal2 emitter strap is missing from these figures. With Metal2 at 0.088 ohm/sq (the PDK's typical ITF file) the strap has 0.357 ohm per unit pitch. Taking E at the left end of the row, a calculation of each unit's emitter potential and the resulting exp(-V/VT) currents moves the ratio by -0.14 % in `mirror_s` (0.36 mV at the far end) and by +0.18 % in `mirror_l` (1.96 mV). The common-centroid order is what keeps this small, so a user of the tile should take E from the middle of the strap or from both ends.
+
 `benches/mirror_hand.tcl` checks the `mirror_s` figure at tt against a hand calculation. A single Nx 1 unit at 0.1 mA gives beta 800.2, an Early voltage of 23.77 V and Vbe 0.7902 V, and the formula (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 then predicts +0.631 %, against +0.630 % from the bench. The check fails where the two differ by more than 0.1 percentage points.
 
 ## Sign-off status
