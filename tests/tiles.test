@@ -258,3 +258,7 @@ test pcell-8 {missing pin list is refused} {
 test pcell-9 {a tile with no PCell is refused} {
     refused {tiles::pcell::build t {} [file join $root build test]} "tile t places no PCell"
 } refused
+
+test pcell-10 {pin list with two boxes for one pin is refused} {
+    refused {tiles::pcell::read_pins [file join $root tests cases repeated_pin.pins] 1} "*second box for pin C"
+} refused

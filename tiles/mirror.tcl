@@ -1,7 +1,6 @@
 namespace eval tiles::mirror {
     # PCell substrate rings of neighbours overlap by their 0.5 um Activ width
     variable pitch_base 6.3
-    variable emitter_step 1.85
     variable strap 0.6
     variable bus 0.8
     variable bus_gap 1.0
@@ -44,11 +43,10 @@ proc tiles::mirror::indices {units} {
 
 proc tiles::mirror::plan {arguments} {
     variable pitch_base
-    variable emitter_step
     set options [tiles::options mirror $arguments {order DABBAD nx 1}]
     set units [parse_order [dict get $options order]]
     set nx [tiles::integer "npn13G2 Nx" [dict get $options nx] 1 10]
-    set pitch [expr {$pitch_base + $emitter_step * ($nx - 1)}]
+    set pitch [expr {$pitch_base + $tiles::npn_emitter_step * ($nx - 1)}]
 
     set reference [centroid $units A $pitch]
     set output [centroid $units B $pitch]
@@ -87,7 +85,6 @@ proc tiles::mirror::wiring {plan pins} {
     set base_bottom [expr {$base_top - $bus}]
 
     set first [dict get $pins 0 pins E box]
-    set last [dict get $pins [expr {[llength $units] - 1}] pins E box]
     set emitter_bottom [lindex $first 1]
     set emitter_top [lindex $first 3]
     lappend shapes [tiles::rect metal2 $row_left $emitter_bottom $row_right $emitter_top]

@@ -158,6 +158,9 @@ proc tiles::pcell::read_pins {path count} {
             dict set result $number bbox $box
         } elseif {[regexp {^device (\d+) pin (\S+) layer (\S+) box \{([^\}]*)\}$} $line -> number pin layer box]
                   && [four_numbers $box]} {
+            if {[dict exists $result $number pins $pin]} {
+                error "$path gives device $number a second box for pin $pin"
+            }
             dict set result $number pins $pin [list layer $layer box $box]
         } else {
             error "unparsed line in $path: $line"

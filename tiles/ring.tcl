@@ -44,8 +44,7 @@ proc tiles::ring::plan {arguments} {
     set options [tiles::options ring $arguments {span 20 width 1.0 nx 1}]
     set nx [tiles::integer "npn13G2 Nx" [dict get $options nx] 1 10]
 
-    # the enclosed npn13G2 grows by 1.85 um per extra emitter
-    set device_width [expr {6.7 + 1.85 * ($nx - 1)}]
+    set device_width [expr {6.7 + $tiles::npn_emitter_step * ($nx - 1)}]
     set device_height 7.11
     set minimum [expr {max($device_width, $device_height) + 2 * $clearance}]
     set span [tiles::number "ring span" [dict get $options span] $minimum 200]

@@ -1,6 +1,8 @@
 namespace eval tiles {
     variable root [file dirname [file normalize [info script]]]
     variable grid 0.005
+    # the SG13_dev npn13G2 PCell grows by this much per extra emitter
+    variable npn_emitter_step 1.85
     variable layers {metal1 metal2 metal3 metal4 metal5 metal6 metal7 via1 via2 via3 via4 psc psd}
 }
 
