@@ -125,8 +125,15 @@ proc tiles::pcell::build {name devices folder} {
     puts -nonewline $channel [script $name $devices $gds $pins]
     close $channel
 
+    # the kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+    # names and deletes them after loading, so every klayout run gets a folder of its own
+    set scratch [file normalize [file join $folder tmp $name]]
+    file delete -force $scratch
+    file mkdir $scratch
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    if {[catch {exec klayout -zz -r $script 2>@1} output]} {
+    set failed [catch {exec env TMPDIR=$scratch klayout -zz -r $script 2>@1} output]
+    file delete -force $scratch
+    if {$failed} {
         error "klayout failed on $script: $output"
     }
     if {![file exists $gds] || ![file exists $pins]} {
