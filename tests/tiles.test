@@ -77,17 +77,39 @@ test ring-6 {width limits} {
         [refused {tiles::ring::plan {-width 10.005}} "ring width 10.005 is outside*"]
 } {refused 0.5 10 refused}
 
-test ring-7 {enclosed npn13G2 Nx limits} {
+# least clearance between the device outline and the ring opening, over the four sides
+proc clearance {plan} {
+    lassign [dict get $plan inner] left bottom right top
+    lassign [dict get $plan device] d_left d_bottom d_right d_top
+    return [format %.3f [expr {min($d_left - $left, $d_bottom - $bottom, $right - $d_right, $top - $d_top)}]]
+}
+
+test ring-7 {Nx limits, and a wide device centred in its opening} {
     list [refused {tiles::ring::plan {-nx 0}} "npn13G2 Nx 0 is outside*"] \
         [dict get [tiles::ring::plan {-nx 1}] nx] \
-        [dict get [tiles::ring::plan {-nx 10 -span 30}] nx] \
+        [clearance [tiles::ring::plan {-nx 10 -span 30}]] \
         [refused {tiles::ring::plan {-nx 11}} "npn13G2 Nx 11 is outside*"] \
         [refused {tiles::ring::plan {-nx 1.5}} "npn13G2 Nx '1.5' is not an integer"]
-} {refused 1 10 refused refused}
+} {refused 1 3.325 refused refused}
 
-test ring-8 {a wider device raises the minimum span} {
-    refused {tiles::ring::plan {-nx 10 -span 25.3}} "ring span 25.3 is outside 25.35*"
-} refused
+test ring-8 {least span at Nx 1, 2 and 10 keeps 1 um on the tightest side, and one grid step less is refused} {
+    set result {}
+    foreach {nx least} {1 9.11 2 10.55 10 25.35} {
+        lappend result [clearance [tiles::ring::plan [list -nx $nx -span $least]]] \
+            [refused {tiles::ring::plan [list -nx $nx -span [expr {$least - 0.005}]]} "ring span * is outside $least to 200"]
+    }
+    set result
+} {1.000 refused 1.000 refused 1.000 refused}
+
+test ring-8b {the outline grows towards +x with the emitter count} {
+    list [tiles::npn_box 1] [tiles::npn_box 10]
+} {{-3.35 -3.33 3.350 3.78} {-3.35 -3.33 20.000 3.78}}
+
+test ring-8c {a PCell outline that differs from the plan's by more than half a grid step is refused} {
+    list [tiles::check_box t {-3.35 -3.33 3.35 3.78} {-3.35 -3.33 3.352 3.78}] \
+        [refused {tiles::check_box t {-3.35 -3.33 3.35 3.78} {-3.35 -3.33 3.355 3.78}} "t: the PCell drew*"] \
+        [refused {tiles::check_box t {-3.35 -3.33 3.355 3.78} {-3.35 -3.33 3.35 3.78}} "t: the PCell drew*"]
+} {{} refused refused}
 
 test ring-9 {diffusion, metal and contacts each close around the opening} {
     set plan [tiles::ring::plan {-span 20 -width 1.0}]

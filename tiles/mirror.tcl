@@ -5,6 +5,10 @@ namespace eval tiles::mirror {
     variable bus 0.8
     variable bus_gap 1.0
     variable ring_gap 1.0
+    variable emitter_margin 0.5
+    # Via1 box above the reference collector, two cuts high
+    variable via_lift 0.4
+    variable via_height 0.61
 }
 
 proc tiles::mirror::parse_order {order} {
@@ -70,8 +74,12 @@ proc tiles::mirror::wiring {plan pins} {
     variable bus
     variable bus_gap
     variable ring_gap
+    variable emitter_margin
+    variable via_lift
+    variable via_height
     set units [dict get $plan units]
     set shapes {}
+    set elements {}
     set boxes {}
     foreach index [indices $units] {
         lappend boxes [dict get $pins $index bbox]
@@ -81,18 +89,26 @@ proc tiles::mirror::wiring {plan pins} {
 
     set out_bottom [expr {$row_top + $bus_gap}]
     set out_top [expr {$out_bottom + $bus}]
+    set in_bottom [expr {$out_top + $bus_gap}]
+    set in_top [expr {$in_bottom + $bus}]
     set base_top [expr {$row_bottom - $bus_gap}]
     set base_bottom [expr {$base_top - $bus}]
 
-    set first [dict get $pins 0 pins E box]
-    set emitter_bottom [lindex $first 1]
-    set emitter_top [lindex $first 3]
+    # the emitter strap runs down to the ring of the row, clear of the reference vias above it
+    set emitter_top [lindex [dict get $pins 0 pins E box] 3]
+    set emitter_bottom [expr {$row_bottom + $emitter_margin}]
     lappend shapes [tiles::rect metal2 $row_left $emitter_bottom $row_right $emitter_top]
 
-    set output_left {}
-    set output_right {}
-    set base_left {}
-    set base_right {}
+    # a Metal3 plate over the whole row, stitched to the strap by Via2, carries the emitter current in parallel
+    set plate_top [expr {$row_top - $emitter_margin}]
+    lappend shapes [tiles::rect metal3 $row_left $emitter_bottom $row_right $plate_top] \
+        [tiles::rect via2 [expr {$row_left + 0.05}] [expr {$emitter_bottom + 0.05}] \
+            [expr {$row_right - 0.05}] [expr {$emitter_top - 0.05}]]
+
+    set output_x {}
+    set input_x {}
+    set base_x {}
+    set emitter_x {}
     foreach unit $units index [indices $units] {
         set collector [dict get $pins $index pins C box]
         set base [dict get $pins $index pins B box]
@@ -104,48 +120,96 @@ proc tiles::mirror::wiring {plan pins} {
         set middle [lindex [tiles::centre $collector] 0]
         set strap_left [expr {$middle - $strap / 2.0}]
         set strap_right [expr {$middle + $strap / 2.0}]
+        set c_y [expr {($c_bottom + $c_top) / 2.0}]
+        set b_y [expr {($b_bottom + $b_top) / 2.0}]
+        lappend emitter_x $index [lindex [tiles::centre $emitter] 0]
 
         switch $unit {
             D {
                 # dummy: collector, base and emitter shorted on Metal1
                 lappend shapes [tiles::rect metal1 [expr {min($c_left, $b_left)}] $b_bottom \
                     [expr {max($c_right, $b_right)}] $c_top]
+                continue
             }
             A {
-                # reference: diode link on Metal1 beside the device, clear of the emitter strap
+                # reference: the current enters the collector from the IN bus through Via1, and the
+                # diode link beside the device carries base current only
                 set link_left [expr {max($c_right, $b_right) + 0.3}]
                 set link_right [expr {$link_left + $strap}]
+                set link_x [expr {($link_left + $link_right) / 2.0}]
+                set via_bottom [expr {$c_top + $via_lift}]
+                set via_top [expr {$via_bottom + $via_height}]
+                set via_box [list [expr {$strap_left + 0.05}] $via_bottom [expr {$strap_right - 0.05}] $via_top]
+                set via_y [expr {($via_bottom + $via_top) / 2.0}]
                 lappend shapes [tiles::rect metal1 $c_left $c_bottom $link_right $c_top] \
                     [tiles::rect metal1 $b_left $b_bottom $link_right $b_top] \
                     [tiles::rect metal1 $link_left $b_bottom $link_right $c_top] \
-                    [tiles::rect metal1 $strap_left $base_top $strap_right $b_bottom]
-                lappend base_left $strap_left
-                lappend base_right $strap_right
+                    [tiles::rect metal1 $strap_left $c_top $strap_right [expr {$via_top + 0.05}]] \
+                    [tiles::rect via1 {*}$via_box] \
+                    [tiles::rect metal2 $strap_left [expr {$via_bottom - 0.05}] $strap_right $in_top]
+                lappend input_x $index $middle
+                lappend elements \
+                    [list wire in_bus:$index via_m2:$index metal2 [expr {($in_bottom + $in_top) / 2.0 - $via_y}] $strap] \
+                    [list via via_m2:$index via_m1:$index via1 [tiles::network::cuts {*}[tiles::size $via_box]]] \
+                    [list wire via_m1:$index c:$index metal1 [expr {$via_y - $c_y}] $strap] \
+                    [list wire c:$index link_top:$index metal1 [expr {$link_x - $middle}] [expr {$c_top - $c_bottom}]] \
+                    [list wire link_top:$index link_bottom:$index metal1 [expr {$c_y - $b_y}] $strap] \
+                    [list wire link_bottom:$index b:$index metal1 [expr {$link_x - $middle}] [expr {$b_top - $b_bottom}]]
             }
             B {
-                lappend shapes [tiles::rect metal1 $strap_left $c_top $strap_right $out_bottom] \
-                    [tiles::rect metal1 $strap_left $base_top $strap_right $b_bottom]
-                lappend output_left $strap_left
-                lappend output_right $strap_right
-                lappend base_left $strap_left
-                lappend base_right $strap_right
+                lappend shapes [tiles::rect metal1 $strap_left $c_top $strap_right $out_bottom]
+                lappend output_x $index $middle
             }
         }
+        lappend shapes [tiles::rect metal1 $strap_left $base_top $strap_right $b_bottom]
+        lappend base_x $index $middle
+        lappend elements [list wire b:$index base_bus:$index metal1 [expr {$b_y - ($base_bottom + $base_top) / 2.0}] $strap]
     }
-    set out_left [tcl::mathfunc::min {*}$output_left]
-    set out_right [tcl::mathfunc::max {*}$output_right]
-    set in_left [tcl::mathfunc::min {*}$base_left]
-    set in_right [tcl::mathfunc::max {*}$base_right]
-    lappend shapes [tiles::rect metal1 $out_left $out_bottom $out_right $out_top] \
-        [tiles::rect metal1 $in_left $base_bottom $in_right $base_top]
 
-    set content [list $row_left $base_bottom $row_right $out_top]
+    set out_left [tcl::mathfunc::min {*}[dict values $output_x]]
+    set out_right [tcl::mathfunc::max {*}[dict values $output_x]]
+    set in_left [tcl::mathfunc::min {*}[dict values $input_x]]
+    set in_right [tcl::mathfunc::max {*}[dict values $input_x]]
+    set base_left [tcl::mathfunc::min {*}[dict values $base_x]]
+    set base_right [tcl::mathfunc::max {*}[dict values $base_x]]
+    set half [expr {$strap / 2.0}]
+    lappend shapes \
+        [tiles::rect metal1 [expr {$out_left - $half}] $out_bottom [expr {$out_right + $half}] $out_top] \
+        [tiles::rect metal2 [expr {$in_left - $half}] $in_bottom [expr {$in_right + $half}] $in_top] \
+        [tiles::rect metal1 [expr {$base_left - $half}] $base_bottom [expr {$base_right + $half}] $base_top]
+
+    # IN and E are taken at the common centroid, where the labels sit
+    set centroid [expr {[lindex [dict get $plan centroid] 0] + [lindex [tiles::centre [dict get $pins 0 pins E box]] 0]}]
+    lappend elements {*}[bus_wires in_bus in $input_x $centroid metal2 $bus] \
+        {*}[bus_wires base_bus {} $base_x {} metal1 $bus] \
+        {*}[bus_wires e e $emitter_x $centroid metal2 [expr {$emitter_top - $emitter_bottom}]] \
+        {*}[bus_wires e e $emitter_x $centroid metal3 [expr {$plate_top - $emitter_bottom}]]
+
+    set content [list $row_left $base_bottom $row_right $in_top]
     set inner [tiles::grow $content $ring_gap]
     set labels [list \
-        OUT metal1 [tiles::centre [list $out_left $out_bottom $out_right $out_top]] \
-        IN metal1 [tiles::centre [list $in_left $base_bottom $in_right $base_top]] \
-        E metal2 [list [expr {$row_left + 0.5}] [expr {($emitter_bottom + $emitter_top) / 2.0}]]]
-    return [dict create shapes $shapes inner $inner labels $labels]
+        OUT metal1 [list $centroid [expr {($out_bottom + $out_top) / 2.0}]] \
+        IN metal2 [list $centroid [expr {($in_bottom + $in_top) / 2.0}]] \
+        E metal2 [list $centroid [expr {($emitter_bottom + $emitter_top) / 2.0}]]]
+    return [dict create shapes $shapes inner $inner labels $labels elements $elements]
+}
+
+# wires of a straight bus between its taps (index and x pairs), with the port at port_x
+proc tiles::mirror::bus_wires {name port taps port_x layer width} {
+    set points {}
+    dict for {index x} $taps {
+        lappend points [list $x $name:$index]
+    }
+    if {$port ne ""} {
+        lappend points [list $port_x $name:$port]
+    }
+    set points [lsort -real -index 0 $points]
+    set result {}
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lappend result [list wire [lindex $first 1] [lindex $second 1] $layer \
+            [expr {[lindex $second 0] - [lindex $first 0]}] $width]
+    }
+    return $result
 }
 
 proc tiles::mirror::draw {cell plan folder {ring_width 1.0}} {
@@ -161,4 +225,89 @@ proc tiles::mirror::draw {cell plan folder {ring_width 1.0}} {
         tiles::label $name $layer {*}$point
     }
     tiles::label SUB metal1 {*}[tiles::ring::label_point $inner $ring_width]
+
+    # what was drawn, for the wiring resistance that extraction leaves out
+    set channel [open [file join $folder $cell.wiring] w]
+    puts $channel [list units [dict get $plan units] nx [dict get $plan nx] elements [dict get $wiring elements]]
+    close $channel
+}
+
+# ratio error in percentage points that the drawn wiring adds, with every unit at the given
+# collector current; terms: total, emitter (emitter strap alone) and base (collector feed and base bus alone)
+proc tiles::mirror::wiring_error {units elements sheet current beta temperature} {
+    tiles::number "unit current" $current 1e-9 1
+    tiles::number "beta" $beta 1 1e5
+    tiles::number "temperature" $temperature -55 175
+    set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+
+    set emitter_resistors {}
+    set base_resistors {}
+    foreach resistor [tiles::network::resistors $elements $sheet] {
+        if {[string match e:* [lindex $resistor 0]]} {
+            lappend emitter_resistors $resistor
+        } else {
+            lappend base_resistors $resistor
+        }
+    }
+
+    set result [dict create]
+    foreach {term nets} {total {emitter base} emitter emitter base base} {
+        set collector [dict create]
+        foreach unit $units index [indices $units] {
+            if {$unit ne "D"} {
+                dict set collector $index $current
+            }
+        }
+        for {set pass 0} {$pass < 6} {incr pass} {
+            set emitter_currents [dict create]
+            set base_currents [dict create]
+            dict for {index value} $collector {
+                set base_current [expr {$value / $beta}]
+                dict set emitter_currents e:$index [expr {$value + $base_current}]
+                dict set base_currents b:$index [expr {-$base_current}]
+                if {[lindex $units $index] eq "A"} {
+                    dict set base_currents c:$index [expr {-$value}]
+                }
+            }
+            set emitter_voltage [dict create]
+            set base_voltage [dict create]
+            if {"emitter" in $nets} {
+                set emitter_voltage [tiles::network::solve $emitter_resistors $emitter_currents e:e]
+            }
+            if {"base" in $nets} {
+                set base_voltage [tiles::network::solve $base_resistors $base_currents in_bus:in]
+            }
+
+            # the reference units together carry the forced current
+            set drive [dict create]
+            set reference_sum 0.0
+            dict for {index value} $collector {
+                set vbe 0.0
+                if {[dict exists $base_voltage b:$index]} {
+                    set vbe [dict get $base_voltage b:$index]
+                }
+                if {[dict exists $emitter_voltage e:$index]} {
+                    set vbe [expr {$vbe - [dict get $emitter_voltage e:$index]}]
+                }
+                dict set drive $index [expr {exp($vbe / $thermal)}]
+                if {[lindex $units $index] eq "A"} {
+                    set reference_sum [expr {$reference_sum + [dict get $drive $index]}]
+                }
+            }
+            set reference_count [llength [lsearch -all $units A]]
+            dict for {index value} $drive {
+                dict set collector $index [expr {$current * $value * $reference_count / $reference_sum}]
+            }
+        }
+
+        set sums {A 0.0 B 0.0}
+        dict for {index value} $collector {
+            set role [lindex $units $index]
+            dict set sums $role [expr {[dict get $sums $role] + $value}]
+        }
+        set output_count [llength [lsearch -all $units B]]
+        set reference_count [llength [lsearch -all $units A]]
+        dict set result $term [expr {100.0 * (([dict get $sums B] / $output_count) / ([dict get $sums A] / $reference_count) - 1.0)}]
+    }
+    return $result
 }

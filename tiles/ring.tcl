@@ -44,20 +44,24 @@ proc tiles::ring::plan {arguments} {
     set options [tiles::options ring $arguments {span 20 width 1.0 nx 1}]
     set nx [tiles::integer "npn13G2 Nx" [dict get $options nx] 1 10]
 
-    set device_width [expr {6.7 + $tiles::npn_emitter_step * ($nx - 1)}]
-    set device_height 7.11
-    set minimum [expr {max($device_width, $device_height) + 2 * $clearance}]
+    # the PCell grows towards +x, so the opening is centred on its outline, not on its origin
+    set device [tiles::npn_box $nx]
+    lassign $device left bottom right top
+    set minimum [expr {max($right - $left, $top - $bottom) + 2 * $clearance}]
     set span [tiles::number "ring span" [dict get $options span] $minimum 200]
+    lassign [tiles::centre $device] x y
     set half [expr {$span / 2.0}]
-    set inner [list -$half -$half $half $half]
+    set inner [list [tiles::on_grid [expr {$x - $half}]] [tiles::on_grid [expr {$y - $half}]] \
+        [tiles::on_grid [expr {$x + $half}]] [tiles::on_grid [expr {$y + $half}]]]
     set width [dict get $options width]
-    return [dict create span $span width $width nx $nx inner $inner \
+    return [dict create span $span width $width nx $nx inner $inner device $device \
         shapes [shapes $inner $width] \
         devices [list [tiles::pcell::device npn13G2 [list Nx $nx le 0.9u we 0.07u] 0 0]]]
 }
 
 proc tiles::ring::draw {cell plan folder} {
     set devices [tiles::pcell::build $cell [dict get $plan devices] $folder]
+    tiles::check_box $cell [dict get $plan device] [dict get $devices pins 0 bbox]
     tiles::begin $cell
     tiles::place $cell $devices
     tiles::paint [dict get $plan shapes]

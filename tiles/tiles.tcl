@@ -1,8 +1,9 @@
 namespace eval tiles {
     variable root [file dirname [file normalize [info script]]]
     variable grid 0.005
-    # the SG13_dev npn13G2 PCell grows by this much per extra emitter
+    # the SG13_dev npn13G2 PCell grows towards +x by this much per extra emitter
     variable npn_emitter_step 1.85
+    variable npn_box_nx1 {-3.35 -3.33 3.35 3.78}
     variable layers {metal1 metal2 metal3 metal4 metal5 metal6 metal7 via1 via2 via3 via4 psc psd}
 }
 
@@ -81,6 +82,28 @@ proc tiles::union {boxes} {
     return [list $left $bottom $right $top]
 }
 
+# outline of an npn13G2 PCell (its substrate ring) placed at the origin
+proc tiles::npn_box {nx} {
+    variable npn_emitter_step
+    variable npn_box_nx1
+    lassign $npn_box_nx1 left bottom right top
+    return [list $left $bottom [on_grid [expr {$right + $npn_emitter_step * ($nx - 1)}]] $top]
+}
+
+# the PCell must draw the outline that the plan was made for
+proc tiles::check_box {what expected reported} {
+    foreach a $expected b $reported {
+        if {abs($a - $b) > $tiles::grid / 2} {
+            error "$what: the PCell drew the box {$reported}, the plan expects {$expected}"
+        }
+    }
+}
+
+proc tiles::size {box} {
+    lassign $box left bottom right top
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
+}
+
 proc tiles::centre {box} {
     lassign $box left bottom right top
     return [list [expr {($left + $right) / 2.0}] [expr {($bottom + $top) / 2.0}]]
@@ -129,5 +152,6 @@ proc tiles::finish {cell gds} {
 }
 
 source [file join $tiles::root pcell.tcl]
+source [file join $tiles::root network.tcl]
 source [file join $tiles::root ring.tcl]
 source [file join $tiles::root mirror.tcl]

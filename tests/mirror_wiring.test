@@ -1,0 +1,216 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+source [file join $root benches mirror_wiring.tcl]
+
+set sheet {metal1 0.110 metal2 0.088 metal3 0.088 via1 9 via2 9}
+set fixture_pins [tiles::pcell::read_pins [file join $root tests fixtures mirror_s_devices.pins] 6]
+set small_plan [tiles::mirror::plan {-order DABBAD}]
+set small_wiring [tiles::mirror::wiring $small_plan $fixture_pins]
+
+proc painted {shapes layer} {
+    set result {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq $layer} {
+            lappend result [lindex $shape 1]
+        }
+    }
+    return $result
+}
+
+# sheet data
+
+test network-1 {sheet resistance and via resistance come from the kit's ITF file} {
+    set itf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf]
+    set result [tiles::network::sheet $itf]
+    list [dict get $result metal1] [dict get $result metal2] [dict get $result via1] [dict get $result metal7]
+} {0.110 0.088 9 0.011}
+
+test network-2 {a garbled, incomplete or missing ITF file fails} {
+    list [refused {tiles::network::sheet [file join $root tests cases garbled.itf]} "*Metal1 has no positive RPSQ"] \
+        [refused {tiles::network::sheet [file join $root tests cases no_via1.itf]} "*gives no resistance for via1"] \
+        [refused {tiles::network::sheet [file join $root tests cases absent.itf]} "couldn't open*"]
+} {refused refused refused}
+
+test network-3 {via cut count at each edge of a row of cuts} {
+    list [tiles::network::cuts 0.2 0.2] [refused {tiles::network::cuts 0.199 0.2} "*holds no cut"] \
+        [refused {tiles::network::cuts 0.2 0.199} "*holds no cut"] \
+        [tiles::network::cuts 0.5 0.609] [tiles::network::cuts 0.5 0.61] [tiles::network::cuts 0.61 0.61]
+} {1 refused refused 1 2 4}
+
+test network-4 {wire and via resistance} {
+    set result [tiles::network::resistors {{wire a b metal1 11 0.5} {via b c via1 3}} $sheet]
+    list [format %.4f [lindex $result 0 2]] [lindex $result 1 2]
+} {2.4200 3.0}
+
+test network-5 {garbled elements fail} {
+    list [refused {tiles::network::resistors {{wire a b metal1 11}} $sheet} "*is not {wire A B LAYER LENGTH WIDTH}"] \
+        [refused {tiles::network::resistors {{wire a b poly 1 1}} $sheet} "no resistance for layer 'poly'*"] \
+        [refused {tiles::network::resistors {{wire a b metal1 1 0}} $sheet} "wire width 0 is outside*"] \
+        [refused {tiles::network::resistors {{wire a b metal1 -1 1}} $sheet} "wire length -1 is outside*"] \
+        [refused {tiles::network::resistors {{via a b via1 0}} $sheet} "via cuts 0 is outside*"] \
+        [refused {tiles::network::resistors {{strap a b metal1 1 1}} $sheet} "*neither a wire nor a via"]
+} {refused refused refused refused refused refused}
+
+# network solution
+
+test network-6 {series and parallel resistors against Ohm's law} {
+    set voltages [tiles::network::solve {{g a 1.0} {a b 2.0} {a b 2.0} {b c 3.0}} {c 1e-3 b 1e-3} g]
+    lmap node {a b c} {format %.6f [dict get $voltages $node]}
+} {0.002000 0.004000 0.007000}
+
+test network-7 {a current in either direction gives the opposite voltage} {
+    set up [dict get [tiles::network::solve {{g a 5.0}} {a 2e-3} g] a]
+    set down [dict get [tiles::network::solve {{g a 5.0}} {a -2e-3} g] a]
+    list $up $down
+} {0.01 -0.01}
+
+test network-8 {a floating node, a current into an unknown node and garbled values fail} {
+    list [refused {tiles::network::solve {{g a 1.0} {b c 1.0}} {a 1e-3} g} "node ? has no path to the reference node g"] \
+        [refused {tiles::network::solve {{a b 1.0}} {a 1e-3} g} "node * has no path to the reference node g"] \
+        [refused {tiles::network::solve {{g a 1.0}} {z 1e-3} g} "current into node z, which no resistor reaches"] \
+        [refused {tiles::network::solve {{g a one}} {a 1e-3} g} "resistor g to a has the value 'one'"] \
+        [refused {tiles::network::solve {{g a -1}} {a 1e-3} g} "resistor g to a has the value '-1'"] \
+        [refused {tiles::network::solve {{g a 1}} {a 1e-3x} g} "current into node a is '1e-3x'"]
+} {refused refused refused refused refused refused}
+
+# mirror wiring
+
+test wiring-1 {the reference current enters the A collectors apart from the base bus} {
+    # only the collector currents flow: the bases must all sit at one potential
+    set resistors {}
+    foreach resistor [tiles::network::resistors [dict get $small_wiring elements] $sheet] {
+        if {![string match e:* [lindex $resistor 0]]} {
+            lappend resistors $resistor
+        }
+    }
+    set voltages [tiles::network::solve $resistors {c:1 -1e-4 c:4 -1e-4} in_bus:in]
+    set bases [lmap node {b:1 b:2 b:3 b:4} {dict get $voltages $node}]
+    list [expr {[tcl::mathfunc::max {*}$bases] - [tcl::mathfunc::min {*}$bases] < 1e-12}] \
+        [expr {[dict get $voltages c:1] < -1e-6}]
+} {1 1}
+
+test wiring-2 {the emitter elements span the strap and plate as painted} {
+    set strap [lindex [painted [dict get $small_wiring shapes] metal2] 0]
+    set plate [lindex [painted [dict get $small_wiring shapes] metal3] 0]
+    set lengths {metal2 0.0 metal3 0.0}
+    set widths {}
+    foreach element [dict get $small_wiring elements] {
+        lassign $element kind a b layer length width
+        if {[string match e:* $a]} {
+            dict set lengths $layer [expr {[dict get $lengths $layer] + $length}]
+            dict set widths $layer $width
+        }
+    }
+    lassign [tiles::size $strap] strap_length strap_width
+    lassign [tiles::size $plate] plate_length plate_width
+    # taps run from the first to the last emitter pin centre, one row length less one device
+    list [format %.3f [dict get $lengths metal2]] [format %.3f [dict get $lengths metal3]] \
+        [format %.3f [expr {$strap_length - 6.7}]] \
+        [format %.3f [dict get $widths metal2]] [format %.3f $strap_width] \
+        [format %.3f [dict get $widths metal3]] [format %.3f $plate_width]
+} {31.500 31.500 31.500 3.600 3.600 6.110 6.110}
+
+test wiring-3 {mirror_s emitter term against a hand calculation} {
+    # strap and plate in parallel: 0.088 ohm/sq over 3.6 um and 6.11 um; E fed between the two B units;
+    # B units 3.15 um from the feed carry both units of their side, A units 6.3 um further carry one
+    set per_um [expr {0.088 / (3.6 + 6.11)}]
+    set emitter [expr {1e-4 * (1 + 1.0 / 800)}]
+    set v_b [expr {3.15 * $per_um * 2 * $emitter}]
+    set v_a [expr {$v_b + 6.3 * $per_um * $emitter}]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set hand [expr {100 * ($v_a - $v_b) / $thermal}]
+    set result [tiles::mirror::wiring_error [dict get $small_plan units] [dict get $small_wiring elements] \
+        $sheet 1e-4 800 27]
+    set emitter_term [dict get $result emitter]
+    list [format %.4f $hand] [expr {abs($emitter_term - $hand) < 0.02 * abs($hand)}] \
+        [expr {abs(2 * $emitter_term - $hand) < 0.02 * abs($hand)}] \
+        [expr {abs(-$emitter_term - $hand) < 0.02 * abs($hand)}]
+} {0.0221 1 0 0}
+
+test wiring-4 {the terms add up and the base term is only base current} {
+    set result [tiles::mirror::wiring_error [dict get $small_plan units] [dict get $small_wiring elements] \
+        $sheet 1e-4 800 27]
+    list [expr {abs([dict get $result total] - [dict get $result emitter] - [dict get $result base]) < 1e-3}] \
+        [expr {abs([dict get $result base]) < 0.01}]
+} {1 1}
+
+test wiring-5 {unit current, beta and temperature limits} {
+    set units [dict get $small_plan units]
+    set elements [dict get $small_wiring elements]
+    list [refused {tiles::mirror::wiring_error $units $elements $sheet 0.99e-9 800 27} "unit current * is outside*"] \
+        [refused {tiles::mirror::wiring_error $units $elements $sheet 1.01 800 27} "unit current 1.01 is outside*"] \
+        [refused {tiles::mirror::wiring_error $units $elements $sheet 1e-4 0.9 27} "beta 0.9 is outside*"] \
+        [refused {tiles::mirror::wiring_error $units $elements $sheet 1e-4 800 -56} "temperature -56 is outside*"] \
+        [refused {tiles::mirror::wiring_error $units $elements $sheet 1e-4 800 176} "temperature 176 is outside*"]
+} {refused refused refused refused refused}
+
+test wiring-6 {a wiring description that is garbled, incomplete or missing fails} {
+    set cases [file join $root tests cases]
+    list [refused {mirror_wiring::read_description [file join $cases odd.wiring]} "*is not a wiring description"] \
+        [refused {mirror_wiring::read_description [file join $cases no_elements.wiring]} "*has no elements"] \
+        [refused {mirror_wiring::read_description [file join $cases bad_units.wiring]} "*are not D, A and B"] \
+        [refused {mirror_wiring::read_description [file join $cases bad_nx.wiring]} "npn13G2 Nx in * 12 is outside*"] \
+        [refused {mirror_wiring::read_description [file join $cases absent.wiring]} "couldn't open*"]
+} {refused refused refused refused refused}
+
+test wiring-7 {E fed at one end gives the error that a hand calculation predicts, negative} {
+    # the strap current falls along the row, so the emitter potential is concave in x and the outer
+    # A units (1 and 4) average lower than the inner B units (2 and 3)
+    set taps {0 0.0 1 6.3 2 12.6 3 18.9 4 25.2 5 31.5}
+    set elements [concat [tiles::mirror::bus_wires e e $taps -2.85 metal2 3.6] [tiles::mirror::bus_wires e e $taps -2.85 metal3 6.11]]
+    foreach element [dict get $small_wiring elements] {
+        if {![string match e:* [lindex $element 1]]} {
+            lappend elements $element
+        }
+    }
+    set result [tiles::mirror::wiring_error [dict get $small_plan units] $elements $sheet 1e-4 800 27]
+    set per_um [expr {0.088 / (3.6 + 6.11)}]
+    set emitter [expr {1e-4 * (1 + 1.0 / 800)}]
+    set voltage {}
+    set flowing [expr {4 * $emitter}]
+    set sum 0.0
+    set previous -2.85
+    foreach index {1 2 3 4} x {6.3 12.6 18.9 25.2} {
+        set sum [expr {$sum + ($x - $previous) * $per_um * $flowing}]
+        dict set voltage $index $sum
+        set flowing [expr {$flowing - $emitter}]
+        set previous $x
+    }
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set hand [expr {-100 * ([dict get $voltage 2] + [dict get $voltage 3] - [dict get $voltage 1] - [dict get $voltage 4]) / (2 * $thermal)}]
+    list [format %.4f $hand] [expr {abs([dict get $result emitter] - $hand) < 0.02 * abs($hand)}] \
+        [expr {abs([dict get $result emitter] - 2 * $hand) < 0.02 * abs($hand)}]
+} {-0.0221 1 0}
+
+test wiring-8 {a description without its base network fails} {
+    set elements {}
+    foreach element [dict get $small_wiring elements] {
+        if {[string match e:* [lindex $element 1]]} {
+            lappend elements $element
+        }
+    }
+    refused {tiles::mirror::wiring_error [dict get $small_plan units] $elements $sheet 1e-4 800 27} "current into node *, which no resistor reaches"
+} refused
+
+# klayout runs at once
+
+test pcell-race-1 {four PCell writers for two tiles at once each finish with their own GDS} {
+    set folder [file join $root build test race]
+    file delete -force $folder
+    set pipes {}
+    foreach name {race_a race_b race_a2 race_b2} {
+        lappend pipes [open |[list tclsh [file join $root tests cases pcell_child.tcl] $root $name $folder 2>@1] r]
+    }
+    set results {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} message]} {
+            lappend results "failed: $output $message"
+        } else {
+            lappend results [string trim $output]
+        }
+    }
+    list [lsort -unique $results] [llength [glob -nocomplain -directory $folder *_devices.gds]] \
+        [glob -nocomplain -directory [file join $folder tmp] *]
+} {{{-3.350 -3.330 5.200 3.780}} 4 {}}
