@@ -1,9 +1,11 @@
 namespace eval mirror_hand {
     variable tolerance 0.1
-    variable reference_units 2
-    variable output_units 2
     variable unit_current 0.1e-3
     variable output_voltage 1.0
+    variable cells {
+        mirror_s {reference 2 output 2 figure ratio_error_s}
+        mirror_l {reference 2 output 8 figure ratio_error_l}
+    }
 }
 
 proc mirror_hand::figures {text names} {
@@ -36,6 +38,27 @@ proc mirror_hand::hand_error {beta early vbe vout reference output} {
     return [expr {100.0 * ($early_term / $base_term - 1.0)}]
 }
 
+proc mirror_hand::terms {beta apparent early vbe vout reference output} {
+    foreach {name value} [list "Vbe" $vbe "output voltage" $vout] {
+        if {![string is double -strict $value]} {
+            error "$name '$value' is not a number"
+        }
+    }
+    if {![string is double -strict $early] || $early <= 0} {
+        error "Early voltage without self-heating '$early' is not a positive number"
+    }
+    set hand [hand_error $beta $apparent $vbe $vout $reference $output]
+
+    # the output terms are divided by the reference factor, so the three terms add up to the hand figure exactly
+    set factor [expr {1.0 + double($reference + $output) / ($reference * $beta)}]
+    set headroom [expr {$vout - $vbe}]
+    return [dict create \
+        base [expr {100.0 * (1.0 / $factor - 1.0)}] \
+        early [expr {100.0 * $headroom / $early / $factor}] \
+        heating [expr {100.0 * $headroom * (1.0 / $apparent - 1.0 / $early) / $factor}] \
+        hand $hand]
+}
+
 proc mirror_hand::compare {hand bench tolerance} {
     foreach {name value} [list "hand figure" $hand "bench figure" $bench] {
         if {![string is double -strict $value]} {
@@ -46,17 +69,39 @@ proc mirror_hand::compare {hand bench tolerance} {
     return [expr {$difference <= $tolerance}]
 }
 
-proc mirror_hand::unit_deck {models} {
+proc mirror_hand::disagreements {rows tolerance} {
+    if {[dict size $rows] == 0} {
+        error "no cell to compare"
+    }
+    set result {}
+    dict for {cell row} $rows {
+        foreach name {hand bench} {
+            if {![dict exists $row $name]} {
+                error "$cell has no $name figure"
+            }
+        }
+        if {![compare [dict get $row hand] [dict get $row bench] $tolerance]} {
+            lappend result $cell
+        }
+    }
+    return $result
+}
+
+proc mirror_hand::unit_deck {models self_heating} {
     variable unit_current
     variable output_voltage
-    return [string map [list @MODELS@ $models @CURRENT@ $unit_current @VOUT@ $output_voltage] {npn13G2 unit at the mirror's reference density
+    if {$self_heating ni {0 1}} {
+        error "self-heating switch '$self_heating' is neither 0 nor 1"
+    }
+    return [string map [list @MODELS@ $models @CURRENT@ $unit_current @VOUT@ $output_voltage \
+        @SELFT@ $self_heating] {npn13G2 unit at the mirror's reference density
 .lib @MODELS@/cornerHBT.lib hbt_typ
 .temp 27
 
-xdiode c1 c1 0 0 npn13G2 Nx=1
+xdiode c1 c1 0 0 npn13G2 Nx=1 selft=@SELFT@
 iref 0 c1 @CURRENT@
 
-xunit c2 b2 0 0 npn13G2 Nx=1
+xunit c2 b2 0 0 npn13G2 Nx=1 selft=@SELFT@
 vbase b2 0 0.8
 vcollector c2 0 0.8
 
@@ -69,15 +114,17 @@ alter vcollector dc = $vbe_value
 op
 let ic_low = -i(vcollector)
 let ib_low = -i(vbase)
+let rise_low = v(xunit.t)
 set ic_low_value = "$&ic_low"
 let beta = ic_low / ib_low
-print beta
+print beta rise_low
 alter vcollector dc = @VOUT@
 op
 let ic_high = -i(vcollector)
+let rise_high = v(xunit.t)
 let vbe = $vbe_value
 let ic_low = $ic_low_value
-print vbe ic_low ic_high
+print vbe ic_low ic_high rise_high
 let early = (@VOUT@ - vbe) * ic_low / (ic_high - ic_low)
 print early
 .endc
@@ -92,34 +139,64 @@ proc mirror_hand::run {command} {
     return $output
 }
 
-proc mirror_hand::main {} {
-    variable tolerance
-    variable reference_units
-    variable output_units
-    variable output_voltage
-
-    set folder [file join build hand mirror]
+proc mirror_hand::unit {models self_heating folder} {
+    set deck [file join $folder unit_selft$self_heating.sp]
+    set text [unit_deck $models $self_heating]
     file mkdir $folder
-    set deck [file join $folder unit.sp]
     set channel [open $deck w]
-    puts -nonewline $channel [unit_deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]]
+    puts -nonewline $channel $text
     close $channel
 
-    set unit [figures [run [list ngspice -b $deck]] {vbe beta early}]
-    set hand [hand_error [dict get $unit beta] [dict get $unit early] [dict get $unit vbe] \
-        $output_voltage $reference_units $output_units]
-    set bench [figures [run {signoff sim signoff/tiles.toml mirror --corner tt}] ratio_error_s]
-    set bench [dict get $bench ratio_error_s]
+    set ::env(OMP_NUM_THREADS) 1
+    return [figures [run [list ngspice -b $deck]] {vbe beta early rise_low rise_high}]
+}
 
-    puts [format "mirror_s at tt: beta %.1f, Early voltage %.2f V, Vbe %.4f V" \
-        [dict get $unit beta] [dict get $unit early] [dict get $unit vbe]]
-    puts [format "mirror_s ratio error: hand %.3f %%, bench %.3f %%, allowed difference %.2f %%" \
-        $hand $bench $tolerance]
-    if {![compare $hand $bench $tolerance]} {
-        puts "mirror_s hand calculation disagrees with the bench"
+proc mirror_hand::main {} {
+    variable tolerance
+    variable output_voltage
+    variable cells
+
+    # unit with and without self-heating
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join build hand mirror]
+    set heated [unit $models 1 $folder]
+    set cold [unit $models 0 $folder]
+    puts [format "npn13G2 unit at tt: beta %.1f, Vbe %.4f V, apparent Early voltage %.2f V,\
+        temperature rise %.3f K at Vce = Vbe and %.3f K at %.1f V" \
+        [dict get $heated beta] [dict get $heated vbe] [dict get $heated early] \
+        [dict get $heated rise_low] [dict get $heated rise_high] $output_voltage]
+    puts [format "npn13G2 unit at tt without self-heating: beta %.1f, Vbe %.4f V, Early voltage %.1f V" \
+        [dict get $cold beta] [dict get $cold vbe] [dict get $cold early]]
+
+    # hand terms against the bench
+    set names {}
+    dict for {cell row} $cells {
+        lappend names [dict get $row figure]
+    }
+    set bench [figures [run {signoff sim signoff/tiles.toml mirror --corner tt}] $names]
+    set rows [dict create]
+    dict for {cell row} $cells {
+        set split [terms [dict get $heated beta] [dict get $heated early] [dict get $cold early] \
+            [dict get $heated vbe] $output_voltage [dict get $row reference] [dict get $row output]]
+        set measured [dict get $bench [dict get $row figure]]
+        dict set rows $cell [dict create hand [dict get $split hand] bench $measured]
+        puts [format "%s at tt: base current %+.3f %%, Early %+.3f %%, self-heating %+.3f %%,\
+            hand %+.3f %%, bench %+.3f %%" $cell [dict get $split base] [dict get $split early] \
+            [dict get $split heating] [dict get $split hand] $measured]
+    }
+
+    # verdict
+    set failed [disagreements $rows $tolerance]
+    dict for {cell row} $rows {
+        if {$cell in $failed} {
+            puts [format "%s hand calculation disagrees with the bench by more than %.2f points" $cell $tolerance]
+        } else {
+            puts [format "%s hand calculation agrees with the bench within %.2f points" $cell $tolerance]
+        }
+    }
+    if {[llength $failed] > 0} {
         exit 1
     }
-    puts "mirror_s hand calculation agrees with the bench"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -47,3 +47,95 @@ test hand-9 {a factor of 2 and a swapped sign fail at the mirror_s figure} {
 test hand-10 {a garbled figure fails the comparison} {
     refused {mirror_hand::compare 0.6 nan? 0.1} "bench figure 'nan?' is not a number"
 } refused
+
+test hand-11 {the base, Early and self-heating terms of mirror_s add up to the hand figure} {
+    set split [mirror_hand::terms 800.2 23.77 264.5 0.7902 1.0 2 2]
+    list [format %.4f [dict get $split base]] [format %.4f [dict get $split early]] \
+        [format %.4f [dict get $split heating]] [format %.4f [dict get $split hand]] \
+        [expr {abs([dict get $split base] + [dict get $split early] + [dict get $split heating] \
+            - [dict get $split hand]) < 1e-9}]
+} {-0.2493 0.0791 0.8013 0.6311 1}
+
+test hand-12 {mirror_l has its own base term and the same output terms} {
+    set split [mirror_hand::terms 800.2 23.77 264.5 0.7902 1.0 2 8]
+    list [format %.4f [dict get $split base]] [format %.4f [dict get $split early]] \
+        [format %.4f [dict get $split heating]] [format %.4f [dict get $split hand]]
+} {-0.6210 0.0788 0.7983 0.2562}
+
+test hand-13 {equal apparent and true Early voltages leave no self-heating term} {
+    dict get [mirror_hand::terms 800 100 100 0.8 1.0 2 2] heating
+} 0.0
+
+test hand-14 {self-heating that lowers the current gives a negative term} {
+    expr {[dict get [mirror_hand::terms 800 264.5 23.77 0.79 1.0 2 2] heating] < 0}
+} 1
+
+test hand-15 {an Early voltage without self-heating just above zero is accepted, zero and below fail} {
+    list [expr {[dict get [mirror_hand::terms 800 23.77 1e-9 0.79 1.0 2 2] early] > 0}] \
+        [refused {mirror_hand::terms 800 23.77 0 0.79 1.0 2 2} "Early voltage without self-heating '0'*"] \
+        [refused {mirror_hand::terms 800 23.77 -264.5 0.79 1.0 2 2} "Early voltage without self-heating '-264.5'*"]
+} {1 refused refused}
+
+test hand-16 {garbled inputs to the terms fail} {
+    list [refused {mirror_hand::terms 800 23.77 {} 0.79 1.0 2 2} "Early voltage without self-heating ''*"] \
+        [refused {mirror_hand::terms 800 x 264.5 0.79 1.0 2 2} "Early voltage 'x'*"] \
+        [refused {mirror_hand::terms 800 23.77 264.5 0.7.9 1.0 2 2} "Vbe '0.7.9'*"] \
+        [refused {mirror_hand::terms 800 23.77 264.5 0.79 {} 2 2} "output voltage ''*"] \
+        [refused {mirror_hand::terms -800 23.77 264.5 0.79 1.0 2 2} "beta '-800'*"]
+} {refused refused refused refused refused}
+
+test hand-17 {both cells within the tolerance agree} {
+    mirror_hand::disagreements {mirror_s {hand 0.631 bench 0.630} mirror_l {hand 0.256 bench 0.250}} 0.1
+} {}
+
+test hand-18 {the cell that disagrees is named, whichever of the two it is} {
+    list [mirror_hand::disagreements {mirror_s {hand 0.631 bench 0.732} mirror_l {hand 0.256 bench 0.250}} 0.1] \
+        [mirror_hand::disagreements {mirror_s {hand 0.631 bench 0.630} mirror_l {hand 0.256 bench 0.357}} 0.1] \
+        [mirror_hand::disagreements {mirror_l {hand 0.256 bench 0.155} mirror_s {hand 0.631 bench 0.630}} 0.1]
+} {mirror_s mirror_l mirror_l}
+
+test hand-19 {a difference at the tolerance agrees, just past it disagrees} {
+    list [mirror_hand::disagreements {mirror_s {hand 0.60 bench 0.70} mirror_l {hand 0.70 bench 0.60}} 0.1] \
+        [mirror_hand::disagreements {mirror_s {hand 0.60 bench 0.701} mirror_l {hand 0.701 bench 0.60}} 0.1]
+} {{} {mirror_s mirror_l}}
+
+test hand-20 {a flipped sign and a doubled reference current in mirror_l disagree} {
+    list [mirror_hand::disagreements {mirror_s {hand 0.631 bench 0.630} mirror_l {hand 0.256 bench -0.250}} 0.1] \
+        [mirror_hand::disagreements {mirror_s {hand 0.631 bench 0.630} mirror_l {hand 0.256 bench 0.644}} 0.1]
+} {mirror_l mirror_l}
+
+test hand-21 {no cell, a missing figure or a garbled figure fails} {
+    list [refused {mirror_hand::disagreements {} 0.1} "no cell to compare"] \
+        [refused {mirror_hand::disagreements {mirror_l {hand 0.256}} 0.1} "mirror_l has no bench figure"] \
+        [refused {mirror_hand::disagreements {mirror_s {bench 0.630}} 0.1} "mirror_s has no hand figure"] \
+        [refused {mirror_hand::disagreements {mirror_l {hand 0.256 bench x}} 0.1} "bench figure 'x' is not a number"]
+} {refused refused refused refused}
+
+test hand-22 {the self-heating switch reaches both units of the deck} {
+    list [regexp -all {npn13G2 Nx=1 selft=0\n} [mirror_hand::unit_deck models 0]] \
+        [regexp -all {npn13G2 Nx=1 selft=1\n} [mirror_hand::unit_deck models 1]]
+} {2 2}
+
+test hand-23 {a self-heating switch other than 0 or 1 fails} {
+    list [refused {mirror_hand::unit_deck models 2} "*'2' is neither 0 nor 1"] \
+        [refused {mirror_hand::unit_deck models {}} "*'' is neither 0 nor 1"] \
+        [refused {mirror_hand::unit_deck models on} "*'on' is neither 0 nor 1"]
+} {refused refused refused}
+
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set folder [file join $root build test hand]
+
+test hand-24 {self-heating warms the unit with Vce and shortens the apparent Early voltage} {
+    set heated [mirror_hand::unit $models 1 $folder]
+    set cold [mirror_hand::unit $models 0 $folder]
+    list [expr {[dict get $heated rise_low] > 0}] \
+        [expr {[dict get $heated rise_high] > [dict get $heated rise_low]}] \
+        [dict get $cold rise_high] \
+        [expr {[dict get $heated early] < 30 && [dict get $cold early] > 200}]
+} {1 1 0.000000e+00 1}
+
+test hand-25 {a wrong kit, a missing tool or a failing command fails} {
+    list [refused {mirror_hand::unit [file join $root build nokit] 1 $folder} "ngspice failed: *nokit*"] \
+        [refused {mirror_hand::run {nosuchtool -b deck.sp}} "nosuchtool failed: *"] \
+        [refused {mirror_hand::run [list [info nameofexecutable] << {exit 3}]} "*failed: *"]
+} {refused refused refused}
