@@ -45,11 +45,20 @@ The `mirror` bench forces 0.1 mA per reference unit into IN, holds OUT at 1.0 V 
 | `mirror_s_ratio` | within 2 % | +0.630 % | +0.278 % | +0.791 % |
 | `mirror_l_ratio` | within 3 % | +0.250 % | -0.665 % | +0.626 % |
 
-The error is the Early term of the output units, which sit 0.21 V higher in Vce than the diode-connected reference, less the base currents that the reference supplies to every unit. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least.
+The output units sit 0.21 V higher in Vce than the diode-connected reference. The PDK's npn13G2 model has self-heating switched on (selft 1), so the higher Vce raises an output unit's dissipation and temperature, and its collector current rises at the same Vbe. This electrothermal term sets most of the error. The true Early voltage is large, so the Early term proper is under 0.1 %. The base currents that the reference supplies to every unit pull the other way. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least. Because the heating follows the dissipation, the output term grows with the current per unit.
 
 The extracted netlists carry no wire resistance, because `signoff` gives the wires of npn13G2 cells none, so the drop along the Metal2 emitter strap is missing from these figures. With Metal2 at 0.088 ohm/sq (the PDK's typical ITF file) the strap has 0.357 ohm per unit pitch. Taking E at the left end of the row, a calculation of each unit's emitter potential and the resulting exp(-V/VT) currents moves the ratio by -0.14 % in `mirror_s` (0.36 mV at the far end) and by +0.18 % in `mirror_l` (1.96 mV). The common-centroid order is what keeps this small, so a user of the tile should take E from the middle of the strap or from both ends.
 
-`benches/mirror_hand.tcl` checks the `mirror_s` figure at tt against a hand calculation. A single Nx 1 unit at 0.1 mA gives beta 800.2, an Early voltage of 23.77 V and Vbe 0.7902 V, and the formula (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 then predicts +0.631 %, against +0.630 % from the bench. The check fails where the two differ by more than 0.1 percentage points.
+`benches/mirror_hand.tcl` checks both cells at tt against a hand calculation. It simulates a single Nx 1 unit at 0.1 mA twice, with the model's self-heating on and with it off (selft 0). With self-heating on, the unit gives beta 800.2, Vbe 0.7902 V and an apparent Early voltage of 23.77 V, and warms by 0.897 K at Vce = Vbe and by 1.145 K at 1.0 V. Without self-heating its Early voltage is 264.5 V. The hand figure is (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 with the apparent Early voltage. Its output term is split into the true Early term, taken from the Early voltage without self-heating, and the self-heating term, which is the rest. Both output terms are divided by the reference factor 1 + (Na + Nb) / (Na beta), so the base current, Early and self-heating terms add up to the hand figure. The check fails where hand and bench differ by more than 0.1 percentage points in either cell.
+
+| cell | Na | Nb | base current | Early | self-heating | hand | bench |
+|---|---|---|---|---|---|---|---|
+| `mirror_s` | 2 | 2 | -0.249 % | +0.079 % | +0.801 % | +0.631 % | +0.630 % |
+| `mirror_l` | 2 | 8 | -0.621 % | +0.079 % | +0.798 % | +0.256 % | +0.250 % |
+
+These terms and the unit figures above were printed by the hand check in the `make test` run of the commit that added them.
+
+Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check must report `mirror_l` in disagreement under each. One flips the sign of `ratio_error_l`. The other feeds `mirror_l` 0.2 mA per reference unit and doubles the normalisation with it. The `mirror_l_ratio` row passes at every corner under both, which is why the hand check has to catch them.
 
 ## Sign-off status
 
