@@ -36,9 +36,13 @@ signoff: views
 	signoff run signoff/tiles.toml
 	signoff run signoff/lna.toml
 
+MIRROR_CELLS := $(filter mirror_%,$(TILE_CELLS))
+
 test: views
 	tclsh tests/all.tcl
 	tclsh benches/mirror_hand.tcl
+	tclsh benches/mirror_wiring.tcl $(MIRROR_CELLS)
+	signoff sim signoff/tiles.toml mirror --samples 40 | grep mismatch
 	$(MAKE) signoff
 
 # shortest runs behind the design review rows, outside CI

@@ -3,7 +3,7 @@ Design review
 
 Each row below is a fault found in the LNA plan before any design work, shown with a failing case, together with the fix taken into the plan and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
 
-Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row.
+Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row. Rows 17 to 21 come from a third review of the revised plan, whose figures are that review's own runs and are not repeated here. Rows T0 to T6 are faults of the landed tiles, found by rendering, rebuilding and simulating them. The figures of T0 to T5 before the repair are that review's, and every figure after the repair names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
    * - 3
      - A self-biased sg13_lv beta multiplier with an rppd resistor moves Q1's current by -27 % to +48 % over the row's grid, because its current goes as 1/(mu R^2). Even an ideal zero-TC voltage across rppd gives +11.6 % at fast_cold and -10.1 % at slow_hot.
      - misses a row
-     - The reference is a temperature-compensated current in rppd (a Vgs/R term summed with a PTAT term) with cascoded outputs, budgeted term by term. The row stays binding and is recorded out of reach after three attempts if it stays just outside its limit.
+     - The reference is a temperature-compensated current in rppd with cascoded outputs, budgeted term by term (its voltage terms were changed to npn13G2 junction terms by row 17). The row stays binding and is recorded out of reach after three attempts if it stays just outside its limit.
      - ``bias`` bench over the 27-point grid at three corners, printing reference, mirror and feed terms
      - open
    * - 4
@@ -110,4 +110,76 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - degrades reliability
      - The ``soa`` bench also measures every sg13_lv terminal-pair voltage and counts each one above 1.6 V, and it is tested with one sg13_lv device placed across 1.65 V on purpose.
      - ``soa`` bench and its planted case
+     - open
+   * - 17
+     - A Vgs/R reference cannot keep its MOS term at 2 %. An sg13_lv_nmos at 5 uA has a Vgs of 0.254 V that moves by +15.2 % at ss and -14.4 % at ff, so at the share that zero temperature coefficient needs the MOS term is 8.6 %, which gives +20.7 % at ss with bcs and -16.5 % at ff with wcs while the locked corners read -1.3 % and +2.0 %.
+     - misses a row on silicon
+     - The reference's voltage terms come from npn13G2 junctions (Vbe/R and delta-Vbe/R). sg13_lv serves only the loop, the mirrors, the cascodes and the start-up circuit. Headroom is shown at ss, hbt_wcs, 0 C and 1.35 V.
+     - ``bias`` bench at the locked corners and in ``signoff/crossings.toml``
+     - open
+   * - 18
+     - The collector-current budget does not close with an ideal reference. The kit mirror (QR Nx 5, Q1 five Nx 10 units) gives Ic / (10 Iref) from 0.959 to 0.992 over the grid, so with rppd the row reads -11.0 % to +12.4 %. A bench that holds Q1's collector at one voltage hides the output-conductance term, 0.5 ohm in the emitter costs 5.5 % at 3.5 mA, an rppd copy cannot follow the metal's +3530 ppm/K, and a bias-only ``supply.idd`` would read 0.2 mA and pass.
+     - misses a row, and sign-off would flatter it
+     - The bias bench drives Q1's collector through an npn13G2 of Q2's size from VB2 and returns its emitter through Le, route, strap and ground return drawn as metal resistors with tc1 = 3.53e-3. QR's emitter copy is sized against all of them, the avoidable mirror terms are removed where they fit under 1.35 V, and ``supply.idd`` stays pending until ``lna_core`` carries it.
+     - ``bias`` bench with its printed terms, and the term budget's hand check
+     - open
+   * - 19
+     - No netlist models the inductance of the straps inside ``lna_core``. Q1's emitter strap across 50 emitters (about 110 um) has about 31 pH fed from one end and 6 pH from the centre, each pH adds about 1 ohm to R_in, and a 50 um route from the bank to Q1's base has about 35 pH (1.1 ohm at 5 GHz) at the few-ohm middle node.
+     - misses rows on silicon
+     - ``models/routes`` computes each strap's effective L and R from its geometry and feed point. The benches add them at Q1's emitter and base ports, and Q1 is fed from the centre of its straps.
+     - the route table and its hand check; ``sp`` rows after extraction
+     - open
+   * - 20
+     - At Lc = Lm = 1.5 nH the best bank reached -11.1 dB, and the 6.0 GHz window common to the corners is 28 fF wide while a binary LSB covering 272 fF to 471 fF needs at least 33 fF, so no half-LSB margin exists.
+     - misses rows
+     - The branch weights put each band's code at the centre of its common window (four values for four bands, so no quantisation step is spent). Lc and Lm are searched above 1.5 nH with the NF cost in the same table, and -12 dB at each band's worst corner at schematic level is the condition for laying the bank out.
+     - the bank search report; ``sp`` rows ``s11_*``
+     - open
+   * - 21
+     - ngspice prints safe-operating warnings only with ``.option warn=1``, which the PDK's .spiceinit leaves commented out, so an npn13G2 at Vce 1.65 V prints nothing and the ``soa`` count cannot see it.
+     - sign-off would flatter a row
+     - ``[spice] options`` sets ``warn=1``, and the ``soa`` bench measures every npn13G2 Vce, Vbe and Vbc beside the sg13_lv pairs. Its test places one npn13G2 and one sg13_lv device across 1.65 V.
+     - ``soa`` bench and its test cases
+     - open
+   * - T0
+     - Parallel builds raced in the PDK's PCell library. A fresh clone's ``.ci/run`` with a bare environment failed in ``make -j4`` in 3 of 8 builds, because klayout for ``mirror_s`` found its preprocessed module deleted by another klayout run. A ``make -j4 views`` here failed the same way at its first try.
+     - CI fails at random
+     - Every klayout run gets a TMPDIR of its own under ``build/pcell/tmp``.
+     - test ``pcell-race-1`` (four PCell writers at once); six ``make -j8 layouts`` builds in a row passed after the repair
+     - closed
+   * - T1
+     - The reference current reached each A collector of the mirror through the base bus and A's base strap, so the B bases sat higher than the A bases. A resistor network from the GDS put the whole wiring at 0.99 % (``mirror_s``) and 0.81 % (``mirror_l``) at tt against the printed 0.63 % and 0.25 %, and DABBAD at 2.31 % for Nx 3 and 11.9 % for Nx 10. The bench cannot see this, because ``signoff`` gives npn13G2 wires no resistance.
+     - breaks at other sizes, and the datasheet misled
+     - The reference current now enters the A collectors from a Metal2 IN bus through Via1, so the diode links and the base bus carry base current only, and a Metal3 plate doubles the emitter strap. The tile writes a resistor description of its wiring, and ``benches/mirror_wiring.tcl`` computes the wiring error from it: +0.021 % (``mirror_s``), +0.025 % (``mirror_l``), +0.233 % (``mirror_nx5``) and +0.786 % (``mirror_nx10``, the largest size) in the ``make test`` run of the commit that added this row.
+     - tests ``wiring-1`` (no reference current in the base bus) and ``wiring-3`` and ``wiring-7`` (hand sums of the strap drops); the datasheet's wiring table
+     - closed
+   * - T2
+     - The ring's opening was centred on the PCell origin, but the npn13G2 PCell grows towards +x, so ``-nx 10 -span 30`` was accepted and shorted C, B and E to the substrate, and ``-nx 2 -span 10.55`` failed pSD.b.
+     - breaks at other sizes
+     - The opening is centred on the device outline, the least span is derived from that outline, and the build refuses a PCell whose outline differs from the plan's.
+     - tests ``ring-7`` and ``ring-8`` (least span at Nx 1, 2 and 10, one grid step less refused); ``ring_nx10``, ``ring_min`` and ``ring_max`` clean in DRC and LVS in ``signoff run signoff/tiles.toml``
+     - closed
+   * - T3
+     - The datasheet called the mirror's error an Early term, but the npn13G2 model has self-heating on. The apparent Early voltage is 23.77 V with it and 264.5 V without.
+     - the datasheet misled
+     - The datasheet states the electrothermal mechanism, and the hand check simulates the unit with and without self-heating and prints the base-current, Early and self-heating terms apart.
+     - ``benches/mirror_hand.tcl`` in ``make test`` (``mirror_s`` at tt: -0.249 %, +0.079 % and +0.801 %)
+     - closed
+   * - T4
+     - The hand check guarded only ``mirror_s`` at tt, so a flipped sign of ``ratio_error_l`` or a doubled ``mirror_l`` reference current still passed.
+     - a wrong figure went unguarded
+     - ``mirror_l`` is compared with its own hand figure too, and both faults are planted as patches.
+     - the two ``[[fault]]`` entries of ``signoff/tiles.toml``, both caught in ``signoff run signoff/tiles.toml``
+     - closed
+   * - T5
+     - The ratio rows carry no mismatch, and the datasheet did not say so.
+     - the datasheet misled
+     - The datasheet gives each size's ratio sigma from a fixed-seed 40-sample run beside the rows.
+     - ``signoff sim signoff/tiles.toml mirror --samples 40`` in ``make test`` (8.46 % for ``mirror_s`` and 7.07 % for ``mirror_l``)
+     - closed
+   * - T6
+     - The PDK's npn13G2 mismatch model draws one area factor per instance with a 10 % sigma whatever the emitter count. The same 40-sample run gives 10.4 % for ``mirror_nx5`` and 12.0 % for ``mirror_nx10``, no better than 8.46 % for ``mirror_s``. A QR made larger in emitters, as the plan's bias network intends, therefore does not lower the simulated sigma of Q1's current.
+     - misses a row in simulation
+     - The datasheet states it. The bias network must meet its 4 % sigma by the number of QR and Q1 instances, not by their emitter count.
+     - ``bias`` bench's mismatch run
      - open

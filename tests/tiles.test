@@ -101,11 +101,11 @@ test ring-8 {least span at Nx 1, 2 and 10 keeps 1 um on the tightest side, and o
     set result
 } {1.000 refused 1.000 refused 1.000 refused}
 
-test ring-8b {the outline grows towards +x with the emitter count} {
+test ring-14 {the outline grows towards +x with the emitter count} {
     list [tiles::npn_box 1] [tiles::npn_box 10]
 } {{-3.35 -3.33 3.350 3.78} {-3.35 -3.33 20.000 3.78}}
 
-test ring-8c {a PCell outline that differs from the plan's by more than half a grid step is refused} {
+test ring-15 {a PCell outline that differs from the plan's by more than half a grid step is refused} {
     list [tiles::check_box t {-3.35 -3.33 3.35 3.78} {-3.35 -3.33 3.352 3.78}] \
         [refused {tiles::check_box t {-3.35 -3.33 3.35 3.78} {-3.35 -3.33 3.355 3.78}} "t: the PCell drew*"] \
         [refused {tiles::check_box t {-3.35 -3.33 3.355 3.78} {-3.35 -3.33 3.35 3.78}} "t: the PCell drew*"]

@@ -1,19 +1,30 @@
 # Tiles datasheet
 
-Every tile is drawn by a Tcl procedure in `tiles/` and signed off as two cells by `signoff run signoff/tiles.toml`. npn13G2 devices are SG13_dev PCells (le 0.9 um, we 0.07 um) placed by a KLayout script that `tiles::pcell::build` writes. Magic paints the rest with the PDK's tech file. The figures below come from the `make test` run of the commit that added this file, read from `build/signoff/tiles/spec/values.csv` and the GDS that the same run wrote.
+Every tile is drawn by a Tcl procedure in `tiles/` and signed off by `signoff run signoff/tiles.toml`. npn13G2 devices are SG13_dev PCells (le 0.9 um, we 0.07 um) placed by a KLayout script that `tiles::pcell::build` writes. Magic paints the rest with the PDK's tech file. Unless a paragraph names another run, the figures below come from the `make test` run of the commit that last changed them, read from its printed lines, from `build/signoff/tiles/spec/values.csv` and from the GDS that the same run wrote.
+
+Every klayout run gets a temporary folder of its own under `build/pcell/tmp`, because the PDK's PCell library writes its preprocessed modules to the temporary folder under fixed names and deletes them after loading. Two runs sharing that folder delete each other's files, which made parallel builds fail.
 
 ## Guard ring
 
 The ring is a closed strip of p+ substrate diffusion (psd) with Metal1 over its whole width and contacts along its whole length, so no part of the tie lies more than one contact pitch from a contact (the PDK's LU.d1 allows 6 um). Contacts are inset 0.12 um from the diffusion edge on every side. `tiles::ring::shapes` draws a ring around any opening, and the mirror uses it too.
 
-The ring cells enclose one npn13G2 (Nx 1) at the centre, because a cell with no device cannot be compared in LVS.
+The ring cells enclose one npn13G2 because a cell with no device cannot be compared in LVS. The npn13G2 PCell grows towards +x from its origin (Nx 1 spans -3.35 um to 3.35 um, Nx 10 spans -3.35 um to 20.00 um, always -3.33 um to 3.78 um in y), so the square opening is centred on the device outline and not on the PCell origin. The least span is the outline's larger side plus 1 um on each side. The build refuses a PCell whose outline differs from the one the plan assumed.
 
-| parameter | range | `ring_s` | `ring_l` |
-|---|---|---|---|
-| inner span | enclosed device plus 1 um on each side, up to 200 um | 20 um | 60 um |
-| ring width | 0.5 um to 10 um | 1.0 um | 1.0 um |
-| enclosed npn13G2 Nx | 1 to 10 | 1 | 1 |
-| cell size | | 22.06 um x 22.06 um | 62.06 um x 62.06 um |
+| parameter | range |
+|---|---|
+| inner span | longer side of the device outline plus 2 um, up to 200 um |
+| ring width | 0.5 um to 10 um |
+| enclosed npn13G2 Nx | 1 to 10 |
+
+| cell | Nx | inner span | ring width | cell size |
+|---|---|---|---|---|
+| `ring_s` | 1 | 20 um | 1.0 um | 22.06 um x 22.06 um |
+| `ring_l` | 1 | 60 um | 1.0 um | 62.06 um x 62.06 um |
+| `ring_nx10` | 10 | 25.35 um (least) | 1.0 um | 27.41 um x 27.41 um |
+| `ring_min` | 1 | 9.11 um (least) | 0.5 um (least) | 10.17 um x 10.17 um |
+| `ring_max` | 10 | 200 um (greatest) | 10 um (greatest) | 220.06 um x 220.06 um |
+
+`ring_min` and `ring_max` are signed off to hold the extremes of the procedure's ranges.
 
 | port | layer | net |
 |---|---|---|
@@ -22,32 +33,38 @@ The ring cells enclose one npn13G2 (Nx 1) at the centre, because a cell with no 
 
 ## HBT mirror
 
-The mirror is a row of npn13G2 units given by an order string of reference (A), output (B) and dummy (D) units. The string must begin and end with a dummy, and the reference and output centroids must agree within one 5 nm grid step, so only common-centroid orders are drawn. The units sit at a pitch of 6.3 um (plus 1.85 um per extra emitter), where the PCells' own substrate rings overlap. Each reference unit is diode-connected by a Metal1 link beside it. Every base joins the IN bus below the row and the output collectors join the OUT bus above it, both on Metal1. The emitters share one Metal2 strap through the middle of the row. The dummies have collector, base and emitter shorted to that strap. The row sits inside a 1 um guard ring 1 um clear of the buses.
+The mirror is a row of npn13G2 units given by an order string of reference (A), output (B) and dummy (D) units. The string must begin and end with a dummy, and the reference and output centroids must agree within one 5 nm grid step, so only common-centroid orders are drawn. The units sit at a pitch of 6.3 um (plus 1.85 um per extra emitter), where the PCells' own substrate rings overlap.
 
-| cell | order | ratio | cell size |
-|---|---|---|---|
-| `mirror_s` | DABBAD | 1:1 | 42.26 um x 14.77 um |
-| `mirror_l` | DBBABBBBABBD | 1:4 | 80.06 um x 14.77 um |
+The reference current enters each A collector from the IN bus, which runs on Metal2 above the row, through a Metal2 drop and two Via1 cuts onto a Metal1 strap above the collector pin. Each A unit is diode-connected by a Metal1 link beside it, and every base joins a Metal1 base bus below the row. The link and the base bus therefore carry base current only, so the B bases sit at the A bases' potential. The output collectors join the OUT bus on Metal1 between the row and the IN bus. The emitters share a Metal2 strap from the emitter pins down to 0.5 um inside the row's outline, and a Metal3 plate over the whole row, stitched to the strap by Via2, carries the emitter current in parallel. The dummies have collector, base and emitter shorted to that strap. The row sits inside a 1 um guard ring 1 um clear of the buses.
+
+The IN, OUT and E labels sit at the common centroid, and the wiring figures below assume that IN and E are fed there. A feed at one end of the emitter strap moves the ratio by the amount given in the last paragraph of the wiring section.
+
+| cell | order | Nx | ratio | cell size |
+|---|---|---|---|---|
+| `mirror_s` | DABBAD | 1 | 1:1 | 42.26 um x 16.57 um |
+| `mirror_l` | DBBABBBBABBD | 1 | 1:4 | 80.06 um x 16.57 um |
+| `mirror_nx5` | DABBAD | 5 | 1:1 | 86.66 um x 16.57 um |
+| `mirror_nx10` | DABBAD | 10 (greatest) | 1:1 | 142.16 um x 16.57 um |
 
 | port | layer | net |
 |---|---|---|
-| IN | Metal1 | reference collectors and every base |
+| IN | Metal2 | reference collectors, and through the diode links every base |
 | OUT | Metal1 | output collectors |
-| E | Metal2 | emitters and dummies |
+| E | Metal2 and Metal3 | emitters and dummies |
 | SUB | Metal1 | guard ring and substrate |
 
 ### Current ratio
 
-The `mirror` bench forces 0.1 mA per reference unit into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners.
+The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners. `mirror_nx5` and `mirror_nx10` have no row, and their figures are given for the datasheet.
 
-| row | limit | tt | slow_hot | fast_cold |
-|---|---|---|---|---|
-| `mirror_s_ratio` | within 2 % | +0.630 % | +0.278 % | +0.791 % |
-| `mirror_l_ratio` | within 3 % | +0.250 % | -0.665 % | +0.626 % |
+| cell | row | limit | current per unit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| `mirror_s` | `mirror_s_ratio` | within 2 % | 0.1 mA | +0.630 % | +0.278 % | +0.791 % |
+| `mirror_l` | `mirror_l_ratio` | within 3 % | 0.1 mA | +0.250 % | -0.665 % | +0.626 % |
+| `mirror_nx5` | none | | 0.5 mA | +0.776 % | +0.424 % | +0.944 % |
+| `mirror_nx10` | none | | 1.0 mA | +0.848 % | +0.495 % | +1.019 % |
 
 The output units sit 0.21 V higher in Vce than the diode-connected reference. The PDK's npn13G2 model has self-heating switched on (selft 1), so the higher Vce raises an output unit's dissipation and temperature, and its collector current rises at the same Vbe. This electrothermal term sets most of the error. The true Early voltage is large, so the Early term proper is under 0.1 %. The base currents that the reference supplies to every unit pull the other way. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least. Because the heating follows the dissipation, the output term grows with the current per unit.
-
-The extracted netlists carry no wire resistance, because `signoff` gives the wires of npn13G2 cells none, so the drop along the Metal2 emitter strap is missing from these figures. With Metal2 at 0.088 ohm/sq (the PDK's typical ITF file) the strap has 0.357 ohm per unit pitch. Taking E at the left end of the row, a calculation of each unit's emitter potential and the resulting exp(-V/VT) currents moves the ratio by -0.14 % in `mirror_s` (0.36 mV at the far end) and by +0.18 % in `mirror_l` (1.96 mV). The common-centroid order is what keeps this small, so a user of the tile should take E from the middle of the strap or from both ends.
 
 `benches/mirror_hand.tcl` checks both cells at tt against a hand calculation. It simulates a single Nx 1 unit at 0.1 mA twice, with the model's self-heating on and with it off (selft 0). With self-heating on, the unit gives beta 800.2, Vbe 0.7902 V and an apparent Early voltage of 23.77 V, and warms by 0.897 K at Vce = Vbe and by 1.145 K at 1.0 V. Without self-heating its Early voltage is 264.5 V. The hand figure is (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 with the apparent Early voltage. Its output term is split into the true Early term, taken from the Early voltage without self-heating, and the self-heating term, which is the rest. Both output terms are divided by the reference factor 1 + (Na + Nb) / (Na beta), so the base current, Early and self-heating terms add up to the hand figure. The check fails where hand and bench differ by more than 0.1 percentage points in either cell.
 
@@ -58,8 +75,38 @@ The extracted netlists carry no wire resistance, because `signoff` gives the wir
 
 These terms and the unit figures above were printed by the hand check in the `make test` run of the commit that added them.
 
+### Wiring resistance
+
+`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until it settles. The Via2 array is not counted, because it stitches strap and plate along the whole row, and neither is the wiring inside the PCell, which is the same in every unit. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with IN and E fed at the centroid.
+
+| cell | emitter strap and plate | collector feed and base bus | total | bench at tt | bench and wiring |
+|---|---|---|---|---|---|
+| `mirror_s` | +0.022 % | -0.001 % | +0.021 % | +0.630 % | +0.651 % |
+| `mirror_l` | +0.028 % | -0.003 % | +0.025 % | +0.250 % | +0.275 % |
+| `mirror_nx5` | +0.241 % | -0.008 % | +0.233 % | +0.776 % | +1.009 % |
+| `mirror_nx10` | +0.808 % | -0.022 % | +0.786 % | +0.848 % | +1.634 % |
+
+The emitter term is positive because the A units of DABBAD lie further from the centroid than the B units, so their emitters sit higher on the strap. It grows with the current per unit and with the pitch, which is why it matters only for the wide units. The base term is the drop of base current alone and stays under 0.03 %.
+
+The calculation is checked against a hand sum of the strap drops for `mirror_s` (tests `wiring-3` and `wiring-7`). Strap and plate together give 0.0091 ohm per um of row. Fed at the centroid, the B units sit 5.72 uV and the A units 11.43 uV above E, which gives +0.0221 %. Fed 2.85 um inside the row's left end, the four active units sit 33.2, 50.4, 61.8 and 67.5 uV above E, which gives -0.0221 %. The calculation agrees with both within 2 %.
+
+### Mismatch
+
+The rows hold the systematic ratio only. `make test` also runs `signoff sim signoff/tiles.toml mirror --samples 40`, which applies the PDK's mismatch models with fixed seeds at tt, and its printed spread of each ratio figure is given here.
+
+| cell | ratio sigma | least | greatest |
+|---|---|---|---|
+| `mirror_s` | 8.46 % | -10.7 % | +26.4 % |
+| `mirror_l` | 7.07 % | -15.7 % | +13.7 % |
+| `mirror_nx5` | 10.4 % | -22.0 % | +35.9 % |
+| `mirror_nx10` | 12.0 % | -15.6 % | +32.1 % |
+
+The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigma of 10 % whatever the emitter count (`agauss(1, 0.1, 1)` in the model library), so in simulation the ratio sigma falls only with the number of instances on each side, roughly as 10 % times sqrt(1/Na + 1/Nb), and not with emitter area. The wide units read no better than the narrow ones for that reason. A mirror that must meet a mismatch budget in simulation is therefore sized by its instance count.
+
+### Planted faults
+
 Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check must report `mirror_l` in disagreement under each. One flips the sign of `ratio_error_l`. The other feeds `mirror_l` 0.2 mA per reference unit and doubles the normalisation with it. The `mirror_l_ratio` row passes at every corner under both, which is why the hand check has to catch them.
 
 ## Sign-off status
 
-All four cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
+All nine cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
