@@ -195,11 +195,37 @@ test wiring-8 {a description without its base network fails} {
 
 # klayout runs at once
 
-test pcell-race-1 {four PCell writers for two tiles at once each finish with their own GDS} {
+test pcell-race-2 {every klayout run is given a temporary folder of its own under its build folder} {
+    set folder [file join $root build test stub]
+    file delete -force $folder
+    file mkdir $folder
+    set record [file join $folder record]
+    set saved [list $::env(PATH) [info exists ::env(STUB_RECORD)]]
+    set ::env(PATH) "[file join $root tests cases stub_klayout]:$::env(PATH)"
+    set ::env(STUB_RECORD) $record
+    set devices [list [tiles::pcell::device npn13G2 {Nx 1} 0 0]]
+    set status [catch {
+        tiles::pcell::build stub_a $devices $folder
+        tiles::pcell::build stub_b $devices $folder
+    } message]
+    set ::env(PATH) [lindex $saved 0]
+    unset ::env(STUB_RECORD)
+    if {$status} {
+        error $message
+    }
+    set channel [open $record]
+    set used [split [string trim [read $channel]] \n]
+    close $channel
+    set base [file normalize [file join $folder tmp]]
+    list [llength $used] [llength [lsort -unique $used]] \
+        [lmap path $used {string equal [file dirname $path] $base}] [lmap path $used {file exists $path}]
+} {2 2 {1 1} {0 0}}
+
+test pcell-race-1 {eight PCell writers at once each finish with their own GDS} {
     set folder [file join $root build test race]
     file delete -force $folder
     set pipes {}
-    foreach name {race_a race_b race_a2 race_b2} {
+    foreach name {race_a race_b race_c race_d race_e race_f race_g race_h} {
         lappend pipes [open |[list tclsh [file join $root tests cases pcell_child.tcl] $root $name $folder 2>@1] r]
     }
     set results {}
@@ -213,4 +239,4 @@ test pcell-race-1 {four PCell writers for two tiles at once each finish with the
     }
     list [lsort -unique $results] [llength [glob -nocomplain -directory $folder *_devices.gds]] \
         [glob -nocomplain -directory [file join $folder tmp] *]
-} {{{-3.350 -3.330 5.200 3.780}} 4 {}}
+} {{{-3.350 -3.330 5.200 3.780}} 8 {}}
