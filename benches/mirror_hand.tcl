@@ -1,10 +1,12 @@
 namespace eval mirror_hand {
     variable tolerance 0.1
-    variable unit_current 0.1e-3
+    variable emitter_current 0.1e-3
     variable output_voltage 1.0
     variable cells {
-        mirror_s {reference 2 output 2 figure ratio_error_s}
-        mirror_l {reference 2 output 8 figure ratio_error_l}
+        mirror_s {reference 2 output 2 nx 1 figure ratio_error_s}
+        mirror_l {reference 2 output 8 nx 1 figure ratio_error_l}
+        mirror_nx5 {reference 2 output 2 nx 5 figure ratio_error_nx5}
+        mirror_nx10 {reference 2 output 2 nx 10 figure ratio_error_nx10}
     }
 }
 
@@ -87,21 +89,24 @@ proc mirror_hand::disagreements {rows tolerance} {
     return $result
 }
 
-proc mirror_hand::unit_deck {models self_heating} {
-    variable unit_current
+proc mirror_hand::unit_deck {models self_heating {nx 1}} {
+    variable emitter_current
     variable output_voltage
     if {$self_heating ni {0 1}} {
         error "self-heating switch '$self_heating' is neither 0 nor 1"
     }
-    return [string map [list @MODELS@ $models @CURRENT@ $unit_current @VOUT@ $output_voltage \
-        @SELFT@ $self_heating] {npn13G2 unit at the mirror's reference density
+    if {![string is integer -strict $nx] || $nx < 1 || $nx > 10} {
+        error "npn13G2 Nx '$nx' is not an integer from 1 to 10"
+    }
+    return [string map [list @MODELS@ $models @CURRENT@ [expr {$emitter_current * $nx}] @VOUT@ $output_voltage \
+        @SELFT@ $self_heating @NX@ $nx] {npn13G2 unit at the mirror's reference density
 .lib @MODELS@/cornerHBT.lib hbt_typ
 .temp 27
 
-xdiode c1 c1 0 0 npn13G2 Nx=1 selft=@SELFT@
+xdiode c1 c1 0 0 npn13G2 Nx=@NX@ selft=@SELFT@
 iref 0 c1 @CURRENT@
 
-xunit c2 b2 0 0 npn13G2 Nx=1 selft=@SELFT@
+xunit c2 b2 0 0 npn13G2 Nx=@NX@ selft=@SELFT@
 vbase b2 0 0.8
 vcollector c2 0 0.8
 
@@ -139,9 +144,9 @@ proc mirror_hand::run {command} {
     return $output
 }
 
-proc mirror_hand::unit {models self_heating folder} {
-    set deck [file join $folder unit_selft$self_heating.sp]
-    set text [unit_deck $models $self_heating]
+proc mirror_hand::unit {models self_heating folder {nx 1}} {
+    set deck [file join $folder unit_nx${nx}_selft$self_heating.sp]
+    set text [unit_deck $models $self_heating $nx]
     file mkdir $folder
     set channel [open $deck w]
     puts -nonewline $channel $text
@@ -156,17 +161,21 @@ proc mirror_hand::main {} {
     variable output_voltage
     variable cells
 
-    # unit with and without self-heating
+    # unit of each size with and without self-heating, at 0.1 mA per emitter
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set folder [file join build hand mirror]
-    set heated [unit $models 1 $folder]
-    set cold [unit $models 0 $folder]
-    puts [format "npn13G2 unit at tt: beta %.1f, Vbe %.4f V, apparent Early voltage %.2f V,\
-        temperature rise %.3f K at Vce = Vbe and %.3f K at %.1f V" \
-        [dict get $heated beta] [dict get $heated vbe] [dict get $heated early] \
-        [dict get $heated rise_low] [dict get $heated rise_high] $output_voltage]
-    puts [format "npn13G2 unit at tt without self-heating: beta %.1f, Vbe %.4f V, Early voltage %.1f V" \
-        [dict get $cold beta] [dict get $cold vbe] [dict get $cold early]]
+    set sizes [lsort -integer -unique [lmap {cell row} $cells {dict get $row nx}]]
+    foreach nx $sizes {
+        set heated [unit $models 1 $folder $nx]
+        set cold [unit $models 0 $folder $nx]
+        dict set units $nx [list heated $heated cold $cold]
+        puts [format "npn13G2 Nx %d unit at tt: beta %.1f, Vbe %.4f V, apparent Early voltage %.2f V,\
+            temperature rise %.3f K at Vce = Vbe and %.3f K at %.1f V" $nx \
+            [dict get $heated beta] [dict get $heated vbe] [dict get $heated early] \
+            [dict get $heated rise_low] [dict get $heated rise_high] $output_voltage]
+        puts [format "npn13G2 Nx %d unit at tt without self-heating: beta %.1f, Vbe %.4f V, Early voltage %.1f V" \
+            $nx [dict get $cold beta] [dict get $cold vbe] [dict get $cold early]]
+    }
 
     # hand terms against the bench
     set names {}
@@ -176,6 +185,8 @@ proc mirror_hand::main {} {
     set bench [figures [run {signoff sim signoff/tiles.toml mirror --corner tt}] $names]
     set rows [dict create]
     dict for {cell row} $cells {
+        set heated [dict get $units [dict get $row nx] heated]
+        set cold [dict get $units [dict get $row nx] cold]
         set split [terms [dict get $heated beta] [dict get $heated early] [dict get $cold early] \
             [dict get $heated vbe] $output_voltage [dict get $row reference] [dict get $row output]]
         set measured [dict get $bench [dict get $row figure]]

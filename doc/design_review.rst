@@ -163,7 +163,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - The datasheet called the mirror's error an Early term, but the npn13G2 model has self-heating on. The apparent Early voltage is 23.77 V with it and 264.5 V without.
      - the datasheet misled
      - The datasheet states the electrothermal mechanism, and the hand check simulates the unit with and without self-heating and prints the base-current, Early and self-heating terms apart.
-     - ``benches/mirror_hand.tcl`` in ``make test`` (``mirror_s`` at tt: -0.249 %, +0.079 % and +0.801 %)
+     - ``benches/mirror_hand.tcl`` in ``make test``, for all four mirror cells (``mirror_s`` at tt: -0.249 %, +0.079 % and +0.801 %)
      - closed
    * - T4
      - The hand check guarded only ``mirror_s`` at tt, so a flipped sign of ``ratio_error_l`` or a doubled ``mirror_l`` reference current still passed.

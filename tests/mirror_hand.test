@@ -139,3 +139,15 @@ test hand-25 {a wrong kit, a missing tool or a failing command fails} {
         [refused {mirror_hand::run {nosuchtool -b deck.sp}} "nosuchtool failed: *"] \
         [refused {mirror_hand::run [list [info nameofexecutable] << {exit 3}]} "*failed: *"]
 } {refused refused refused}
+
+test hand-26 {a wider unit is simulated at 0.1 mA per emitter} {
+    set deck [mirror_hand::unit_deck models 1 5]
+    list [regexp -all {npn13G2 Nx=5 selft=1\n} $deck] [regexp -all {iref 0 c1 0.0005\n} $deck]
+} {2 1}
+
+test hand-27 {an emitter count outside 1 to 10 or garbled fails} {
+    list [refused {mirror_hand::unit_deck models 1 0} "npn13G2 Nx '0' is not an integer from 1 to 10"] \
+        [regexp -all {Nx=10 } [mirror_hand::unit_deck models 1 10]] \
+        [refused {mirror_hand::unit_deck models 1 11} "npn13G2 Nx '11' is not*"] \
+        [refused {mirror_hand::unit_deck models 1 five} "npn13G2 Nx 'five' is not*"]
+} {refused 2 refused refused}

@@ -94,7 +94,7 @@ proc tiles::mirror::wiring {plan pins} {
     set base_top [expr {$row_bottom - $bus_gap}]
     set base_bottom [expr {$base_top - $bus}]
 
-    # the emitter strap runs down to the ring of the row, clear of the reference vias above it
+    # the emitter strap widens downwards only, clear of the reference vias above the collector pins
     set emitter_top [lindex [dict get $pins 0 pins E box] 3]
     set emitter_bottom [expr {$row_bottom + $emitter_margin}]
     lappend shapes [tiles::rect metal2 $row_left $emitter_bottom $row_right $emitter_top]

@@ -66,14 +66,22 @@ The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, hol
 
 The output units sit 0.21 V higher in Vce than the diode-connected reference. The PDK's npn13G2 model has self-heating switched on (selft 1), so the higher Vce raises an output unit's dissipation and temperature, and its collector current rises at the same Vbe. This electrothermal term sets most of the error. The true Early voltage is large, so the Early term proper is under 0.1 %. The base currents that the reference supplies to every unit pull the other way. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least. Because the heating follows the dissipation, the output term grows with the current per unit.
 
-`benches/mirror_hand.tcl` checks both cells at tt against a hand calculation. It simulates a single Nx 1 unit at 0.1 mA twice, with the model's self-heating on and with it off (selft 0). With self-heating on, the unit gives beta 800.2, Vbe 0.7902 V and an apparent Early voltage of 23.77 V, and warms by 0.897 K at Vce = Vbe and by 1.145 K at 1.0 V. Without self-heating its Early voltage is 264.5 V. The hand figure is (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 with the apparent Early voltage. Its output term is split into the true Early term, taken from the Early voltage without self-heating, and the self-heating term, which is the rest. Both output terms are divided by the reference factor 1 + (Na + Nb) / (Na beta), so the base current, Early and self-heating terms add up to the hand figure. The check fails where hand and bench differ by more than 0.1 percentage points in either cell.
+`benches/mirror_hand.tcl` checks every mirror cell at tt against a hand calculation. For each emitter count in use it simulates a single unit at 0.1 mA per emitter twice, with the model's self-heating on and with it off (selft 0). The hand figure is (1 + (Vout - Vbe) / VA) / (1 + (Na + Nb) / (Na beta)) - 1 with the apparent Early voltage. Its output term is split into the true Early term, taken from the Early voltage without self-heating, and the self-heating term, which is the rest. Both output terms are divided by the reference factor 1 + (Na + Nb) / (Na beta), so the base current, Early and self-heating terms add up to the hand figure. The check fails where hand and bench differ by more than 0.1 percentage points in any cell.
+
+| unit | beta | Vbe | apparent Early voltage | Early voltage without self-heating | temperature rise at Vce = Vbe and at 1.0 V |
+|---|---|---|---|---|---|
+| Nx 1 at 0.1 mA | 800.2 | 0.7902 V | 23.77 V | 264.5 V | 0.897 K and 1.145 K |
+| Nx 5 at 0.5 mA | 799.3 | 0.7900 V | 20.38 V | 264.6 V | 1.054 K and 1.347 K |
+| Nx 10 at 1.0 mA | 798.8 | 0.7900 V | 19.05 V | 264.7 V | 1.129 K and 1.445 K |
 
 | cell | Na | Nb | base current | Early | self-heating | hand | bench |
 |---|---|---|---|---|---|---|---|
 | `mirror_s` | 2 | 2 | -0.249 % | +0.079 % | +0.801 % | +0.631 % | +0.630 % |
 | `mirror_l` | 2 | 8 | -0.621 % | +0.079 % | +0.798 % | +0.256 % | +0.250 % |
+| `mirror_nx5` | 2 | 2 | -0.250 % | +0.079 % | +0.949 % | +0.778 % | +0.776 % |
+| `mirror_nx10` | 2 | 2 | -0.250 % | +0.079 % | +1.021 % | +0.850 % | +0.848 % |
 
-These terms and the unit figures above were printed by the hand check in the `make test` run of the commit that added them.
+These terms and the unit figures above were printed by the hand check in the `make test` run of the commit that added them. The self-heating term grows with the unit's size because the model's thermal resistance falls only as Nx^-0.9 while the dissipation grows as Nx, so a wider unit runs warmer.
 
 ### Wiring resistance
 
