@@ -55,7 +55,7 @@ The IN, OUT and E labels sit at the common centroid, and the wiring figures belo
 
 ### Current ratio
 
-The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners. `mirror_nx5` and `mirror_nx10` have no row, and their figures are given for the datasheet.
+The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners. `mirror_nx5` and `mirror_nx10` have no row, and their figures are given for the datasheet. `make test` prints them at tt through the hand check, and their slow_hot and fast_cold figures come from `signoff sim signoff/tiles.toml mirror --corner slow_hot` and `--corner fast_cold` on the same build.
 
 | cell | row | limit | current per unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
