@@ -42,7 +42,10 @@ test: views
 	tclsh tests/all.tcl
 	tclsh benches/mirror_hand.tcl
 	tclsh benches/mirror_wiring.tcl $(MIRROR_CELLS)
-	signoff sim signoff/tiles.toml mirror --samples 40 | grep mismatch
+	@mkdir -p $(BUILD)/log
+	signoff sim signoff/tiles.toml mirror --samples 40 > $(BUILD)/log/mirror_mismatch.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/mirror_mismatch.log; exit 1; }
+	grep 'tt mismatch' $(BUILD)/log/mirror_mismatch.log
 	$(MAKE) signoff
 
 # shortest runs behind the design review rows, outside CI

@@ -18,9 +18,8 @@ proc mirror_wiring::read_description {path} {
             error "$path has no $key"
         }
     }
-    set units [dict get $text units]
-    if {![regexp {^[DAB]+$} [join $units {}]]} {
-        error "$path: units '$units' are not D, A and B"
+    if {[catch {tiles::mirror::parse_order [join [dict get $text units] {}]} message]} {
+        error "$path: $message"
     }
     tiles::integer "npn13G2 Nx in $path" [dict get $text nx] 1 10
     return $text

@@ -149,7 +149,7 @@ test wiring-6 {a wiring description that is garbled, incomplete or missing fails
     set cases [file join $root tests cases]
     list [refused {mirror_wiring::read_description [file join $cases odd.wiring]} "*is not a wiring description"] \
         [refused {mirror_wiring::read_description [file join $cases no_elements.wiring]} "*has no elements"] \
-        [refused {mirror_wiring::read_description [file join $cases bad_units.wiring]} "*are not D, A and B"] \
+        [refused {mirror_wiring::read_description [file join $cases bad_units.wiring]} "*holds a letter other than D, A and B"] \
         [refused {mirror_wiring::read_description [file join $cases bad_nx.wiring]} "npn13G2 Nx in * 12 is outside*"] \
         [refused {mirror_wiring::read_description [file join $cases absent.wiring]} "couldn't open*"]
 } {refused refused refused refused refused}
@@ -191,6 +191,14 @@ test wiring-8 {a description without its base network fails} {
         }
     }
     refused {tiles::mirror::wiring_error [dict get $small_plan units] $elements $sheet 1e-4 800 27} "current into node *, which no resistor reaches"
+} refused
+
+test wiring-9 {a strap so resistive that the solution swings fails instead of giving a figure} {
+    # 1 mA through 5 kohm drops 5 V, far past what the exp(Vbe / VT) update can follow
+    set units {D A B D}
+    set elements {{wire e:1 e:e metal1 1 1} {wire e:2 e:e metal1 50000 1}
+        {wire b:1 in_bus:in metal1 1 1} {wire b:2 in_bus:in metal1 1 1} {wire c:1 in_bus:in metal1 1 1}}
+    refused {tiles::mirror::wiring_error $units $elements {metal1 0.1} 1e-3 800 27} "*did not settle in 20 passes"
 } refused
 
 # klayout runs at once

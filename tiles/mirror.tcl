@@ -239,6 +239,9 @@ proc tiles::mirror::wiring_error {units elements sheet current beta temperature}
     tiles::number "beta" $beta 1 1e5
     tiles::number "temperature" $temperature -55 175
     set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    set reference_count [llength [lsearch -all $units A]]
+    set output_count [llength [lsearch -all $units B]]
+    set passes 20
 
     set emitter_resistors {}
     set base_resistors {}
@@ -258,7 +261,8 @@ proc tiles::mirror::wiring_error {units elements sheet current beta temperature}
                 dict set collector $index $current
             }
         }
-        for {set pass 0} {$pass < 6} {incr pass} {
+        set settled 0
+        for {set pass 0} {$pass < $passes && !$settled} {incr pass} {
             set emitter_currents [dict create]
             set base_currents [dict create]
             dict for {index value} $collector {
@@ -294,10 +298,17 @@ proc tiles::mirror::wiring_error {units elements sheet current beta temperature}
                     set reference_sum [expr {$reference_sum + [dict get $drive $index]}]
                 }
             }
-            set reference_count [llength [lsearch -all $units A]]
+            set settled 1
             dict for {index value} $drive {
-                dict set collector $index [expr {$current * $value * $reference_count / $reference_sum}]
+                set next [expr {$current * $value * $reference_count / $reference_sum}]
+                if {abs($next - [dict get $collector $index]) > 1e-9 * $current} {
+                    set settled 0
+                }
+                dict set collector $index $next
             }
+        }
+        if {!$settled} {
+            error "the wiring solution did not settle in $passes passes"
         }
 
         set sums {A 0.0 B 0.0}
@@ -305,8 +316,6 @@ proc tiles::mirror::wiring_error {units elements sheet current beta temperature}
             set role [lindex $units $index]
             dict set sums $role [expr {[dict get $sums $role] + $value}]
         }
-        set output_count [llength [lsearch -all $units B]]
-        set reference_count [llength [lsearch -all $units A]]
         dict set result $term [expr {100.0 * (([dict get $sums B] / $output_count) / ([dict get $sums A] / $reference_count) - 1.0)}]
     }
     return $result

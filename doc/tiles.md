@@ -85,7 +85,7 @@ These terms and the unit figures above were printed by the hand check in the `ma
 
 ### Wiring resistance
 
-`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until it settles. The Via2 array is not counted, because it stitches strap and plate along the whole row, and neither is the wiring inside the PCell, which is the same in every unit. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with IN and E fed at the centroid.
+`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until no unit current moves by more than one part in 10^9. The calculation fails where that takes more than 20 passes. The Via2 array is not counted, because it stitches strap and plate along the whole row, and neither is the wiring inside the PCell, which is the same in every unit. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with IN and E fed at the centroid.
 
 | cell | emitter strap and plate | collector feed and base bus | total | bench at tt | bench and wiring |
 |---|---|---|---|---|---|
