@@ -3,7 +3,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 BUILD := build
-TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10
+TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10 pair_s pair_l pair_nx10 pair_long
 TILE_SOURCES := $(wildcard tiles/*.tcl)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,6 +46,10 @@ test: views
 	signoff sim signoff/tiles.toml mirror --samples 40 > $(BUILD)/log/mirror_mismatch.log 2>&1 \
 		|| { tail -20 $(BUILD)/log/mirror_mismatch.log; exit 1; }
 	grep 'tt mismatch' $(BUILD)/log/mirror_mismatch.log
+	signoff sim signoff/tiles.toml pair --samples 30 > $(BUILD)/log/pair_mismatch.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/pair_mismatch.log; exit 1; }
+	grep 'tt mismatch' $(BUILD)/log/pair_mismatch.log
+	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair
 	$(MAKE) signoff
 
 # shortest runs behind the design review rows, outside CI
