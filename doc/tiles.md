@@ -115,6 +115,45 @@ The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigm
 
 Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check must report `mirror_l` in disagreement under each. One flips the sign of `ratio_error_l`. The other feeds `mirror_l` 0.2 mA per reference unit and doubles the normalisation with it. The `mirror_l_ratio` row passes at every corner under both, which is why the hand check has to catch them.
 
+## Differential pair
+
+The pair is a row of npn13G2 units given by an order string of side A, side B and dummy (D) units, drawn at the mirror's pitch. The string must begin and end with a dummy, the two sides must hold the same number of units, and their centroids must agree within one 5 nm grid step. The signed-off cells use ABBA between the dummies.
+
+The emitters of both sides share the mirror's Metal2 strap and Metal3 plate, which form the tail node E. Side A's collectors and bases reach Metal1 buses above and below the row. Side B's buses run on Metal2 outside them. Each side B strap leaves its pin on Metal1 and drops to Metal2 through two Via1 cuts before it crosses a side A bus, above the row beside the collector pin and below the row in a 1.3 um gap left for it. The dummies have collector, base and emitter shorted to E. The row sits inside a 1 um guard ring 1 um clear of the outer buses, and every label sits at the common centroid.
+
+| cell | order | Nx | emitters per side | cell size |
+|---|---|---|---|---|
+| `pair_s` | DABBAD | 1 | 2 | 42.26 um x 19.57 um |
+| `pair_l` | DABBAD | 4 | 8 | 75.56 um x 19.57 um |
+| `pair_nx10` | DABBAD | 10 (greatest) | 20 | 142.16 um x 19.57 um |
+| `pair_long` | DABBAABBAD | 1 | 4 | 67.46 um x 19.57 um |
+
+`pair_nx10` holds the procedure's widest unit and `pair_long` an interleaved order, where side B's Metal2 straps cross side A's buses between side A units. Neither is simulated.
+
+| port | layer | net |
+|---|---|---|
+| C1, B1 | Metal1 | side A collectors and bases |
+| C2, B2 | Metal2 | side B collectors and bases |
+| E | Metal2 and Metal3 | emitters and dummies |
+| SUB | Metal1 | guard ring and substrate |
+
+### Offset
+
+The `pair` bench holds both collectors at the supply and both bases at 0.9 V, and draws 0.1 mA per emitter from E with a current source (0.4 mA for `pair_s`, 1.6 mA for `pair_l`). It prints each collector current and the split 200 (Ic1 - Ic2) / (Ic1 + Ic2) at zero input, then sweeps side A's base in 0.05 mV steps and prints as the offset the input (in mV) at which the two collector currents are equal. No row is locked for the pair, so the figures are given for the datasheet only. Without mismatch the split is zero and the offset is under 1 uV at all three corners (`signoff sim signoff/tiles.toml pair`), which is the sweep's resolution.
+
+`make test` runs `signoff sim signoff/tiles.toml pair --samples 30` on the extracted netlists, which applies the PDK's mismatch models with fixed seeds at tt.
+
+| cell | offset sigma | least | greatest | split sigma |
+|---|---|---|---|---|
+| `pair_s` | 2.48 mV | -2.61 mV | +6.61 mV | 8.53 % |
+| `pair_l` | 3.21 mV | -6.11 mV | +6.12 mV | 11.2 % |
+
+Both cells have two instances per side, and the PDK draws one area factor per instance with a sigma of 10 % whatever the emitter count, so both should show the same sigma, about 0.1 times the 29.2 mV factor below, or 2.9 mV. The two readings differ by the spread that 30 samples allow, and the larger unit reads no better for the reason given under the mirror's mismatch. A pair that must meet an offset budget in simulation is sized by its instance count.
+
+`benches/pair_hand.tcl` compares every sample's offset with a hand value from the same sample's split at zero input. A difference in area moves the split at zero input by the area ratio, and balancing it takes nf VT plus the ohmic drop Ic re of a unit times the same logarithm, so the hand offset is -(nf VT + Ic re) ln(Ic1 / Ic2). With the model's nf of 1.018 and re of 7.13 ohm x 4 / Nx at 0.1 mA per emitter, the factor is 29.2 mV for both sizes. The check fails where a sample differs from its hand value by more than 5 % plus 0.02 mV. In the `make test` run the largest difference was in sample 15 of `pair_l`, with a hand value of +6.236 mV and a bench offset of +6.121 mV.
+
+The emitter strap adds a systematic offset that extraction leaves out, because the A units of ABBA lie further from the tail than the B units. `tiles::pair::wiring` describes the strap and plate as resistors in the mirror's form, and the hand check solves them with every unit at the bench's current and the tail at the centroid. Side A needs +5.71 uV more at its base in `pair_s` and +42.96 uV in `pair_l`, small against the mismatch. Test `pair-8` compares the `pair_s` figure with a hand sum (6.3 um of strap and plate at 0.0091 ohm per um carrying 0.1 mA).
+
 ## Sign-off status
 
 All nine cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
