@@ -115,6 +115,56 @@ The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigm
 
 Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check must report `mirror_l` in disagreement under each. One flips the sign of `ratio_error_l`. The other feeds `mirror_l` 0.2 mA per reference unit and doubles the normalisation with it. The `mirror_l_ratio` row passes at every corner under both, which is why the hand check has to catch them.
 
+## rppd array
+
+The rppd array is a row of straight rppd segments (b 0), each placed as its own SG13_dev PCell at a pitch of w plus the spacing, with one dummy segment at each end. The active segments are joined in series by Metal1 straps across their contact heads at alternate ends, the first pair at the upper heads, so the chain runs as a serpentine from A on the lower head of the first active segment to B on the free head of the last one (the lower head for an even count, the upper head for an odd count). Every body terminal is the substrate, which the guard ring ties to SUB. The ring is drawn by `tiles::ring::shapes` 1 um clear of the PCell outlines.
+
+Both heads of each dummy run on Metal1 straight into the ring, so a dummy sits at SUB, the potential of its own body. It then carries no current and sees no bias, it cannot float or charge, and because both terminals are on one net LVS treats it as a shorted device in layout and schematic alike. The dummies give the outer active segments the same neighbours (poly, SalBlock and pSD edges) as the inner ones.
+
+The PCell outline reaches 0.2 um beyond the body at each side (SalBlock and EXTBlock) and 0.61 um beyond each end (the contact head with its pSD and EXTBlock). Its Metal1 heads are 0.3 um high, from 0.13 um to 0.43 um beyond each end of the body, and 0.02 um inside its sides. The PCell draws these pin boxes without labels, which the pin list of `tiles::pcell::build` cannot name, so the tile builds the PCells without a pin list, takes the heads from the plan and refuses a PCell whose reported outline differs from the planned one. Magic reads the PCell GDS after `gds readonly true`, and the written cell keeps every layer of the PCell shape for shape, EXTBlock (111/0) included (test `rppd-19`).
+
+| parameter | range |
+|---|---|
+| active segments | 1 to 32 |
+| segment w | 0.5 um to 10 um, on the 5 nm grid |
+| segment l | 0.5 um to 100 um, on the 5 nm grid |
+| spacing, body to body | 0.82 um to 10 um, on the 5 nm grid |
+| ring width | 0.5 um to 10 um |
+
+The least w and l are the PDK's (the PCell silently widens or lengthens a smaller segment). The least spacing keeps the SalBlocks of neighbouring segments 0.42 um apart (Sal.b), and a trial layout at 0.815 um failed Sal.b in `signoff run`. The greatest values are the tile's own. Five trial layouts at the ends of these ranges had no DRC violation and matched in LVS: one segment at w 0.5 um, l 0.5 um, spacing 0.82 um and a 0.5 um ring; 32 segments at w 10 um, l 100 um, spacing 10 um and a 10 um ring; 32 segments at w 0.5 um, l 100 um, spacing 0.82 um and a 0.5 um ring; one segment at w 10 um, l 0.5 um, spacing 10 um and a 10 um ring; three segments at w 0.505 um, l 0.505 um, spacing 0.825 um and a 0.505 um ring. These were run with `signoff run --only drc,lvs` on a trial configuration under `build/`, and CI does not repeat them.
+
+| cell | active segments | w | l | spacing | ring width | drawn nominal | cell size |
+|---|---|---|---|---|---|---|---|
+| `rppd_s` | 2 | 2 um | 4 um | 1 um | 1 um | 1110 ohm | 15.46 um x 9.28 um |
+| `rppd_l` | 8 | 2 um | 4 um | 1 um | 1 um | 4440 ohm | 33.46 um x 9.28 um |
+
+| port | layer | net |
+|---|---|---|
+| A | Metal1 | lower head of the first active segment |
+| B | Metal1 | free head of the last active segment |
+| SUB | Metal1 | guard ring, every body terminal and both ends of each dummy |
+
+### Resistance
+
+The drawn nominal of a segment is its drawn squares times 260 ohm/sq plus the PDK's end term of 35e-6/w ohm at each end (70 ohm um in all for a w in um). The `rppd` bench forces 10 uA into A with B and SUB at ground and prints each cell's resistance and its error against that nominal, which is written in the bench as a constant from the drawn geometry. It runs on the extracted netlists at the three corners.
+
+| cell | row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| `rppd_s` | `rppd_s_res` | within 12 % | -0.559 % (1103.8 ohm) | +9.555 % (1216.1 ohm) | -10.071 % (998.21 ohm) |
+| `rppd_l` | `rppd_l_res` | within 12 % | -0.559 % (4415.2 ohm) | +9.555 % (4864.3 ohm) | -10.071 % (3992.9 ohm) |
+
+These figures were printed by `signoff sim signoff/tiles.toml rppd --corner tt`, `--corner slow_hot` and `--corner fast_cold`, and the same values stand in `build/signoff/tiles/spec/values.csv` after `signoff run signoff/tiles.toml`. The margin to the limit is 2.44 points at slow_hot and 1.93 points at fast_cold.
+
+In the PDK's model the body resistance is the sheet resistance (234, 260 and 286 ohm/sq at res_bcs, typ and wcs) times l over w plus 12 nm, because the rppd subcircuit widens w by 6 nm and its r3_cmc model card adds another 6 nm (xw). The sheet resistance carries +170 ppm/K and 0.4 ppm/K2 about 27 C. The end terms carry -950 ppm/K and do not move with the resistor corner. The body's share of a segment is 260 l / (260 l + 70) with l in um, so it depends on l alone (0.937 at 4 um). The error at a corner is therefore that share times the body factor (w / (w + 0.012 um) times the sheet and temperature terms) plus the rest times the end factor, less one. With the body alone the corners would read +11.2 % and -10.4 %, and the 12 nm widening moves every corner down by 0.6 % at w 2 um but by 2.3 % at w 0.5 um. The end terms pull both extreme corners towards the nominal, so a shorter segment narrows the spread. w 2 um and l 4 um keep fast_cold, the tighter corner, about 2 points inside its limit at a practical 555 ohm per segment.
+
+The extraction gives the cells' wires no resistance, because they are extracted with parasitics "c". A trial extraction with parasitics "rc" (a configuration under `build/`, outside CI) added 2.1 ohm to `rppd_s` and 11.7 ohm to `rppd_l` at tt, which moves the figures by +0.19 and +0.26 points (+9.79 % and +9.86 % at slow_hot, -9.90 % and -9.83 % at fast_cold). `signoff sim` of the same bench on a trial configuration with the corners of the crossings limits gave the same figure in both cells at each crossing: +8.48 % at slow_cold, -9.28 % at fast_hot_low, -9.87 % with slow devices and fast passives, and +8.75 % with fast devices and slow passives.
+
+`signoff sim signoff/tiles.toml rppd --samples 40` applies the PDK's mismatch models with fixed seeds at tt. The error sigma is 0.391 points for `rppd_s` (-0.960 % to +0.581 %) and 0.205 points for `rppd_l` (-0.487 % to +0.287 %).
+
+### Hand check
+
+Test `rppd-hand-11` runs `signoff sim signoff/tiles.toml rppd --corner tt` and compares both cells with a hand calculation of N (260 l / (w + 0.012 um) + 70 / w) ohm with w and l in um. The hand figures are 1103.80 ohm (-0.5588 %) for `rppd_s` and 4415.19 ohm (-0.5588 %) for `rppd_l`, and the bench printed 1103.8 ohm and 4415.2 ohm with the same errors. The check fails where a resistance differs by more than 0.1 % or an error by more than 0.1 points. A hand value that is doubled, that drops the end terms (6.3 % low) or that widens w by the subcircuit's 6 nm alone (0.3 % high) fails it (test `rppd-hand-8`). `tclsh benches/rppd_hand.tcl` prints the same comparison.
+
 ## Sign-off status
 
 All nine cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
