@@ -102,8 +102,10 @@ proc rppd_hand::bench {root} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $root
+
+    # the schematic, because the extracted wires add about 0.2 % that the hand formula leaves out
     try {
-        set output [mirror_hand::run {signoff sim signoff/tiles.toml rppd --corner tt}]
+        set output [mirror_hand::run {signoff sim signoff/tiles.toml rppd --corner tt --schematic}]
     } finally {
         cd $here
     }

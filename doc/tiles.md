@@ -189,20 +189,20 @@ The drawn nominal of a segment is its drawn squares times 260 ohm/sq plus the PD
 
 | cell | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| `rppd_s` | `rppd_s_res` | within 12 % | -0.559 % (1103.8 ohm) | +9.555 % (1216.1 ohm) | -10.071 % (998.21 ohm) |
-| `rppd_l` | `rppd_l_res` | within 12 % | -0.559 % (4415.2 ohm) | +9.555 % (4864.3 ohm) | -10.071 % (3992.9 ohm) |
+| `rppd_s` | `rppd_s_res` | within 12 % | -0.369 % (1105.9 ohm) | +9.789 % (1218.7 ohm) | -9.902 % (1000.1 ohm) |
+| `rppd_l` | `rppd_l_res` | within 12 % | -0.295 % (4426.9 ohm) | +9.863 % (4877.9 ohm) | -9.828 % (4003.6 ohm) |
 
-These figures were printed by `signoff sim signoff/tiles.toml rppd --corner tt`, `--corner slow_hot` and `--corner fast_cold`, and the same values stand in `build/signoff/tiles/spec/values.csv` after `signoff run signoff/tiles.toml`. The margin to the limit is 2.44 points at slow_hot and 1.93 points at fast_cold.
+These figures were printed by `signoff sim signoff/tiles.toml rppd --corner tt`, `--corner slow_hot` and `--corner fast_cold` on the merge that set the cells' parasitics to "rc", and the same values stand in `build/signoff/tiles/spec/values.csv` after `signoff run signoff/tiles.toml`. The margin to the limit is 2.14 points at slow_hot and 2.10 points at fast_cold.
 
 In the PDK's model the body resistance is the sheet resistance (234, 260 and 286 ohm/sq at res_bcs, typ and wcs) times l over w plus 12 nm, because the rppd subcircuit widens w by 6 nm and its r3_cmc model card adds another 6 nm (xw). The sheet resistance carries +170 ppm/K and 0.4 ppm/K2 about 27 C. The end terms carry -950 ppm/K and do not move with the resistor corner. The body's share of a segment is 260 l / (260 l + 70) with l in um, so it depends on l alone (0.937 at 4 um). The error at a corner is therefore that share times the body factor (w / (w + 0.012 um) times the sheet and temperature terms) plus the rest times the end factor, less one. With the body alone the corners would read +11.2 % and -10.4 %, and the 12 nm widening moves every corner down by 0.6 % at w 2 um but by 2.3 % at w 0.5 um. The end terms pull both extreme corners towards the nominal, so a shorter segment narrows the spread. w 2 um and l 4 um keep fast_cold, the tighter corner, about 2 points inside its limit at a practical 555 ohm per segment.
 
-The extraction gives the cells' wires no resistance, because they are extracted with parasitics "c". A trial extraction with parasitics "rc" (a configuration under `build/`, outside CI) added 2.1 ohm to `rppd_s` and 11.7 ohm to `rppd_l` at tt, which moves the figures by +0.19 and +0.26 points (+9.79 % and +9.86 % at slow_hot, -9.90 % and -9.83 % at fast_cold). `signoff sim` of the same bench on a trial configuration with the corners of the crossings limits gave the same figure in both cells at each crossing: +8.48 % at slow_cold, -9.28 % at fast_hot_low, -9.87 % with slow devices and fast passives, and +8.75 % with fast devices and slow passives.
+Both cells are extracted with parasitics "rc", so the rows count the resistance of the Metal1 straps and head connections, which adds 2.1 ohm to `rppd_s` and 11.7 ohm to `rppd_l` at tt (+0.19 and +0.26 points against the schematic). `signoff sim` of the same bench on a trial configuration with the corners of the crossings limits, run before the wiring was counted, gave the same figure in both cells at each crossing: +8.48 % at slow_cold, -9.28 % at fast_hot_low, -9.87 % with slow devices and fast passives, and +8.75 % with fast devices and slow passives.
 
-`signoff sim signoff/tiles.toml rppd --samples 40` applies the PDK's mismatch models with fixed seeds at tt. The error sigma is 0.391 points for `rppd_s` (-0.960 % to +0.581 %) and 0.205 points for `rppd_l` (-0.487 % to +0.287 %).
+`signoff sim signoff/tiles.toml rppd --samples 40`, run before the wiring was counted, applies the PDK's mismatch models with fixed seeds at tt. The error sigma is 0.391 points for `rppd_s` (-0.960 % to +0.581 %) and 0.205 points for `rppd_l` (-0.487 % to +0.287 %).
 
 ### Hand check
 
-Test `rppd-hand-11` runs `signoff sim signoff/tiles.toml rppd --corner tt` and compares both cells with a hand calculation of N (260 l / (w + 0.012 um) + 70 / w) ohm with w and l in um. The hand figures are 1103.80 ohm (-0.5588 %) for `rppd_s` and 4415.19 ohm (-0.5588 %) for `rppd_l`, and the bench printed 1103.8 ohm and 4415.2 ohm with the same errors. The check fails where a resistance differs by more than 0.1 % or an error by more than 0.1 points. A hand value that is doubled, that drops the end terms (6.3 % low) or that widens w by the subcircuit's 6 nm alone (0.3 % high) fails it (test `rppd-hand-8`). `tclsh benches/rppd_hand.tcl` prints the same comparison.
+Test `rppd-hand-11` runs `signoff sim signoff/tiles.toml rppd --corner tt --schematic` and compares both cells with a hand calculation of N (260 l / (w + 0.012 um) + 70 / w) ohm with w and l in um. The hand figures are 1103.80 ohm (-0.5588 %) for `rppd_s` and 4415.19 ohm (-0.5588 %) for `rppd_l`, and the bench printed 1103.8 ohm and 4415.2 ohm with the same errors on the schematic netlists. The extracted wiring is left out of this comparison because the hand formula does not hold it. The check fails where a resistance differs by more than 0.1 % or an error by more than 0.1 points. A hand value that is doubled, that drops the end terms (6.3 % low) or that widens w by the subcircuit's 6 nm alone (0.3 % high) fails it (test `rppd-hand-8`). `tclsh benches/rppd_hand.tcl` prints the same comparison.
 
 ## Sign-off status
 
