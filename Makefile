@@ -37,9 +37,14 @@ signoff: views
 	signoff run signoff/lna.toml
 
 MIRROR_CELLS := $(filter mirror_%,$(TILE_CELLS))
+RING_CELLS := $(filter ring_%,$(TILE_CELLS))
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 test: views
 	tclsh tests/all.tcl
+	status=0; for cell in $(RING_CELLS); do $(PYTHON_EXE) check/ring_centroid $(BUILD)/gds/$$cell.gds || status=1; done; exit $$status
+	status=0; for cell in $(MIRROR_CELLS); do $(PYTHON_EXE) check/ring_centroid $(BUILD)/gds/$$cell.gds --groups IN OUT || status=1; done; exit $$status
 	tclsh benches/mirror_hand.tcl
 	tclsh benches/mirror_wiring.tcl $(MIRROR_CELLS)
 	@mkdir -p $(BUILD)/log

@@ -115,6 +115,68 @@ The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigm
 
 Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check must report `mirror_l` in disagreement under each. One flips the sign of `ratio_error_l`. The other feeds `mirror_l` 0.2 mA per reference unit and doubles the normalisation with it. The `mirror_l_ratio` row passes at every corner under both, which is why the hand check has to catch them.
 
+## Ring and centroid check
+
+`check/ring_centroid` is the project's own layout check of guard rings and common centroids. It reads a tile's GDS as Magic writes it to `build/gds/CELL.gds`, with the PCells kept as subcells, and takes every layer number from the PDK's KLayout layer table (`sg13g2.lyp`). It runs in `$PYTHON_EXE`, which must provide the klayout module, and `make test` runs it on every ring and mirror cell.
+
+```
+check/ring_centroid build/gds/ring_s.gds
+check/ring_centroid build/gds/mirror_s.gds --groups IN OUT
+```
+
+The ring part always runs, and the centroid part runs when two nets are named. Each part prints one line that begins with `ring pass`, `ring FAIL`, `centroid pass` or `centroid FAIL`.
+
+| exit status | meaning |
+|---|---|
+| 0 | every part passed |
+| 1 | a part failed |
+| 2 | the check could not run: a missing file, a file that does not begin with a GDS header record or that klayout cannot read, no PDK layer table, no klayout module, a missing label or a label on no metal, a device without exactly one collector pin or without an emitter window, bad arguments, or any other exception |
+
+A device is every instance of a non-empty leaf cell below the top cell. The tiles paint only in the top cell and `tiles::pcell::build` places every SG13_dev PCell (npn13G2, rppd, cmim) as a subcell of its own, so the devices are found without knowing their kind.
+
+### Ring closure
+
+A substrate tie is Activ and pSD under Metal1, outside NWell. The tie is merged so that shapes meeting only at a corner stay apart, and only tie polygons that hold at least one contact are kept. Each hole of such a polygon is a loop, and the part passes when the opening of one loop holds the extent of every device. The npn13G2 PCell draws its own ring of Activ and pSD without Metal1 or contacts, so these rings never count, even where the rings of neighbouring units overlap in a mirror row or a Metal1 strap crosses them. A layout with no device fails.
+
+### Centroid symmetry
+
+Metal1 to TopMetal2 and the vias between them are traced over the whole hierarchy, and nets are named by the labels on the metals' text purpose (8/25, 10/25 and so on) in the top cell. Each device goes to the net at its collector pin, which is the Metal1 pin shape (8/2) that holds the PCell's C text. The devices whose collector is on the first named net form one group, those on the second net the other, and the rest are dummies. For the mirror the nets are IN and OUT, and for the differential pair they are C1 and C2.
+
+A group's centroid is the centroid of its devices' emitter windows (EmWind), weighted by area and computed exactly from the polygon edges. The emitter windows are used instead of the PCell extent because the current flows there. The weighting also keeps groups of unequal emitter count comparable, where the extent would count an Nx 2 unit no more than an Nx 1 unit. The part passes when the two centroids differ by less than 5 nm (one grid step) in x and in y, so a centroid exactly one step off fails. An empty group and two names on one net fail.
+
+| cell | devices | reference (IN) centroid | output (OUT) centroid | difference |
+|---|---|---|---|---|
+| `mirror_s` | 2 IN, 2 OUT, 2 dummies | 15.7500 um | 15.7500 um | 0.0 nm |
+| `mirror_l` | 2 IN, 8 OUT, 2 dummies | 34.6500 um | 34.6500 um | 0.0 nm |
+| `mirror_nx5` | 2 IN, 2 OUT, 2 dummies | 37.9500 um | 37.9500 um | 0.0 nm |
+| `mirror_nx10` | 2 IN, 2 OUT, 2 dummies | 65.7000 um | 65.7000 um | 0.0 nm |
+
+The centroids are x positions at y = 0. They were printed by `check/ring_centroid build/gds/CELL.gds --groups IN OUT` in `make test`, where the five ring cells and the four mirror cells also pass the ring part.
+
+### Tests
+
+`tests/ring_centroid.test` runs the check on the built cells and on copies changed by `tests/cases/edit_gds.py`, and on small layouts from `tests/cases/centroid_layout.py`, whose stand-in transistors have emitter windows, an outline and a collector pin like the PCell's. The planted bug `tests/faults/ring_removed.patch` leaves out the ring shapes in a copy of the project, and the copy's `ring_s` is built there by the Makefile's rule. Each case asserts the exit status and the verdict of each part.
+
+| case | verdict |
+|---|---|
+| all nine ring and mirror cells, mirror groups in either order | pass |
+| `ring_s` built with the ring left out | ring fails |
+| a 5 nm gap across the ring of `ring_s` or `mirror_s`, and a ring joined only at a corner | ring fails |
+| a 5 nm notch half way across the ring, NWell inside the opening | pass |
+| a ring without contacts, Metal1 or pSD, or with NWell across it | ring fails |
+| leaf cells with no transistor features inside the ring, and one of them outside | pass, and ring fails |
+| a reference unit of `mirror_s` moved 10 nm left, right, up or down (centroid 5 nm off) | centroid fails |
+| an output unit of `mirror_s` moved 10 nm, and 5 nm either way (centroid 2.5 nm off) | centroid fails, and passes |
+| Nx 2 and Nx 1 against Nx 1 on a common centroid, in either order | pass |
+| the same with the Nx 1 unit 5 nm off in x either way or in y either way, and 4 nm off in y | centroid fails, and passes |
+| the Nx 1 unit 2.5 nm from the unweighted mean of the other group | centroid fails |
+| a group with no device, IN shorted to OUT by a Via1 cut | centroid fails |
+| a missing file, a text file, GDS in text form, an empty file, a truncated GDS | error |
+| no labels, a missing net name, a label on no metal, one name twice, a device without a collector pin | error |
+| bad arguments, a wrong kit (`nokit`), Python without the klayout module | error |
+
+The ring part asks for one contact on the loop only, because the contact pitch along the ring is the PDK's LU.d1 rule and is left to DRC. A guard ring built from tap PCells would have its own cells counted as devices and would fail, so rings must be painted in the top cell as `tiles::ring::shapes` does.
+
 ## Sign-off status
 
 All nine cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
