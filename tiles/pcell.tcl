@@ -4,18 +4,23 @@ namespace eval tiles::pcell {
 
     # fixed part of every placement script; devices, paths and names come before it
     variable body {
+# klayout ends with status 0 and prints nothing on sys.exit with a message
+def refuse(message):
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 if pya.Library.library_by_name(library) is None:
-    sys.exit("no PCell library " + library)
+    refuse("no PCell library " + library)
 top = layout.create_cell(name + "_devices")
 
 variants = []
 for cell_name, params, quarter, x, y in devices:
     variant = layout.create_cell(cell_name, library, params)
     if variant is None:
-        sys.exit("PCell %s refused %s" % (cell_name, params))
+        refuse("PCell %s refused %s" % (cell_name, params))
     variants.append((variant.cell_index(), pya.Trans(quarter, False, x, y)))
     top.insert(pya.CellInstArray(variant.cell_index(), variants[-1][1]))
 
@@ -51,7 +56,7 @@ with open(pins_path, "w") as out:
                 pin = shape.bbox()
                 named = [string for string, point in labels if pin.contains(point)]
                 if len(named) != 1:
-                    sys.exit("pin box %s on %s holds %d labels" % (pin, spec, len(named)))
+                    refuse("pin box %s on %s holds %d labels" % (pin, spec, len(named)))
                 placed = pin.transformed(trans)
                 out.write("device %d pin %s layer %s box {%.3f %.3f %.3f %.3f}\n" % (number, named[0], magic, placed.left * 0.001, placed.bottom * 0.001, placed.right * 0.001, placed.top * 0.001))
 
@@ -79,10 +84,13 @@ proc tiles::pcell::python_value {value} {
     return "\"[string map {\\ \\\\ \" \\\"} $value]\""
 }
 
-proc tiles::pcell::script {name devices gds pins} {
+proc tiles::pcell::script {name devices gds pins {named_pins 1}} {
     variable library
     variable pin_layers
     variable body
+    if {$named_pins ni {0 1}} {
+        error "named pins switch '$named_pins' is neither 0 nor 1"
+    }
 
     set entries {}
     foreach device $devices {
@@ -95,8 +103,9 @@ proc tiles::pcell::script {name devices gds pins} {
         set quarter [expr {[dict get $device rotation] / 90}]
         lappend entries "    (\"[dict get $device cell]\", {[join $pairs {, }]}, $quarter, $x, $y),"
     }
+    # a PCell whose pin boxes carry no labels is listed by its outline alone
     set map {}
-    foreach {spec magic} $pin_layers {
+    foreach {spec magic} [expr {$named_pins ? $pin_layers : {}}] {
         lappend map "\"$spec\": \"$magic\""
     }
 
@@ -108,7 +117,7 @@ proc tiles::pcell::script {name devices gds pins} {
     return "[join $lines \n]\n$body"
 }
 
-proc tiles::pcell::build {name devices folder} {
+proc tiles::pcell::build {name devices folder {named_pins 1}} {
     if {![llength $devices]} {
         error "tile $name places no PCell"
     }
@@ -122,7 +131,7 @@ proc tiles::pcell::build {name devices folder} {
     file delete -force $gds $pins
 
     set channel [open $script w]
-    puts -nonewline $channel [script $name $devices $gds $pins]
+    puts -nonewline $channel [script $name $devices $gds $pins $named_pins]
     close $channel
 
     # the kit's PCell library writes its preprocessed modules to the temporary folder under fixed

@@ -101,15 +101,9 @@ proc tiles::rppd::plan {arguments} {
 }
 
 proc tiles::rppd::draw {cell plan folder} {
-    # the rppd PCell draws its Metal1 pin boxes without labels, which the pin list refuses, so the
-    # list is written without pins and the heads come from the plan, checked through each outline
-    set saved $tiles::pcell::pin_layers
-    set tiles::pcell::pin_layers {}
-    try {
-        set devices [tiles::pcell::build $cell [dict get $plan devices] $folder]
-    } finally {
-        set tiles::pcell::pin_layers $saved
-    }
+    # the rppd PCell draws its Metal1 pin boxes without labels, so the heads come from the plan,
+    # checked through each outline
+    set devices [tiles::pcell::build $cell [dict get $plan devices] $folder 0]
     set number 0
     foreach outline [dict get $plan outlines] {
         tiles::check_box "$cell segment $number" $outline [dict get $devices pins $number bbox]
