@@ -3,7 +3,7 @@ Design review
 
 Each row below is a fault found in the LNA plan before any design work, shown with a failing case, together with the fix taken into the plan and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
 
-Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row. Rows 17 to 21 come from a third review of the revised plan, whose figures are that review's own runs and are not repeated here. Rows T0 to T6 are faults of the landed tiles, found by rendering, rebuilding and simulating them. The figures of T0 to T5 before the repair are that review's, and every figure after the repair names the run that made it.
+Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row. Rows 17 to 21 come from a third review of the revised plan, whose figures are that review's own runs and are not repeated here. Rows T0 to T6 are faults of the landed tiles, found by rendering, rebuilding and simulating them, and row T7 was found while the rppd tile was placed. The figures of T0 to T5 before the repair are that review's, and every figure after the repair names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,14 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - ``signoff sim signoff/tiles.toml mirror --samples 40`` in ``make test`` (8.46 % for ``mirror_s`` and 7.07 % for ``mirror_l``)
      - closed
    * - T6
-     - The PDK's npn13G2 mismatch model draws one area factor per instance with a 10 % sigma whatever the emitter count. The same 40-sample run gives 10.4 % for ``mirror_nx5`` and 12.0 % for ``mirror_nx10``, no better than 8.46 % for ``mirror_s``. A QR made larger in emitters, as the plan's bias network intends, therefore does not lower the simulated sigma of Q1's current.
+     - The PDK's npn13G2 mismatch model draws one area factor per instance with a 10 % sigma whatever the emitter count. The same 40-sample run gives 10.4 % for ``mirror_nx5`` and 12.0 % for ``mirror_nx10``, no better than 8.46 % for ``mirror_s``. A QR made larger in emitters, as the plan's bias network intends, therefore does not lower the simulated sigma of Q1's current. The pair bench's 30-sample run shows the same (``pair_l`` at Nx 4 reads 3.21 mV of offset sigma against 2.48 mV for ``pair_s`` at Nx 1, both with two instances per side).
      - misses a row in simulation
      - The datasheet states it. The bias network must meet its 4 % sigma by the number of QR and Q1 instances, not by their emitter count.
      - ``bias`` bench's mismatch run
      - open
+   * - T7
+     - The PCell writer stopped its KLayout script with ``sys.exit(message)`` on a refused PCell, a missing library or an unlabelled pin box. KLayout then ends with status 0 and prints nothing, so the build failed only as "klayout wrote no GDS" without the reason, and the rppd PCell, whose pin boxes carry no labels, could not be placed.
+     - a fault was reported without its cause
+     - The script writes the reason to standard error and ends with status 1. A PCell without pin labels is placed through an argument of ``tiles::pcell::build`` that lists it by its outline alone.
+     - tests ``pcell-1`` (a refused PCell's reason reaches the error) and ``pcell-2`` (the rppd PCell with and without a named pin list)
+     - closed
