@@ -4,6 +4,7 @@ export OMP_NUM_THREADS := 1
 
 BUILD := build
 TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10
+TILE_CELLS += cmim_s cmim_l
 TILE_SOURCES := $(wildcard tiles/*.tcl)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
