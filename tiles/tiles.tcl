@@ -4,7 +4,7 @@ namespace eval tiles {
     # the SG13_dev npn13G2 PCell grows towards +x by this much per extra emitter
     variable npn_emitter_step 1.85
     variable npn_box_nx1 {-3.35 -3.33 3.35 3.78}
-    variable layers {metal1 metal2 metal3 metal4 metal5 metal6 metal7 via1 via2 via3 via4 psc psd}
+    variable layers {metal1 metal2 metal3 metal4 metal5 metal6 metal7 via1 via2 via3 via4 via5 psc psd}
 }
 
 proc tiles::on_grid {value} {
@@ -157,3 +157,4 @@ source [file join $tiles::root ring.tcl]
 source [file join $tiles::root mirror.tcl]
 source [file join $tiles::root pair.tcl]
 source [file join $tiles::root rppd.tcl]
+source [file join $tiles::root cmim.tcl]
