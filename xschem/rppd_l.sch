@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {written by xschem/rppd_sch.tcl} -120 -220 0 0 0.3 0.3 {}
+T {written by xschem/rppd_schematic.tcl} -120 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RD1
 w=2e-6
 l=4e-6

@@ -1,4 +1,4 @@
-# writes xschem/rppd_s.sch and xschem/rppd_l.sch: tclsh xschem/rppd_sch.tcl
+# writes xschem/rppd_s.sch and xschem/rppd_l.sch: tclsh xschem/rppd_schematic.tcl
 
 proc resistor {name x p m} {
     return [list "C {sg13g2_pr/rppd.sym} $x 0 0 0 {name=$name\nw=2e-6\nl=4e-6\nmodel=rppd\nbody=SUB\nspiceprefix=X\nb=0\nm=1}" \
@@ -8,7 +8,7 @@ proc resistor {name x p m} {
 
 proc schematic {count} {
     set lines [list {v {xschem version=3.4.5 file_version=1.2}} {G {}} {K {}} {V {}} {S {}} {E {}} \
-        "T {written by xschem/rppd_sch.tcl} -120 -220 0 0 0.3 0.3 {}"]
+        "T {written by xschem/rppd_schematic.tcl} -120 -220 0 0 0.3 0.3 {}"]
 
     # dummies at both ends with both terminals on SUB, the active chain from A to B between them
     set nets [list A]

@@ -204,6 +204,59 @@ Both cells are extracted with parasitics "rc", so the rows count the resistance 
 
 Test `rppd-hand-11` runs `signoff sim signoff/tiles.toml rppd --corner tt --schematic` and compares both cells with a hand calculation of N (260 l / (w + 0.012 um) + 70 / w) ohm with w and l in um. The hand figures are 1103.80 ohm (-0.5588 %) for `rppd_s` and 4415.19 ohm (-0.5588 %) for `rppd_l`, and the bench printed 1103.8 ohm and 4415.2 ohm with the same errors on the schematic netlists. The extracted wiring is left out of this comparison because the hand formula does not hold it. The check fails where a resistance differs by more than 0.1 % or an error by more than 0.1 points. A hand value that is doubled, that drops the end terms (6.3 % low) or that widens w by the subcircuit's 6 nm alone (0.3 % high) fails it (test `rppd-hand-8`). `tclsh benches/rppd_hand.tcl` prints the same comparison.
 
+## MIM capacitor array
+
+The array is a grid of cap_cmim units placed as SG13_dev `cmim` PCells, with the active units in the middle and a ring of dummy units, one unit wide, around them. Every unit has the same size and the same spacing to its neighbours, so each active unit sees the same surroundings. The PCell draws the MIM, its Metal5 bottom plate 0.6 um larger on every side, and a TopMetal1 top plate over an array of Vmim cuts. It places no pin shapes.
+
+The top plates of neighbouring active units are joined by 2 um TopMetal1 straps across each gap, and together they form PLUS. Every bottom plate belongs to MINUS. The Metal5 plates are joined by a frame around the array and by a square in every crossing of the gaps, away from the straps. Metal5 beside a top plate's edge adds to the extracted capacitance between the plates, and a full Metal5 sheet under the gaps gave 14.2 fF against 11.2 fF in a trial 2 x 2 array of 11.55 um units at 2 um spacing. Each dummy has both plates on MINUS. Its top plate reaches the frame through a 2.2 um TopMetal1 tab across its outer edge and a TopVia1 array 0.3 um beyond the MIM. The schematics hold every unit, the dummies with both plates on MINUS, so LVS compares the dummies too and they add nothing between the ports.
+
+The tile has no substrate tie and no SUB port. cap_cmim has two terminals and nothing of the array lies in the substrate, so a tie would hold no device and only add area. The plates still see the substrate through the layers below them. The extracted netlists carry that capacitance to an untied substrate node, which `signoff` ties to ground in simulation, and the level above must count it on the nets it connects to the ports. Most of it is on MINUS (see the table under Capacitance).
+
+| parameter | range |
+|---|---|
+| active rows and columns | 1 to 10 each |
+| unit w (x) and l (y) | 2.4 um to 1000 um on the 5 nm grid, at most 8 pF (5333 um2) per unit |
+| unit spacing, MIM to MIM | 1.76 um to 20 um on the 5 nm grid |
+| MIM of the whole array, dummies included | at most 174800 um2 |
+
+A side under 2.4 um holds one column of Vmim cuts, and the PCell's top plate is then 1.26 um wide, under TM1.a. The 8 pF limit is the PCell's own, and the area limit is MIM.gR, which the sign-off deck runs on every layout. The PCell centres its cut array on the 5 nm grid, so its top plate can stand up to 0.06 um out of the MIM. The least spacing keeps 1.64 um (TM1.b) between neighbouring top plates in that case. The procedure refuses anything outside these ranges, and the build refuses a PCell whose outline differs from the plan.
+
+| cell | active units | unit | spacing | drawn nominal | cell size |
+|---|---|---|---|---|---|
+| `cmim_s` | 2 x 2 | 20 um x 20 um | 3 um | 2.4 pF | 93.6 um x 93.6 um |
+| `cmim_l` | 4 x 4 | 20 um x 20 um | 3 um | 9.6 pF | 139.6 um x 139.6 um |
+
+| port | layer | net |
+|---|---|---|
+| PLUS | TopMetal1 | top plates of the active units, labelled on the first active plate |
+| MINUS | Metal5 | bottom plates of every unit and both plates of the dummies, labelled on the frame |
+
+The dummy ring closes PLUS in on TopMetal1, so the level above reaches PLUS from TopMetal2 through TopVia2 onto any active plate. A trial copy of `cmim_s` with a TopVia2 array and a TopMetal2 pad on one active plate passed DRC and LVS. MINUS can be reached on Metal5 anywhere on the frame.
+
+### Unit size
+
+The unit is 20 um x 20 um (600 fF drawn). The bypass capacitors that give Lc and VB2 an AC ground at 5 GHz need a few pF, and `cmim_s` gives 2.4 pF (13 ohm at 5 GHz) and `cmim_l` 9.6 pF (3.3 ohm). The kit's model adds a fixed 40 aF/um of perimeter to the area term, and the extraction adds the fringe and coupling of the plate edges, so both shares fall as the unit grows. They must stay under about 2 % at slow_hot, where the area term alone reads +10 %. At 20 um they add about 1 %. Trial layouts of 11.55 um units (200 fF, the size of the bank's C0) in 2 x 2 and 4 x 4 arrays at 4 um spacing carried 8.2 fF and 28.9 fF between the plates and read +11.98 % and +11.85 % at slow_hot with the same bench, at the edge of the row. These trial cells were built and simulated outside the project's cell list and are not signed off.
+
+The tuning bank's fixed C0 (near 200 fF) and its three branches (very roughly 50 fF to 120 fF) are set by the bank search to the centres of the band windows, so they are not multiples of one unit. Each is drawn as one active unit of its own w and l (one row and one column) in its own dummy ring. For sides of about 5.8 um to 11.5 um the model's perimeter term alone is 1.8 % to 0.9 %, and the bank's bench measures the result.
+
+### Capacitance
+
+The `cmim` bench drives PLUS of each cell with 1 V of AC at 1 MHz and holds MINUS at 0 V through a source whose current it reads, so the capacitance of either plate to the substrate stays out of the figure and the 55 mohm series term of the model does not matter. It prints the capacitance and its error against the drawn area times 1.5 fF/um2 (2.4 pF and 9.6 pF), on the extracted netlists at the three corners. The figures are from `signoff sim signoff/tiles.toml cmim --corner tt`, `--corner slow_hot` and `--corner fast_cold`, and `signoff run signoff/tiles.toml` gave the same values.
+
+| cell | row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| `cmim_s` | `cmim_s_cap` | within 12 % | +1.018 % (2.4244 pF) | +11.042 % (2.6650 pF) | -8.991 % (2.1842 pF) |
+| `cmim_l` | `cmim_l_cap` | within 12 % | +0.926 % (9.6889 pF) | +10.950 % (10.651 pF) | -9.083 % (8.7280 pF) |
+
+Each figure is the sum of the area corner (0 %, +10 % and -10 %), the model's perimeter term (+0.533 % for a 20 um unit at every corner) and the extracted capacitance between the plates, plus a few hundredths of a percent from the model's temperature coefficient at 85 C and 0 C. The extracted capacitances below are from the pex netlists of `signoff run signoff/tiles.toml`. The difference between the bench on the extracted and on the schematic netlists at tt equals the plate-to-plate term within the printed digits, so the substrate terms are left out.
+
+| cell | PLUS to MINUS | MINUS to substrate | PLUS to substrate |
+|---|---|---|---|
+| `cmim_s` | 11.6 fF (0.485 %) | 86.6 fF | 3.2 fF |
+| `cmim_l` | 37.7 fF (0.392 %) | 176.5 fF | 15.0 fF |
+
+The test `cmim-hand-12` runs `signoff sim signoff/tiles.toml cmim --schematic --corner tt` and compares each cell's figure with the hand figure N (w l 1.5 fF/um2 + 2 (w + l) 40 aF/um) against N w l 1.5 fF/um2, which is +0.5333 % for both cells. The bench reads +0.5333 % for both. The test fails beyond 0.01 percentage points, far inside a doubled capacitance (+101 %), a current read with the wrong sign (-201 %) and active units shorted to MINUS (-100 %).
+
 ## Ring and centroid check
 
 `check/ring_centroid` is the project's own layout check of guard rings and common centroids. It reads a tile's GDS as Magic writes it to `build/gds/CELL.gds`, with the PCells kept as subcells, and takes every layer number from the PDK's KLayout layer table (`sg13g2.lyp`). It runs in `$PYTHON_EXE`, which must provide the klayout module, and `make test` runs it on every ring and mirror cell.
@@ -266,59 +319,6 @@ The centroids are x positions at y = 0. They were printed by `check/ring_centroi
 
 The ring part asks for one contact on the loop only, because the contact pitch along the ring is the PDK's LU.d1 rule and is left to DRC. A guard ring built from tap PCells would have its own cells counted as devices and would fail, so rings must be painted in the top cell as `tiles::ring::shapes` does.
 
-## MIM capacitor array
-
-The array is a grid of cap_cmim units placed as SG13_dev `cmim` PCells, with the active units in the middle and a ring of dummy units, one unit wide, around them. Every unit has the same size and the same spacing to its neighbours, so each active unit sees the same surroundings. The PCell draws the MIM, its Metal5 bottom plate 0.6 um larger on every side, and a TopMetal1 top plate over an array of Vmim cuts. It places no pin shapes.
-
-The top plates of neighbouring active units are joined by 2 um TopMetal1 straps across each gap, and together they form PLUS. Every bottom plate belongs to MINUS. The Metal5 plates are joined by a frame around the array and by a square in every crossing of the gaps, away from the straps. Metal5 beside a top plate's edge adds to the extracted capacitance between the plates, and a full Metal5 sheet under the gaps gave 14.2 fF against 11.2 fF in a trial 2 x 2 array of 11.55 um units at 2 um spacing. Each dummy has both plates on MINUS. Its top plate reaches the frame through a 2.2 um TopMetal1 tab across its outer edge and a TopVia1 array 0.3 um beyond the MIM. The schematics hold every unit, the dummies with both plates on MINUS, so LVS compares the dummies too and they add nothing between the ports.
-
-The tile has no substrate tie and no SUB port. cap_cmim has two terminals and nothing of the array lies in the substrate, so a tie would hold no device and only add area. The plates still see the substrate through the layers below them. The extracted netlists carry that capacitance to an untied substrate node, which `signoff` ties to ground in simulation, and the level above must count it on the nets it connects to the ports. Most of it is on MINUS (see the table under Capacitance).
-
-| parameter | range |
-|---|---|
-| active rows and columns | 1 to 10 each |
-| unit w (x) and l (y) | 2.4 um to 1000 um on the 5 nm grid, at most 8 pF (5333 um2) per unit |
-| unit spacing, MIM to MIM | 1.76 um to 20 um on the 5 nm grid |
-| MIM of the whole array, dummies included | at most 174800 um2 |
-
-A side under 2.4 um holds one column of Vmim cuts, and the PCell's top plate is then 1.26 um wide, under TM1.a. The 8 pF limit is the PCell's own, and the area limit is MIM.gR, which the sign-off deck runs on every layout. The PCell centres its cut array on the 5 nm grid, so its top plate can stand up to 0.06 um out of the MIM. The least spacing keeps 1.64 um (TM1.b) between neighbouring top plates in that case. The procedure refuses anything outside these ranges, and the build refuses a PCell whose outline differs from the plan.
-
-| cell | active units | unit | spacing | drawn nominal | cell size |
-|---|---|---|---|---|---|
-| `cmim_s` | 2 x 2 | 20 um x 20 um | 3 um | 2.4 pF | 93.6 um x 93.6 um |
-| `cmim_l` | 4 x 4 | 20 um x 20 um | 3 um | 9.6 pF | 139.6 um x 139.6 um |
-
-| port | layer | net |
-|---|---|---|
-| PLUS | TopMetal1 | top plates of the active units, labelled on the first active plate |
-| MINUS | Metal5 | bottom plates of every unit and both plates of the dummies, labelled on the frame |
-
-The dummy ring closes PLUS in on TopMetal1, so the level above reaches PLUS from TopMetal2 through TopVia2 onto any active plate. A trial copy of `cmim_s` with a TopVia2 array and a TopMetal2 pad on one active plate passed DRC and LVS. MINUS can be reached on Metal5 anywhere on the frame.
-
-### Unit size
-
-The unit is 20 um x 20 um (600 fF drawn). The bypass capacitors that give Lc and VB2 an AC ground at 5 GHz need a few pF, and `cmim_s` gives 2.4 pF (13 ohm at 5 GHz) and `cmim_l` 9.6 pF (3.3 ohm). The kit's model adds a fixed 40 aF/um of perimeter to the area term, and the extraction adds the fringe and coupling of the plate edges, so both shares fall as the unit grows. They must stay under about 2 % at slow_hot, where the area term alone reads +10 %. At 20 um they add about 1 %. Trial layouts of 11.55 um units (200 fF, the size of the bank's C0) in 2 x 2 and 4 x 4 arrays at 4 um spacing carried 8.2 fF and 28.9 fF between the plates and read +11.98 % and +11.85 % at slow_hot with the same bench, at the edge of the row. These trial cells were built and simulated outside the project's cell list and are not signed off.
-
-The tuning bank's fixed C0 (near 200 fF) and its three branches (very roughly 50 fF to 120 fF) are set by the bank search to the centres of the band windows, so they are not multiples of one unit. Each is drawn as one active unit of its own w and l (one row and one column) in its own dummy ring. For sides of about 5.8 um to 11.5 um the model's perimeter term alone is 1.8 % to 0.9 %, and the bank's bench measures the result.
-
-### Capacitance
-
-The `cmim` bench drives PLUS of each cell with 1 V of AC at 1 MHz and holds MINUS at 0 V through a source whose current it reads, so the capacitance of either plate to the substrate stays out of the figure and the 55 mohm series term of the model does not matter. It prints the capacitance and its error against the drawn area times 1.5 fF/um2 (2.4 pF and 9.6 pF), on the extracted netlists at the three corners. The figures are from `signoff sim signoff/tiles.toml cmim --corner tt`, `--corner slow_hot` and `--corner fast_cold`, and `signoff run signoff/tiles.toml` gave the same values.
-
-| cell | row | limit | tt | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| `cmim_s` | `cmim_s_cap` | within 12 % | +1.018 % (2.4244 pF) | +11.042 % (2.6650 pF) | -8.991 % (2.1842 pF) |
-| `cmim_l` | `cmim_l_cap` | within 12 % | +0.926 % (9.6889 pF) | +10.950 % (10.651 pF) | -9.083 % (8.7280 pF) |
-
-Each figure is the sum of the area corner (0 %, +10 % and -10 %), the model's perimeter term (+0.533 % for a 20 um unit at every corner) and the extracted capacitance between the plates, plus a few hundredths of a percent from the model's temperature coefficient at 85 C and 0 C. The extracted capacitances below are from the pex netlists of `signoff run signoff/tiles.toml`. The difference between the bench on the extracted and on the schematic netlists at tt equals the plate-to-plate term within the printed digits, so the substrate terms are left out.
-
-| cell | PLUS to MINUS | MINUS to substrate | PLUS to substrate |
-|---|---|---|---|
-| `cmim_s` | 11.6 fF (0.485 %) | 86.6 fF | 3.2 fF |
-| `cmim_l` | 37.7 fF (0.392 %) | 176.5 fF | 15.0 fF |
-
-The test `cmim-hand-12` runs `signoff sim signoff/tiles.toml cmim --schematic --corner tt` and compares each cell's figure with the hand figure N (w l 1.5 fF/um2 + 2 (w + l) 40 aF/um) against N w l 1.5 fF/um2, which is +0.5333 % for both cells. The bench reads +0.5333 % for both. The test fails beyond 0.01 percentage points, far inside a doubled capacitance (+101 %), a current read with the wrong sign (-201 %) and active units shorted to MINUS (-100 %).
-
 ## Sign-off status
 
-All nine cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS with four ports each. The cmim and rppd rows of the locked limits have no tile yet and stand on `signoff/pending`.
+All seventeen cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd cells with three and the cmim cells with two. Every tiles row of the locked limits is met at the three corners. The spiral tile has no cell yet and stands on `signoff/pending`, with no row locked for it.
