@@ -5,8 +5,8 @@ export OMP_NUM_THREADS := 1
 BUILD := build
 TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10
 TILE_CELLS += pair_s pair_l pair_nx10 pair_long
-TILE_CELLS += rppd_s rppd_l
-TILE_CELLS += cmim_s cmim_l
+TILE_CELLS += rppd_s rppd_l rppd_min rppd_max
+TILE_CELLS += cmim_s cmim_l cmim_min cmim_max cmim_big
 TILE_SOURCES := $(wildcard tiles/*.tcl)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

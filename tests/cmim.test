@@ -306,3 +306,28 @@ test cmim-17 {labels: PLUS on an active plate, MINUS on the frame clear of every
     list $plus $plus_layer [inside $plus_box [tiles::cmim::plate_box $plan [tiles::cmim::unit_at $plan 1 1]] 0.5] \
         $minus $minus_layer [inside $minus_box [dict get $drawn frame] 0.5] $clear
 } {PLUS metal6 1 MINUS metal5 1 1}
+
+# the greatest MIM area cannot stand beside the other cells in one sign-off run (MIM.gR counts
+# their sum), so it is drawn here and checked in DRC on its own
+test cmim-18 {an array at the greatest MIM area has no DRC violation on its own} {
+    set folder [file join build test cmim_area]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $root
+    try {
+        exec env TILE_BUILD=$folder magic -dnull -noconsole \
+            -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+            tests/cases/cmim_area.tcl < /dev/null > [file join $folder magic.log] 2>@1
+        set config [file join $folder cmim_area.toml]
+        set channel [open $config w]
+        puts $channel "include = \"signoff/tiles.limits.toml\"\n\n\[library\]\ncells = \[\"cmim_area\"\]"
+        puts $channel "layout = \"$folder/{cell}.gds\"\nschematic = \"$folder/{cell}.spice\""
+        puts $channel "\n\[\[bench\]\]\nname = \"mirror\"\ndeck = \"benches/mirror.sp\""
+        close $channel
+        set output [exec signoff run $config --only drc 2>@1]
+    } finally {
+        cd $here
+    }
+    list [regexp {PASS +drc +1 of 1 items passed} $output] [regexp {SIGNOFF PARTIAL} $output]
+} {1 1}

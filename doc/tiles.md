@@ -176,6 +176,10 @@ The least w and l are the PDK's (the PCell silently widens or lengthens a smalle
 |---|---|---|---|---|---|---|---|
 | `rppd_s` | 2 | 2 um | 4 um | 1 um | 1 um | 1110 ohm | 15.46 um x 9.28 um |
 | `rppd_l` | 8 | 2 um | 4 um | 1 um | 1 um | 4440 ohm | 33.46 um x 9.28 um |
+| `rppd_min` | 1 (least) | 0.5 um (least) | 0.5 um (least) | 0.82 um (least) | 0.5 um (least) | 400 ohm | 6.60 um x 4.78 um |
+| `rppd_max` | 32 (greatest) | 10 um (greatest) | 100 um (greatest) | 10 um (greatest) | 10 um (greatest) | 83424 ohm | 692.46 um x 123.28 um |
+
+`rppd_min` and `rppd_max` are signed off to hold the extremes of the procedure's ranges in DRC, LVS and the ring check. They have no row and are not simulated.
 
 | port | layer | net |
 |---|---|---|
@@ -225,6 +229,11 @@ A side under 2.4 um holds one column of Vmim cuts, and the PCell's top plate is 
 |---|---|---|---|---|---|
 | `cmim_s` | 2 x 2 | 20 um x 20 um | 3 um | 2.4 pF | 93.6 um x 93.6 um |
 | `cmim_l` | 4 x 4 | 20 um x 20 um | 3 um | 9.6 pF | 139.6 um x 139.6 um |
+| `cmim_min` | 1 x 1 (least) | 2.4 um x 2.4 um (least) | 1.76 um (least) | 8.64 fF | 15.32 um x 15.32 um |
+| `cmim_max` | 10 x 10 (greatest) | 2.4 um x 2.4 um | 20 um (greatest) | 864 fF | 253.4 um x 253.4 um |
+| `cmim_big` | 1 x 1 | 73 um x 73 um (7.99 pF, near the greatest) | 1.76 um | 7.99 pF | 227.12 um x 227.12 um |
+
+`cmim_min`, `cmim_max` and `cmim_big` are signed off to hold the extremes of the procedure's ranges in DRC and LVS. They have no row and are not simulated. The greatest MIM area of a whole array (174800 um2) is not held by a signed-off cell, because the sign-off deck's MIM.gR counts the MIM of every cell in one run together. A trial run of a 10 x 10 array of 34.84 um units (174790 um2 with its dummies) beside `cmim_l` flagged both cells on their sum of 189190.9 um2. Test `cmim-18` therefore draws that array and runs `signoff run --only drc` on it alone, where it has no violation.
 
 | port | layer | net |
 |---|---|---|
@@ -321,4 +330,4 @@ The ring part asks for one contact on the loop only, because the contact pitch a
 
 ## Sign-off status
 
-All seventeen cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd cells with three and the cmim cells with two. Every tiles row of the locked limits is met at the three corners. The spiral tile has no cell yet and stands on `signoff/pending`, with no row locked for it.
+All twenty-two cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd cells with three and the cmim cells with two. The ring check passes on every cell with a guard ring, and the centroid check on every mirror and pair cell. Every tiles row of the locked limits is met at the three corners. The spiral tile has no cell yet and stands on `signoff/pending`, with no row locked for it.
