@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] mirror_hand.tcl]
+
 namespace eval cmim_hand {
     # cap_cmim in the kit's model library: area term at typical and a perimeter term that no corner moves
     variable area_density 1.5e-15
@@ -37,23 +39,7 @@ proc cmim_hand::hand {units w l} {
 }
 
 proc cmim_hand::figures {text names} {
-    set result [dict create]
-    foreach line [split $text \n] {
-        foreach {match name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*) ?= ?([^\s,]+)} $line] {
-            if {$name in $names} {
-                if {![finite $value]} {
-                    error "figure $name has the value '$value', which is not a number"
-                }
-                dict set result $name $value
-            }
-        }
-    }
-    foreach name $names {
-        if {![dict exists $result $name]} {
-            error "no figure $name in the simulator output"
-        }
-    }
-    return $result
+    return [mirror_hand::figures $text $names]
 }
 
 proc cmim_hand::disagreements {rows tolerance} {

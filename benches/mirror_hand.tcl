@@ -13,8 +13,12 @@ namespace eval mirror_hand {
 proc mirror_hand::figures {text names} {
     set result [dict create]
     foreach line [split $text \n] {
-        foreach {match name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*) ?= ?([-+0-9.eE]+)} $line] {
-            if {![string is double -strict $value]} {
+        foreach {match name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*) ?= ?([^\s,]+)} $line] {
+            if {$name ni $names} {
+                continue
+            }
+            # Tcl reads nan and inf as doubles
+            if {![string is double -strict $value] || $value != $value || abs($value) >= 1e300} {
                 error "figure $name has the value '$value', which is not a number"
             }
             dict set result $name $value

@@ -214,9 +214,24 @@ proc tiles::mirror::bus_wires {name port taps port_x layer width} {
 
 proc tiles::mirror::draw {cell plan folder {ring_width 1.0}} {
     set devices [tiles::pcell::build $cell [dict get $plan devices] $folder]
+    check_row $cell $plan $devices
     set wiring [wiring $plan [dict get $devices pins]]
-    set inner [dict get $wiring inner]
+    draw_row $cell $plan $devices $wiring $folder $ring_width
+}
 
+# every unit of a row must have the outline that the plan was made for
+proc tiles::mirror::check_row {cell plan devices} {
+    lassign [tiles::npn_box [dict get $plan nx]] left bottom right top
+    foreach index [indices [dict get $plan units]] {
+        set offset [expr {$index * [dict get $plan pitch]}]
+        tiles::check_box "$cell unit $index" [list [expr {$left + $offset}] $bottom [expr {$right + $offset}] $top] \
+            [dict get $devices pins $index bbox]
+    }
+}
+
+# the row of a mirror or a pair with its wiring, guard ring and labels
+proc tiles::mirror::draw_row {cell plan devices wiring folder ring_width} {
+    set inner [dict get $wiring inner]
     tiles::begin $cell
     tiles::place $cell $devices
     tiles::paint [dict get $wiring shapes]

@@ -155,28 +155,9 @@ proc tiles::pair::wiring {plan pins} {
 
 proc tiles::pair::draw {cell plan folder {ring_width 1.0}} {
     set devices [tiles::pcell::build $cell [dict get $plan devices] $folder]
-    foreach index [tiles::mirror::indices [dict get $plan units]] {
-        set expected [tiles::npn_box [dict get $plan nx]]
-        lassign $expected left bottom right top
-        set offset [expr {$index * [dict get $plan pitch]}]
-        set expected [list [expr {$left + $offset}] $bottom [expr {$right + $offset}] $top]
-        tiles::check_box "$cell unit $index" $expected [dict get $devices pins $index bbox]
-    }
+    tiles::mirror::check_row $cell $plan $devices
     set wiring [wiring $plan [dict get $devices pins]]
-    set inner [dict get $wiring inner]
-
-    tiles::begin $cell
-    tiles::place $cell $devices
-    tiles::paint [dict get $wiring shapes]
-    tiles::paint [tiles::ring::shapes $inner $ring_width]
-    foreach {name layer point} [dict get $wiring labels] {
-        tiles::label $name $layer {*}$point
-    }
-    tiles::label SUB metal1 {*}[tiles::ring::label_point $inner $ring_width]
-
-    set channel [open [file join $folder $cell.wiring] w]
-    puts $channel [list units [dict get $plan units] nx [dict get $plan nx] elements [dict get $wiring elements]]
-    close $channel
+    tiles::mirror::draw_row $cell $plan $devices $wiring $folder $ring_width
 }
 
 # input offset in volts that the emitter strap adds, with every active unit at the given emitter
