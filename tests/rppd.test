@@ -151,9 +151,9 @@ test rppd-7 {ring width limits} {
 } {refused 0.5 10 refused}
 
 test rppd-8 {w, l and spacing off the 5 nm grid are refused} {
-    list [refused {tiles::rppd::plan {-w 2.003}} "rppd segment w 2.003 is not on the 5 nm grid"] \
-        [refused {tiles::rppd::plan {-l 4.0001}} "rppd segment l 4.0001 is not on the 5 nm grid"] \
-        [refused {tiles::rppd::plan {-spacing 1.002}} "rppd spacing 1.002 is not on the 5 nm grid"] \
+    list [refused {tiles::rppd::plan {-w 2.003}} "rppd segment w 2.003 is off the 5 nm grid"] \
+        [refused {tiles::rppd::plan {-l 4.0001}} "rppd segment l 4.0001 is off the 5 nm grid"] \
+        [refused {tiles::rppd::plan {-spacing 1.002}} "rppd spacing 1.002 is off the 5 nm grid"] \
         [dict get [tiles::rppd::plan {-w 0.505 -l 0.505 -spacing 0.825}] w]
 } {refused refused refused 0.505}
 

@@ -284,3 +284,11 @@ test pcell-9 {a tile with no PCell is refused} {
 test pcell-10 {pin list with two boxes for one pin is refused} {
     refused {tiles::pcell::read_pins [file join $root tests cases repeated_pin.pins] 1} "*second box for pin C"
 } refused
+
+test grid-1 {a size on the grid is accepted, one a nanometre off, out of range or garbled is refused} {
+    list [tiles::grid_number "size" 2.005 0.5 10] \
+        [refused {tiles::grid_number "size" 2.006 0.5 10} "size 2.006 is off the 5 nm grid"] \
+        [refused {tiles::grid_number "size" 2.004 0.5 10} "size 2.004 is off the 5 nm grid"] \
+        [refused {tiles::grid_number "size" 10.005 0.5 10} "size 10.005 is outside*"] \
+        [refused {tiles::grid_number "size" 2,005 0.5 10} "size '2,005' is not a number"]
+} {2.005 refused refused refused refused}

@@ -43,13 +43,6 @@ proc tiles::cmim::plate {side} {
     return [list [tiles::on_grid $low] [tiles::on_grid [expr {$low + $count * $pitch}]]]
 }
 
-proc tiles::cmim::grid_value {what value} {
-    if {abs($value - [tiles::on_grid $value]) > 1e-6} {
-        error "$what $value is off the 5 nm grid"
-    }
-    return [tiles::on_grid $value]
-}
-
 proc tiles::cmim::plan {arguments} {
     variable side_range
     variable density
@@ -60,8 +53,8 @@ proc tiles::cmim::plan {arguments} {
     set options [tiles::options cmim $arguments {rows 2 columns 2 w 20 l 20 spacing 3}]
     set rows [tiles::integer "cmim rows" [dict get $options rows] {*}$count_range]
     set columns [tiles::integer "cmim columns" [dict get $options columns] {*}$count_range]
-    set w [grid_value "cmim w" [tiles::number "cmim w" [dict get $options w] {*}$side_range]]
-    set l [grid_value "cmim l" [tiles::number "cmim l" [dict get $options l] {*}$side_range]]
+    set w [tiles::on_grid [tiles::grid_number "cmim w" [dict get $options w] {*}$side_range]]
+    set l [tiles::on_grid [tiles::grid_number "cmim l" [dict get $options l] {*}$side_range]]
     set unit [expr {$w * $l * $density}]
     if {$unit > $largest} {
         error "cmim unit $w um x $l um is [format %.4f $unit] pF, over the PCell's $largest pF"
@@ -70,7 +63,7 @@ proc tiles::cmim::plan {arguments} {
     if {$mim > $total_area} {
         error "cmim array of [expr {$rows + 2}] x [expr {$columns + 2}] units of $w um x $l um holds [format %.1f $mim] um2 of MIM, over the $total_area um2 of MIM.gR"
     }
-    set spacing [grid_value "cmim spacing" [tiles::number "cmim spacing" [dict get $options spacing] {*}$spacing_range]]
+    set spacing [tiles::on_grid [tiles::grid_number "cmim spacing" [dict get $options spacing] {*}$spacing_range]]
 
     set pitch_x [expr {$w + $spacing}]
     set pitch_y [expr {$l + $spacing}]

@@ -12,14 +12,6 @@ namespace eval tiles::rppd {
     variable head_rows {0.13 0.43}
 }
 
-proc tiles::rppd::on_grid {what value} {
-    set steps [expr {$value / $tiles::grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "$what $value is not on the [expr {round($tiles::grid * 1000)}] nm grid"
-    }
-    return $value
-}
-
 proc tiles::rppd::micron {value} {
     return "[format %.3f $value]u"
 }
@@ -49,9 +41,9 @@ proc tiles::rppd::plan {arguments} {
     variable ring_gap
     set options [tiles::options rppd $arguments {segments 2 w 2 l 4 spacing 1 ring_width 1}]
     set count [tiles::integer "rppd segment count" [dict get $options segments] {*}$segment_range]
-    set w [on_grid "rppd segment w" [tiles::number "rppd segment w" [dict get $options w] {*}$width_range]]
-    set l [on_grid "rppd segment l" [tiles::number "rppd segment l" [dict get $options l] {*}$length_range]]
-    set spacing [on_grid "rppd spacing" [tiles::number "rppd spacing" [dict get $options spacing] {*}$spacing_range]]
+    set w [tiles::grid_number "rppd segment w" [dict get $options w] {*}$width_range]
+    set l [tiles::grid_number "rppd segment l" [dict get $options l] {*}$length_range]
+    set spacing [tiles::grid_number "rppd spacing" [dict get $options spacing] {*}$spacing_range]
     set ring_width [tiles::number "ring width" [dict get $options ring_width] {*}$tiles::ring::width_range]
     set pitch [expr {$w + $spacing}]
 

@@ -22,6 +22,16 @@ proc tiles::number {what value minimum maximum} {
     return $value
 }
 
+# a size that must already lie on the grid, where rounding would draw another size than asked for
+proc tiles::grid_number {what value minimum maximum} {
+    variable grid
+    number $what $value $minimum $maximum
+    if {abs($value - [on_grid $value]) > 1e-6} {
+        error "$what $value is off the [expr {round($grid * 1000)}] nm grid"
+    }
+    return $value
+}
+
 proc tiles::integer {what value minimum maximum} {
     if {![string is integer -strict $value]} {
         error "$what '$value' is not an integer"
