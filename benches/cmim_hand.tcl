@@ -12,9 +12,8 @@ namespace eval cmim_hand {
     variable command {signoff sim signoff/tiles.toml cmim --schematic --corner tt}
 }
 
-# Tcl reads nan and inf as doubles, and a NaN would agree with everything
 proc cmim_hand::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+    return [mirror_hand::finite $value]
 }
 
 proc cmim_hand::positive {what value} {
@@ -43,31 +42,11 @@ proc cmim_hand::figures {text names} {
 }
 
 proc cmim_hand::disagreements {rows tolerance} {
-    if {[dict size $rows] == 0} {
-        error "no cell to compare"
-    }
-    set result {}
-    dict for {cell row} $rows {
-        foreach name {hand bench} {
-            if {![dict exists $row $name]} {
-                error "$cell has no $name figure"
-            }
-            if {![finite [dict get $row $name]]} {
-                error "$cell: $name figure '[dict get $row $name]' is not a number"
-            }
-        }
-        if {abs([dict get $row bench] - [dict get $row hand]) > $tolerance} {
-            lappend result $cell
-        }
-    }
-    return $result
+    return [mirror_hand::disagreements $rows $tolerance]
 }
 
 proc cmim_hand::run {command} {
-    if {[catch {exec {*}$command 2>@1} output]} {
-        error "[lindex $command 0] failed: $output"
-    }
-    return $output
+    return [mirror_hand::run $command]
 }
 
 # hand figures against the bench on the schematic netlists at tt

@@ -17,8 +17,7 @@ proc mirror_hand::figures {text names} {
             if {$name ni $names} {
                 continue
             }
-            # Tcl reads nan and inf as doubles
-            if {![string is double -strict $value] || $value != $value || abs($value) >= 1e300} {
+            if {![finite $value]} {
                 error "figure $name has the value '$value', which is not a number"
             }
             dict set result $name $value
@@ -65,9 +64,14 @@ proc mirror_hand::terms {beta apparent early vbe vout reference output} {
         hand $hand]
 }
 
+# Tcl reads nan and inf as doubles, and a NaN would compare as neither near nor far
+proc mirror_hand::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
 proc mirror_hand::compare {hand bench tolerance} {
     foreach {name value} [list "hand figure" $hand "bench figure" $bench] {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "$name '$value' is not a number"
         }
     }
@@ -84,6 +88,9 @@ proc mirror_hand::disagreements {rows tolerance} {
         foreach name {hand bench} {
             if {![dict exists $row $name]} {
                 error "$cell has no $name figure"
+            }
+            if {![finite [dict get $row $name]]} {
+                error "$cell: $name figure '[dict get $row $name]' is not a number"
             }
         }
         if {![compare [dict get $row hand] [dict get $row bench] $tolerance]} {

@@ -108,8 +108,10 @@ test hand-21 {no cell, a missing figure or a garbled figure fails} {
     list [refused {mirror_hand::disagreements {} 0.1} "no cell to compare"] \
         [refused {mirror_hand::disagreements {mirror_l {hand 0.256}} 0.1} "mirror_l has no bench figure"] \
         [refused {mirror_hand::disagreements {mirror_s {bench 0.630}} 0.1} "mirror_s has no hand figure"] \
-        [refused {mirror_hand::disagreements {mirror_l {hand 0.256 bench x}} 0.1} "bench figure 'x' is not a number"]
-} {refused refused refused refused}
+        [refused {mirror_hand::disagreements {mirror_l {hand 0.256 bench x}} 0.1} "mirror_l: bench figure 'x' is not a number"] \
+        [refused {mirror_hand::disagreements {mirror_l {hand NaN bench 0.25}} 0.1} "mirror_l: hand figure 'NaN' is not a number"] \
+        [refused {mirror_hand::compare 0.6 inf 0.1} "bench figure 'inf' is not a number"]
+} {refused refused refused refused refused refused}
 
 test hand-22 {the self-heating switch reaches both units of the deck} {
     list [regexp -all {npn13G2 Nx=1 selft=0\n} [mirror_hand::unit_deck models 0]] \

@@ -11,14 +11,20 @@ namespace eval tiles::mirror {
     variable via_height 0.61
 }
 
-proc tiles::mirror::parse_order {order} {
+# units of a row of A, B and D letters with a dummy at each end, for a mirror or a pair
+proc tiles::mirror::row_units {what order} {
     if {![regexp {^[DAB]+$} $order]} {
-        error "mirror order '$order' holds a letter other than D, A and B"
+        error "$what order '$order' holds a letter other than D, A and B"
     }
     set units [split $order {}]
     if {[lindex $units 0] ne "D" || [lindex $units end] ne "D"} {
-        error "mirror order '$order' must start and end with a dummy"
+        error "$what order '$order' must start and end with a dummy"
     }
+    return $units
+}
+
+proc tiles::mirror::parse_order {order} {
+    set units [row_units mirror $order]
     if {"A" ni $units || "B" ni $units} {
         error "mirror order '$order' needs at least one reference (A) and one output (B) unit"
     }

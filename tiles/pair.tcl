@@ -1,23 +1,11 @@
+# the row, straps and buses are the mirror's; only the gap below the row is wider, because it
+# holds the Via1 box of each side B base strap
 namespace eval tiles::pair {
-    variable pitch_base 6.3
-    variable strap 0.6
-    variable bus 0.8
-    # the gap below the row holds the Via1 box of each side B base strap
     variable bus_gap 1.3
-    variable ring_gap 1.0
-    variable emitter_margin 0.5
-    variable via_lift 0.4
-    variable via_height 0.61
 }
 
 proc tiles::pair::parse_order {order} {
-    if {![regexp {^[DAB]+$} $order]} {
-        error "pair order '$order' holds a letter other than D, A and B"
-    }
-    set units [split $order {}]
-    if {[lindex $units 0] ne "D" || [lindex $units end] ne "D"} {
-        error "pair order '$order' must start and end with a dummy"
-    }
+    set units [tiles::mirror::row_units pair $order]
     set count_a [llength [lsearch -all $units A]]
     set count_b [llength [lsearch -all $units B]]
     if {$count_a == 0 || $count_a != $count_b} {
@@ -27,7 +15,7 @@ proc tiles::pair::parse_order {order} {
 }
 
 proc tiles::pair::plan {arguments} {
-    variable pitch_base
+    set pitch_base $tiles::mirror::pitch_base
     set options [tiles::options pair $arguments {order DABBAD nx 1}]
     set units [parse_order [dict get $options order]]
     set nx [tiles::integer "npn13G2 Nx" [dict get $options nx] 1 10]
@@ -50,13 +38,10 @@ proc tiles::pair::plan {arguments} {
 
 # side A is wired on Metal1 buses next to the row, side B on Metal2 buses outside them
 proc tiles::pair::wiring {plan pins} {
-    variable strap
-    variable bus
     variable bus_gap
-    variable ring_gap
-    variable emitter_margin
-    variable via_lift
-    variable via_height
+    foreach name {strap bus ring_gap emitter_margin via_lift via_height} {
+        set $name [set tiles::mirror::$name]
+    }
     set units [dict get $plan units]
     set shapes {}
     set elements {}
