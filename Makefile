@@ -14,7 +14,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all views layouts netlists own signoff test review lock clean
+LNA_SCHEMATICS := lna_core lna_test
+
+.PHONY: all views layouts netlists own signoff test procedure review lock clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -23,7 +25,7 @@ SPIRAL_CELLS := $(filter spiral_%,$(TILE_CELLS))
 
 views: layouts netlists own
 layouts: $(TILE_CELLS:%=$(BUILD)/gds/%.gds)
-netlists: $(TILE_CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(TILE_CELLS:%=$(BUILD)/netlist/%.spice) $(LNA_SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 own: $(SPIRAL_CELLS:%=$(BUILD)/own/%.spice)
 
 # magic cannot extract an inductor, so each spiral tile's netlist comes from the pi model
@@ -43,6 +45,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 		> $(abspath $(BUILD)/log/$*.xschem.log) 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+$(BUILD)/netlist/lna_test.spice: xschem/lna_core.sch xschem/lna_core.sym
 
 signoff: views
 	signoff run signoff/tiles.toml
@@ -73,7 +77,17 @@ test: views
 	grep 'tt mismatch' $(BUILD)/log/pair_mismatch.log
 	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair
 	tclsh benches/spiral_hand.tcl
+	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
 	$(MAKE) signoff
+
+# the sizing procedure, then the schematics written from its sizing and its checks on their netlist
+procedure:
+	@mkdir -p $(BUILD)/procedure
+	tclsh design/procedure.tcl > $(BUILD)/procedure/report.txt 2>&1 || { cat $(BUILD)/procedure/report.txt; exit 1; }
+	cat $(BUILD)/procedure/report.txt
+	tclsh xschem/lna_schematic.tcl design/sizing.tcl
+	$(MAKE) $(LNA_SCHEMATICS:%=$(BUILD)/netlist/%.spice)
+	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
 
 # shortest runs behind the design review rows, outside CI
 review:

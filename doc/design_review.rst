@@ -43,13 +43,13 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - With one code per band for every part, a 10 % cap_cmim shift at the few-ohm middle node of the pi network detunes S11 to about -8.8 dB at the best Cm, and to -7.5 dB to -9.8 dB at a capacitor corner in at least one band.
      - misses rows
      - Codes are chosen on the worst of the three corners, and the middle node is raised (Lc near 1.3 nH, X_eqv from the exact form of equation 3.31) until each band holds -10 dB over a Cm window of 10 % plus half an LSB on each side.
-     - the procedure's code search (S11 per band at three corners); ``sp`` rows ``s11_*``
+     - the procedure's code search (S11 per band at three corners); ``sp`` rows ``s11_*``. The sizing procedure (``make procedure``, doc/procedure.md) raises the middle node to 30 ohm to 40 ohm with L_c 1.3 nH, where S11 at 5.0 GHz with C_m held reads -15.7 dB at slow_hot and -14.0 dB at fast_cold. The bank and its codes are not built.
      - open
    * - 6
      - Each ohm of switch resistance at the middle node costs about 0.46 dB of NF. 10 um sg13_lv_nmos switches cost 1.2 dB at the 5.0 GHz code, and wider ones add off capacitance (about 63 fF at the 6.0 GHz code).
      - degrades margin
      - The switches are sized for at most 0.5 ohm of effective series resistance at the 5.0 GHz code, and their off capacitance is part of every code search.
-     - NF budget table of the procedure with a switch term; ``sp`` row ``nf_5g0``
+     - NF budget table of the procedure with a switch term; ``sp`` row ``nf_5g0``. ``make procedure`` step 8 puts the planned 0.5 ohm at 4.6 % of F - 1 (0.054 dB) at 5.0 GHz, because the middle node sits at 30 ohm to 40 ohm and not at a few ohms. The switches themselves are not drawn.
      - open
    * - 7
      - Doubling QR's emitters halves Q1's current, but the gain at match follows fT and drops only 2.2 dB to 3.1 dB, so a design with 15 dB or more keeps ``s21_5g0`` above 12 dB under the fault. The ``ic_error`` entry cannot be judged while that row fails on the clean design.
@@ -91,7 +91,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - The leads from ``lna_core`` to the spirals are extracted by Magic without series inductance. A lead 150 um long and 10 um wide on TopMetal2 (3 um thick) has about 0.11 nH by the straight-bar formula L = 2 l (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) nH with l in cm, which is more than the Le that R_in = 30 ohm needs (about 0.09 nH with gm 0.135 S and C_pi + Cex 0.4 pF). Sign-off would pass while the silicon is mismatched.
      - misses rows on silicon
      - Each RF lead's inductance, ground return included, is computed from its drawn length and width, added in series in the ``lna`` netlist and the benches, and included when Le, Lc, Lm and Lload are sized.
-     - the procedure's lead table and the ``lna`` netlist; checked so far by the hand calculation in this row
+     - the procedure's lead table and the ``lna`` netlist; checked so far by the hand calculation in this row. ``make procedure`` does not include the leads yet, because the route model and the floorplan are not built (``part:routes`` on ``signoff/pending``).
      - open
    * - 14
      - The locked corners pair ff with bcs and ss with wcs only, but the MOS threshold and the rppd sheet resistance vary independently. A reference whose MOS term moves it by 8 % gives about +2 % and -2 % at the locked corners but -16 % at ff with wcs and +20 % at ss with bcs.
@@ -103,7 +103,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - ngspice gives the source resistor its noise at the circuit temperature, not at 290 K. At 85 C a noise factor of 2.40 (3.80 dB) would read 1 + 1.40 x 290 / 358 = 2.13 (3.29 dB) and pass the 3.5 dB row. ``make review`` (deck ``source_noise_temperature``) shows the source noise of a 50 ohm divider rising from 6.437e-10 to 7.032e-10 V/sqrt(Hz) between 27 C and 85 C, as the square root of the absolute temperatures.
      - misses a row
      - Every NF, NFmin and C_A figure uses source noise at 290 K: F = 1 + (output noise without the source's share) / (gain x 4 k 290 K x Rs). One point at 85 C is checked against a hand calculation.
-     - ``sp`` bench and the procedure's NF check, with a hand calculation at 85 C
+     - ``sp`` bench and the procedure's NF check, with a hand calculation at 85 C. The procedure takes every NF, NFmin and C_A figure with a noiseless source and this formula; test ``procedure-22`` holds a 50 ohm shunt resistor at 85 C to the hand figure F = 1 + 358.15 / 290 (3.493 dB, where a source at the circuit temperature reads 3.010 dB), and step 7 of ``make procedure`` refers ngspice's own ``.sp`` noise figure from 300.15 K to 290 K and agrees with ``.noise`` within 0.02 dB. The ``sp`` bench is not written yet.
      - open
    * - 16
      - ngspice makes safe-operating checks only in its built-in models. The sg13_lv devices are PSP103 through OSDI and print no warning. ``make review`` (deck ``soa_osdi``) shows an sg13_lv_nmos at Vds 2.5 V and Vgs 2.0 V with no warning, while an npn13G2 at Vce 1.9 V gets one, so the ``soa`` count would read 0 for an sg13_lv device across the whole 1.65 V supply.

@@ -2,7 +2,7 @@
 
 jujube-tiles is a Tcl library of layout primitives (tiles) for the IHP SG13G2 process. Each tile is a Tcl procedure that draws a parameterised cell in Magic 8.3 with the PDK's tech file. Devices are placed as SG13_dev PCells by a KLayout script that the library writes and runs with `klayout -zz`, and Magic reads the result after `gds readonly true`. Magic then paints the taps, rings, contacts, wiring and port labels itself.
 
-The library is proved by one block, a 5 GHz cascode npn13G2 LNA with emitter degeneration, a pi input match, a 3-bit cap_cmim tuning bank and its own bias network, carried to extracted sign-off. The LNA is not built yet, so its configuration lists every row as open.
+The library is proved by one block, a 5 GHz cascode npn13G2 LNA with emitter degeneration, a pi input match, a 3-bit cap_cmim tuning bank and its own bias network, carried to extracted sign-off. The LNA is sized at schematic level (see Sizing below) but has no layout, bank or bias network yet, so its configuration lists every row as open.
 
 ## Set-up
 
@@ -18,6 +18,10 @@ The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`). The tools it ca
 ## Sign-off
 
 Sign-off is the command `signoff`, which is installed and tested on the machine (`signoff help`). The project needs it and never wraps or reimplements what it checks. `signoff run signoff/tiles.toml` judges the tiles and `signoff run signoff/lna.toml` the LNA. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`, which CI prints. The corners and limits are the locked copies `signoff/tiles.limits.toml` and `signoff/lna.limits.toml`, refreshed by `make lock`.
+
+## Sizing
+
+`make procedure` sizes the LNA by the noise-matched procedure of the reference thesis (Theoretical Analysis and Design Methodologies for Low Noise Amplifiers based on Tunable Matching Networks, section 3.3.2 and section 3.4). It simulates the kit devices and the spiral model with plain ngspice, writes the chosen values to `design/sizing.tcl`, writes the schematics `xschem/lna_core.sch` and `xschem/lna_test.sch` from them with `xschem/lna_schematic.tcl`, and runs its checks again on the xschem netlist of the test schematic. `make test` runs those checks on the committed schematic. The report of the procedure is `doc/procedure.md`.
 
 ## Tiles
 
@@ -38,11 +42,12 @@ The mirror ports are IN (reference collectors on Metal2, and through the diode l
 |---|---|
 | `tiles/` | Tcl library, loaded by `tiles/tiles.tcl` |
 | `cells/` | one Magic Tcl script per signed-off cell |
-| `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, and the symbols of the spiral series branches |
+| `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, and `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals) with their generator |
 | `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim and spiral benches and the mirror wiring calculation |
 | `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches) and the writer of the spiral cells' own netlists |
 | `check/` | the project's own layout checks in KLayout Python: ring closure and centroid symmetry (`check/ring_centroid`, on every tile with a closed ring), and the PDK's LU.b and wide-line spacing rules measured by own algorithms (`check/latchup_tie` and `check/wide_metal_space`, on every tile), all run by `make test` |
+| `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`) and the sizing it wrote (`sizing.tcl`) |
 | `design/review/` | shortest runs behind the design review rows (`make review`, outside CI) |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | tcltest suites; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` the planted patches |
-| `doc/` | datasheet and design review table |
+| `doc/` | datasheet, the sizing procedure's report and the design review table |
