@@ -294,7 +294,7 @@ proc circuit::amplifier {design} {
     lappend lines {*}[cmim_lines cex [dict get $design cex] b e]
     if {[dict exists $design lm]} {
         lappend lines {*}[spiral_lines lm [dict get $design lm] rfin 0]
-        lappend lines "rswitch rfin bank $switch_resistance"
+        lappend lines "rswitch rfin bank $switch_resistance[expr {[dict exists $design quiet_switch] ? { noisy=0} : {}}]"
         lappend lines {*}[cmim_lines cm [dict get $design cm] bank b]
         lappend lines {*}[spiral_lines lc [dict get $design lc] b nb]
     } else {

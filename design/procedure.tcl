@@ -666,6 +666,14 @@ proc procedure::step8 {design} {
         say [format "  %-12s F share %.4f (%4.1f %%), NF without it %.3f dB" $label $part [expr {100 * $part / $excess}] \
             [rf::db10 [expr {1 + $excess - $part}]]]
     }
+
+    # second simulation of one share: the switch term made noiseless in the procedure's own circuit
+    set quiet [dict merge [dict remove $design netlist] [dict create quiet_switch 1]]
+    lassign [noise_points [list $quiet] tt] noise
+    set without [rf::db10 [expr {1 + $excess - [dict get $budget "bank switch"]}]]
+    set gap [nf_check [dict get $noise nf] $without]
+    say [format "  check: NF with the switch term noiseless %.4f dB against %.4f dB from its share (%+.4f dB)" \
+        [dict get $noise nf] $without $gap]
     return [dict merge $design [dict create budget $budget]]
 }
 

@@ -79,52 +79,29 @@ proc rf::omega {frequency} {
     return [expr {2 * acos(-1) * $frequency}]
 }
 
-# Gaussian elimination with partial pivoting
 proc rf::solve {matrix vector} {
     set size [llength $vector]
     if {[llength $matrix] != $size} {
         error "a $size-element vector against [llength $matrix] rows"
     }
     set rows {}
+    set scale 0.0
     foreach row $matrix value $vector {
         if {[llength $row] != $size} {
             error "row '$row' does not have $size elements"
         }
-        lappend rows [concat $row [list $value]]
-    }
-    set scale 0.0
-    foreach row $rows {
-        foreach value [lrange $row 0 end-1] {
-            set scale [expr {max($scale, abs($value))}]
-        }
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
-                set pivot $row
+        foreach element [concat $row [list $value]] {
+            if {![string is double -strict $element] || $element != $element} {
+                error "row '$row' holds '$element', which is not a number"
             }
         }
-        if {abs([lindex $rows $pivot $column]) <= 1e-12 * $scale} {
-            error "the system is singular"
+        foreach element $row {
+            set scale [expr {max($scale, abs($element))}]
         }
-        set swap [lindex $rows $pivot]
-        lset rows $pivot [lindex $rows $column]
-        lset rows $column $swap
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
-            for {set k $column} {$k <= $size} {incr k} {
-                lset rows $row $k [expr {[lindex $rows $row $k] - $factor * [lindex $rows $column $k]}]
-            }
-        }
+        lappend rows [lmap element [concat $row [list $value]] {expr {double($element)}}]
     }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rows $row $size]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $rows $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $rows $row $row]}]
+    if {[catch {tiles::network::eliminate $rows [expr {1e-12 * $scale}]} result]} {
+        error "the system is singular"
     }
     return $result
 }

@@ -326,3 +326,9 @@ test procedure-33 {the output pick keeps S21 at its floor, refuses just under it
     list [dict get [procedure::pick_output [list $a $b $c] 15.0] name] [dict get [procedure::pick_output [list $c $b $a] 15.0] name] \
         [dict get [procedure::pick_output [list $c $a] 15.0] name] [refused {procedure::pick_output [list $b] 15.0} "*no output match*"]
 } -result {a a a refused}
+
+test procedure-34 {the linear solve, and a singular, short or garbled system} -body {
+    list [lmap v [rf::solve {{2 1} {1 3}} {3 5}] {format %.4f $v}] [refused {rf::solve {{1 2} {2 4}} {1 2}} "*singular*"] \
+        [refused {rf::solve {{1 2}} {1 2}} "*rows*"] [refused {rf::solve {{1 2} {3 x}} {1 2}} "*not a number*"] \
+        [refused {rf::solve {{0 0} {0 0}} {1 2}} "*singular*"]
+} -result {{0.8000 1.4000} refused refused refused refused}

@@ -77,6 +77,50 @@ proc tiles::network::resistors {elements sheet} {
 }
 
 # node voltages of a resistor network fed by currents into nodes, with the reference node at 0 V
+# gaussian elimination with partial pivoting on the rows of an augmented matrix; a pivot at or
+# under the threshold fails with its column
+proc tiles::network::eliminate {matrix threshold} {
+    set size [llength $matrix]
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $k]) <= $threshold} {
+            error "pivot $k is [lindex $matrix $pivot $k], at or under $threshold"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+        }
+        set head [lindex $matrix $k]
+        set diagonal [lindex $head $k]
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / $diagonal}]
+            if {$factor == 0} {
+                continue
+            }
+            set line [lindex $matrix $i]
+            for {set j $k} {$j <= $size} {incr j} {
+                lset line $j [expr {[lindex $line $j] - $factor * [lindex $head $j]}]
+            }
+            lset matrix $i $line
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $matrix $i $size]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
 proc tiles::network::solve {resistors currents reference} {
     set index [dict create $reference -1]
     set names {}
@@ -127,43 +171,11 @@ proc tiles::network::solve {resistors currents reference} {
         }
     }
 
-    # gaussian elimination with partial pivoting
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
+    if {[catch {eliminate $matrix 1e-12} voltages]} {
+        if {![regexp {^pivot (\d+) } $voltages -> k]} {
+            error $voltages
         }
-        if {abs([lindex $matrix $pivot $k]) < 1e-12} {
-            error "node [lindex $names $k] has no path to the reference node $reference"
-        }
-        if {$pivot != $k} {
-            set swap [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-        }
-        set head [lindex $matrix $k]
-        set diagonal [lindex $head $k]
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / $diagonal}]
-            if {$factor == 0} {
-                continue
-            }
-            set line [lindex $matrix $i]
-            for {set j $k} {$j <= $size} {incr j} {
-                lset line $j [expr {[lindex $line $j] - $factor * [lindex $head $j]}]
-            }
-            lset matrix $i $line
-        }
-    }
-    set voltages [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $size]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $voltages $j]}]
-        }
-        lset voltages $i [expr {$sum / [lindex $matrix $i $i]}]
+        error "node [lindex $names $k] has no path to the reference node $reference"
     }
 
     set result [dict create $reference 0.0]

@@ -1,0 +1,154 @@
+# LNA sizing procedure
+
+The LNA is sized by the noise-matched procedure of the reference thesis (Theoretical Analysis and Design Methodologies for Low Noise Amplifiers based on Tunable Matching Networks, section 3.3.2, steps 1 to 4, and section 3.4), with the kit's npn13G2, cap_cmim and rppd models and the project's spiral model. `make procedure` runs every step in `design/procedure.tcl`, writes the chosen values to `design/sizing.tcl`, writes `xschem/lna_core.sch`, `xschem/lna_core.sym` and `xschem/lna_test.sch` from them, and repeats steps 6 to 8 and the corner figures on the xschem netlist of `lna_test` (`design/verify.tcl`). Every figure in this document is from `make procedure` on the sources of the commit that added it. `make test` repeats the checks and the corner figures on the committed schematic and fails when they differ from `design/sizing.tcl` by more than 0.01 dB.
+
+Every simulation is plain ngspice 45 with the kit's `.spiceinit`, at tt and 27 C unless a corner is named. The bias is ideal in these benches: NB is a voltage source found by a DC sweep so that Q1 carries its design current at each corner, and VB2 is a source at VCC - 0.10 V. The bank is not drawn yet, so its switches stand in as the plan's 0.5 ohm on the RFIN side of C_m. The leads from `lna_core` to the spirals and the straps inside it are not included, because the route model does not exist yet (`part:routes` on `signoff/pending`).
+
+## Result
+
+| part | value | drawn as |
+|---|---|---|
+| Q1 | 50 emitters at 71.1 uA each, Ic 3.554 mA | 50 npn13G2 of Nx 1 |
+| Q2 | 50 emitters | 5 npn13G2 of Nx 10 |
+| L_e | 242.5 pH, Q 24.5 | inductor2, w 20 um, d 110.08 um |
+| Cex | 108.2 fF | cap_cmim 8.440 um x 8.440 um |
+| L_c | 1.300 nH, Q 36.4 | inductor3, w 18 um, d 158.62 um |
+| C_m | 382.7 fF | cap_cmim 15.920 um x 15.920 um |
+| L_m | 1.792 nH, Q 44.7 | inductor3, w 20 um, d 213.38 um |
+| L_load | 1.500 nH, Q 41.7 | inductor3, w 20 um, d 182.11 um |
+| damping | 149.7 ohm across L_load | rppd, w 2 um, l 0.885 um |
+| C_mo | 402.1 fF | cap_cmim 16.320 um x 16.320 um |
+| L_mo | 1.558 nH, Q 42.4 | inductor3, w 20 um, d 188.38 um |
+
+All spirals have 2.1 um between turns, and their Q is the spiral model's at 5 GHz.
+
+| corner | NF (dB) | NFmin (dB) | S21 (dB) | S11 (dB) | S22 (dB) |
+|---|---|---|---|---|---|
+| tt | 1.352 | 1.291 | 15.15 | -65.21 | -68.90 |
+| slow_hot | 1.801 | 1.751 | 13.67 | -15.69 | -16.36 |
+| fast_cold | 1.227 | 1.115 | 15.48 | -13.99 | -14.84 |
+
+These are the schematic figures at 5.0 GHz with C_m held at its tt value. NF takes the source at 290 K. The specification's rows hold after extraction with the bank and the bias network, so none of these figures meets a row yet.
+
+## Step 1: current density
+
+A unit npn13G2 (Nx 1) in common emitter at Q1's collector voltage in the cascode (0.62 V) is swept from 10 uA to 400 uA in 25 steps. At each current the chain correlation matrix is fitted as in step 2 and NFmin follows from it. NFmin is least at the sample of 73.75 uA (0.2960 dB), and a parabola through that sample and its neighbours in log Ic puts the least at 71.08 uA per emitter (1.128 mA/um2 of emitter, NFmin 0.2959 dB). fT is about 90 GHz there.
+
+The plan's budget gives Q1 3.5 mA. At this density that is 49.2 emitters, and the mirror needs five Q1 units for each QR unit, so Q1 has 50 units of Nx 1 and carries 3.554 mA. With the reference branch (Ic / 5), 0.15 mA of MOS reference and 0.05 mA of VB2 network, the supply estimate is 4.47 mA against the 6 mA row.
+
+## Step 2: the chain correlation matrix
+
+The noise figure at a source impedance Zs = R + jX comes from `.noise` with a noiseless source and a noiseless load, as F = 1 + (input-referred noise) / (4 k 290 K R). For four source impedances (50, 200, 100 + 100j and 50 - 50j ohm for Q1), (F - 1) R = C_A11 + |Zs|^2 C_A22 + 2 R Re(C_A12) + 2 X Im(C_A12) gives C_A normalised by 4 k 290 K, and equations 2.22 to 2.26 give Fmin, Rn and Yopt. The source is 10 pF in series with an inductor that takes up its reactance, because a farad-sized blocking capacitor puts an admittance of 3e10 S into the matrix and cost the fit five digits in a first trial.
+
+The operating point of the 50 units gives gm 0.1306 S, r_pi 6218 ohm, C_pi 173.3 fF (cbe and cbeo), C_mu 49.47 fF (cbc and cbco) and r_b 1.895 ohm (rbx and the modulated rbi). The approximations of equations 3.14 to 3.16 are printed beside the fit, as comparisons only.
+
+| | fit, Q1 alone | fit, Q1 with the crude L_e (518 pH) | approximation |
+|---|---|---|---|
+| C_A11 | 7.546 ohm | 7.046 ohm | r_b + 1/(2 gm) = 5.724 ohm (3.14) |
+| C_A22 | 4.946e-4 S | 4.449e-4 S | ((1/r_pi)^2 + w^2 (C_pi + C_mu)^2) / (2 gm) = 1.877e-4 S (3.15) |
+| Im C_A12 | -0.04484 | -0.03586 | -w (C_pi + C_mu) / (2 gm) = -0.02680 (3.16) |
+| Fmin | 0.3666 dB | 0.3833 dB | |
+| Zsopt | 83.90 + 90.66j ohm | 96.64 + 80.60j ohm | |
+
+The approximations miss C_A22 by a factor 2.6, because they leave out the noise of Q2 and the capacitance at the cascode node (each Nx 1 unit has 21.5 fF of substrate network on its collector). Fmin of the cascode (0.367 dB) is above the unit's (0.296 dB) for the same reason.
+
+## Step 3: L_e and Cex
+
+Equation 3.22 gives a crude L_e of 518 pH. With Cex from 0 to 800 fF at eight L_e from 100 pH to 500 pH (each the spiral of greatest Q for that inductance), R_in - R_OPT crosses zero at:
+
+| L_e | spiral | Cex | R_in = R_OPT | X_in | X_OPT | gm L_e / C_pi at Cex 0 (3.20) | R_in at Cex 0 |
+|---|---|---|---|---|---|---|---|
+| 100 pH | inductor2 w 8, Q 8.6 | 594.2 fF | 12.4 ohm | -32.8 | -36.0 | 75.3 ohm | 28.6 ohm |
+| 160 pH | inductor2 w 13, Q 15.1 | 265.7 fF | 28.0 ohm | -51.8 | -57.3 | 120.5 ohm | 42.8 ohm |
+| 200 pH | inductor2 w 17, Q 20.2 | 170.3 fF | 39.4 ohm | -62.8 | -67.0 | 150.7 ohm | 52.1 ohm |
+| 250 pH | inductor2 w 20, Q 24.8 | 101.0 fF | 53.7 ohm | -76.0 | -74.9 | 188.3 ohm | 63.1 ohm |
+| 300 pH | inductor2 w 20, Q 26.2 | 59.2 fF | 67.2 ohm | -89.3 | -79.2 | 226.0 ohm | 73.3 ohm |
+| 400 pH | inductor2 w 20, Q 28.6 | 6.7 fF | 90.7 ohm | -117.4 | -82.2 | 301.3 ohm | 91.4 ohm |
+
+At 500 pH no Cex brings R_in down to R_OPT, so the crude L_e of equation 3.22 is too large here, where the thesis found its simulated L_e larger than the formula's. Equation 3.20 overestimates R_in by a factor of 2.2 to 3.3 over these points, because it leaves out C_mu, r_b and the cascode node.
+
+Cex is the second degree of freedom, and it is used for the reactances. Between 200 pH and 250 pH, X_in - X_OPT changes sign as well, so one pair meets both conditions of the noise match at the device. Newton's method on the coil's inner diameter and on Cex took two iterations:
+
+| L_e | Cex | Z_in | Z_OPT | Fmin | Rn |
+|---|---|---|---|---|---|
+| 242.5 pH | 108.2 fF | 51.66 - 74.16j ohm | 51.75 - 74.11j ohm | 0.3889 dB | 6.910 ohm |
+
+Here R_in is 51.66 ohm against gm L_e / (C_pi + Cex) = 112.48 ohm by equation 3.20.
+
+## Step 4: L_c and the input L section
+
+With Z_in equal to the impedance Z_OPT that the device should present, a lossless shunt L_c moves both alike, so X_eqv of equation 3.31 (exact form) equals X_OPT for every L_c. At L_c 1.3 nH they read 55.55 ohm and 55.50 ohm. L_c is therefore free to set the middle node's resistance R_h, and it is chosen for the capacitor corners and the tuning range.
+
+For each L_c the base node is simulated with the spiral model of L_c to NB. Equations 3.32 to 3.39, with the node in its parallel form R_p || jX_p, give C_m and L_m. L_m is then drawn as the spiral of greatest Q near that value and both are refined by Newton's method on S11 at 5.0 GHz. Each candidate is judged at the three corners with C_m held, and over the four bands with C_m free at tt.
+
+| L_c | R_h | L_m | C_m | S11 tt / slow_hot / fast_cold (dB) | best S11 at 4.5 / 5.5 / 6.0 GHz, C_m free (dB) | NF tt / slow_hot (dB) |
+|---|---|---|---|---|---|---|
+| 1.0 nH | 15.10 ohm | 1.037 nH | 484.6 fF | -47.8 / -12.85 / -10.93 | -19.2 / -21.6 / -16.1 | 1.640 / 2.112 |
+| 1.1 nH | 19.46 ohm | 1.204 nH | 439.3 fF | -40.9 / -13.46 / -11.80 | -18.6 / -19.7 / -14.4 | 1.463 / 1.905 |
+| 1.2 nH | 24.85 ohm | 1.440 nH | 405.8 fF | -70.4 / -14.63 / -12.77 | -18.1 / -19.2 / -14.1 | 1.338 / 1.756 |
+| 1.3 nH | 31.97 ohm | 1.792 nH | 382.7 fF | -70.5 / -15.72 / -13.98 | -17.2 / -18.0 / -13.3 | 1.253 / 1.655 |
+| 1.4 nH | 40.39 ohm | 2.758 nH | 376.8 fF | -55.0 / -16.93 / -15.36 | -15.6 / -17.1 / -12.4 | 1.229 / 1.649 |
+
+At 1.5 nH the node's series resistance passes 50 ohm and no high-pass L section exists. A larger L_c raises R_h and widens the 5.0 GHz window at the corners, but L_m grows with it and the 6.0 GHz band loses its match with C_m alone. The procedure takes the L_c whose worst figure over both sets is least, 1.3 nH (-13.35 dB at 6.0 GHz). At tt, C_m scaled by 0.85 to 1.15 keeps S11 at or below -13.6 dB. At the chosen point the thesis's values read Q_R = 136.81 / 75.55 = 1.811, R_h 31.97 ohm, X_Cm2 57.89 ohm, Q_L 0.751, X_Cm1 24.01 ohm, X_Lm 66.59 ohm, C_m 388.6 fF and L_m 2.119 nH. The spirals then move L_m to 1.792 nH and C_m to 382.7 fF.
+
+Note that the spiral model's silicon loss under L_c makes the node noisier than the device. Fmin at the base node with L_c is 0.828 dB against 0.389 dB for the device, and the node's Z_OPT (37.72 + 36.29j ohm) moves away from its Z_in (31.97 + 57.89j ohm).
+
+The band codes, the bank and its corner search belong to the bank. The C_m figures here (447.8 fF, 382.7 fF, 352.1 fF and 325.3 fF for 4.5, 5.0, 5.5 and 6.0 GHz at tt) are the starting point for it.
+
+## Step 5: output match
+
+L_load runs from the collector to VCC, C_mo in series to RFOUT and L_mo from RFOUT to GND. The collector node alone has an R_h of a few ohms, so an undamped match is narrow (S22 near -1 dB at 4.5 GHz and 6.0 GHz). An rppd damping resistor across L_load is therefore one of the candidates.
+
+| L_load | damping | S21 at 4.5 / 5.0 / 5.5 / 6.0 GHz (dB) | S22 at 4.5 / 5.0 / 5.5 / 6.0 GHz (dB) |
+|---|---|---|---|
+| 1.0 nH | none | 12.07 / 21.16 / 15.56 / 11.41 | -1.09 / -61.03 / -1.24 / -0.50 |
+| 1.5 nH | none | 14.18 / 23.38 / 17.53 / 13.38 | -1.06 / -62.28 / -1.37 / -0.64 |
+| 1.5 nH | 250.2 ohm | 15.51 / 16.95 / 15.90 / 14.46 | -6.77 / -59.31 / -10.04 / -6.52 |
+| 1.5 nH | 200.3 ohm | 15.21 / 16.19 / 15.27 / 14.03 | -8.25 / -70.89 / -11.81 / -8.10 |
+| 1.5 nH | 149.7 ohm | 14.61 / 15.15 / 14.33 / 13.30 | -10.66 / -68.90 / -14.64 / -10.72 |
+| 2.0 nH | 399.9 ohm | 17.47 / 18.63 / 17.44 / 15.79 | -7.30 / -48.40 / -9.99 / -6.17 |
+
+The full table is in the report. The procedure keeps S21 at 5.0 GHz at least 3 dB over its 12 dB row at tt, for the corners and the extraction to spend, and takes the least worst-band S22 among those: L_load 1.5 nH with 149.7 ohm. Its S22 stays at or below -10.66 dB in all four bands at tt, and S21 lies between 13.30 dB and 15.15 dB over them.
+
+## Step 6: NF at the derived Z_OPT
+
+| two-port | derived Zsopt | derived Fmin | NF simulated at Zsopt |
+|---|---|---|---|
+| Q1 with L_e and Cex | 51.75 + 74.11j ohm | 0.3889 dB | 0.3889 dB |
+| amplifier at RFIN | 66.92 - 12.15j ohm | 1.2912 dB | 1.2912 dB |
+
+Both agree to 1e-4 dB, inside the 0.2 dB that the check allows. At 50 ohm the amplifier's NF is 1.3519 dB, 0.061 dB over its NFmin.
+
+## Step 7: independent checks
+
+S-parameters from ngspice's `.sp` analysis are compared with those computed from the port voltages and the currents in two ammeters of an `.ac` run, driven at port 1 and then at port 2 with the other port in 50 ohm. At 5.0 GHz the four entries differ by at most 2.9e-10 (limit 1e-3), with S21 5.11283 - 2.56697j (15.15 dB) and S12 3.7e-4 + 1.2e-4j. A doubled gain or swapped ports fail the check by orders of magnitude (tests `procedure-13` and `procedure-14`).
+
+NF from `.noise` at 50 ohm is 1.3519 dB, and the C_A fitted at the four other impedances gives 1.3519 dB at 50 ohm (limit 0.02 dB). ngspice's `.sp` noise analysis gives 1.3124 dB with its source at the circuit's 300.15 K, which is 1.3519 dB once referred to 290 K, and that comparison is held to the same limit.
+
+Hand checks in `tests/procedure.test`: the L section against the thesis's worked example of section 3.4 (equations 3.42 to 3.49, within 1 %), the C_A fit on a 300 ohm and 2 kohm two-port against its closed form, and a 50 ohm shunt resistor at 85 C, which reads 3.493 dB with the source at 290 K where a source at the circuit temperature reads 3.010 dB.
+
+## Step 8: NF budget
+
+At 5.0 GHz, tt, with a 50 ohm source at 290 K, F - 1 = 0.3652 (NF 1.352 dB). Each part's share comes from the per-device noise of the `.noise` run.
+
+| part | share of F - 1 | NF without it |
+|---|---|---|
+| Q1 | 0.0914 (25.0 %) | 1.051 dB |
+| Q2 | 0.0197 (5.4 %) | 1.289 dB |
+| L_e | 0.0049 (1.3 %) | 1.336 dB |
+| L_c | 0.1570 (43.0 %) | 0.821 dB |
+| L_m | 0.0424 (11.6 %) | 1.215 dB |
+| bank switch (0.5 ohm) | 0.0170 (4.6 %) | 1.298 dB |
+| L_load | 0.0034 (0.9 %) | 1.341 dB |
+| damping | 0.0260 (7.1 %) | 1.268 dB |
+| L_mo | 0.0014 (0.4 %) | 1.348 dB |
+| rest | 0.0020 (0.6 %) | 1.345 dB |
+
+The shares add up to the output noise within 0.1 %, which the step checks. A second simulation with the switch term made noiseless gives NF 1.2976 dB, against 1.2976 dB from its share. L_c dominates through its silicon loss at the base node. The switch term is 0.054 dB, far under the plan's 0.5 dB per ohm, because the middle node sits at about 32 ohm.
+
+## Limits of this sizing
+
+- The spiral model is the one before its repair against the measured coil. Its Q of 36 to 45 for the wide two-turn coils is optimistic, and every value above must be found again once the model is held to that coil.
+- Leads and straps are not included. L_e (242.5 pH) is about the inductance of a 300 um lead, so the floorplan and the route model will move L_e, L_c and L_m.
+- The bias is ideal and the bank is a fixed cap_cmim with 0.5 ohm in series. The codes, the switch parasitics and the bias network's noise and spread are not in these figures.
+- The output's damping resistor costs 7.1 % of F - 1 and about 8 dB of peak gain, and buys an S22 at or below -10 dB in all four bands.
