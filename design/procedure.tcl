@@ -16,7 +16,7 @@ namespace eval procedure {
     variable collector_targets {1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9}
     variable load_targets {1.0e-9 1.5e-9 2.0e-9}
     variable damping_targets {"" 400 250 200 150}
-    # S21 at 5.0 GHz kept 3 dB over its row for the corners and the extraction to spend
+    # S21 at 5.0 GHz at slow_hot, its least corner, kept 3 dB over its row for the extraction to spend
     variable gain_floor 15.0
     variable zopt_tolerance 0.2
     variable s_tolerance 1e-3
@@ -546,16 +546,17 @@ proc procedure::step5 {design} {
                 [si [dict get $section cm] F] [si [dict get $section lm] H]]
             set s21 [lmap band $bands {rf::db20 [dict get $point [circuit::key $band] s21]}]
             set s22 [lmap band $bands {rf::db20 [dict get $point [circuit::key $band] s22]}]
-            say [format "    refined on S22: C_mo %s, L_mo %s (%s, Q %.1f); S21 %s dB and S22 %s dB at 4.5/5.0/5.5/6.0 GHz" \
+            lassign [sp_points [list $trial] slow_hot [list $frequency]] hot
+            set s21_hot [rf::db20 [dict get $hot [circuit::key $frequency] s21]]
+            say [format "    refined on S22: C_mo %s, L_mo %s (%s, Q %.1f); S21 %s dB and S22 %s dB at 4.5/5.0/5.5/6.0 GHz; S21 at 5.0 GHz at slow_hot %.2f dB" \
                 [si [circuit::cmim_capacitance [dict get $trial cmo]] F] [si [dict get $lmo_model inductance] H] [dict get $trial lmo] \
-                [models::spiral::quality $lmo_model] [join [lmap v $s21 {format %.2f $v}] /] [join [lmap v $s22 {format %.2f $v}] /]]
-            lappend candidates [dict create design $trial s21 [rf::db20 [dict get $point [circuit::key $frequency] s21]] \
-                s22 [tcl::mathfunc::max {*}$s22]]
+                [models::spiral::quality $lmo_model] [join [lmap v $s21 {format %.2f $v}] /] [join [lmap v $s22 {format %.2f $v}] /] $s21_hot]
+            lappend candidates [dict create design $trial s21 $s21_hot s22 [tcl::mathfunc::max {*}$s22]]
         }
     }
     variable gain_floor
     set chosen [pick_output $candidates $gain_floor]
-    say [format "  chosen: the least worst-band S22 (%.2f dB) among the matches with S21 at 5.0 GHz of at least %.1f dB (%.2f dB)" \
+    say [format "  chosen: the least worst-band S22 (%.2f dB) among the matches with S21 at 5.0 GHz at slow_hot of at least %.1f dB (%.2f dB)" \
         [dict get $chosen s22] $gain_floor [dict get $chosen s21]]
     return [dict get $chosen design]
 }

@@ -43,13 +43,13 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - With one code per band for every part, a 10 % cap_cmim shift at the few-ohm middle node of the pi network detunes S11 to about -8.8 dB at the best Cm, and to -7.5 dB to -9.8 dB at a capacitor corner in at least one band.
      - misses rows
      - Codes are chosen on the worst of the three corners, and the middle node is raised (Lc near 1.3 nH, X_eqv from the exact form of equation 3.31) until each band holds -10 dB over a Cm window of 10 % plus half an LSB on each side.
-     - the procedure's code search (S11 per band at three corners); ``sp`` rows ``s11_*``. The sizing procedure (``make procedure``, doc/procedure.md) raises the middle node to 30 ohm to 40 ohm with L_c 1.3 nH, where S11 at 5.0 GHz with C_m held reads -15.7 dB at slow_hot and -14.0 dB at fast_cold. The bank and its codes are not built.
+     - the procedure's code search (S11 per band at three corners); ``sp`` rows ``s11_*``. The sizing procedure (``make procedure``, doc/procedure.md) raises the middle node to about 32 ohm with L_c 1.3 nH, where S11 at 5.0 GHz with C_m held reads -15.6 dB at slow_hot and -14.0 dB at fast_cold. The bank and its codes are not built.
      - open
    * - 6
      - Each ohm of switch resistance at the middle node costs about 0.46 dB of NF. 10 um sg13_lv_nmos switches cost 1.2 dB at the 5.0 GHz code, and wider ones add off capacitance (about 63 fF at the 6.0 GHz code).
      - degrades margin
      - The switches are sized for at most 0.5 ohm of effective series resistance at the 5.0 GHz code, and their off capacitance is part of every code search.
-     - NF budget table of the procedure with a switch term; ``sp`` row ``nf_5g0``. ``make procedure`` step 8 puts the planned 0.5 ohm at 4.6 % of F - 1 (0.054 dB) at 5.0 GHz, because the middle node sits at 30 ohm to 40 ohm and not at a few ohms. The switches themselves are not drawn.
+     - NF budget table of the procedure with a switch term; ``sp`` row ``nf_5g0``. ``make procedure`` step 8 puts the planned 0.5 ohm at 4.8 % of F - 1 (0.055 dB) at 5.0 GHz, because the middle node sits at about 32 ohm and not at a few ohms. The switches themselves are not drawn.
      - open
    * - 7
      - Doubling QR's emitters halves Q1's current, but the gain at match follows fT and drops only 2.2 dB to 3.1 dB, so a design with 15 dB or more keeps ``s21_5g0`` above 12 dB under the fault. The ``ic_error`` entry cannot be judged while that row fails on the clean design.

@@ -16,17 +16,17 @@ Every simulation is plain ngspice 45 with the kit's `.spiceinit`, at tt and 27 C
 | C_m | 382.7 fF | cap_cmim 15.920 um x 15.920 um |
 | L_m | 1.792 nH, Q 44.7 | inductor3, w 20 um, d 213.38 um |
 | L_load | 1.500 nH, Q 41.7 | inductor3, w 20 um, d 182.11 um |
-| damping | 149.7 ohm across L_load | rppd, w 2 um, l 0.885 um |
-| C_mo | 402.1 fF | cap_cmim 16.320 um x 16.320 um |
-| L_mo | 1.558 nH, Q 42.4 | inductor3, w 20 um, d 188.38 um |
+| damping | 250.2 ohm across L_load | rppd, w 2 um, l 1.660 um |
+| C_mo | 368.0 fF | cap_cmim 15.610 um x 15.610 um |
+| L_mo | 1.257 nH, Q 34.1 | inductor3, w 17 um, d 153.20 um |
 
 All spirals have 2.1 um between turns, and their Q is the spiral model's at 5 GHz.
 
 | corner | NF (dB) | NFmin (dB) | S21 (dB) | S11 (dB) | S22 (dB) |
 |---|---|---|---|---|---|
-| tt | 1.352 | 1.291 | 15.15 | -65.21 | -68.90 |
-| slow_hot | 1.801 | 1.751 | 13.67 | -15.69 | -16.36 |
-| fast_cold | 1.227 | 1.115 | 15.48 | -13.99 | -14.84 |
+| tt | 1.318 | 1.255 | 16.95 | -55.05 | -59.31 |
+| slow_hot | 1.751 | 1.700 | 15.37 | -15.63 | -13.36 |
+| fast_cold | 1.198 | 1.086 | 17.10 | -14.01 | -12.04 |
 
 These are the schematic figures at 5.0 GHz with C_m held at its tt value. NF takes the source at 290 K. The specification's rows hold after extraction with the bank and the bias network, so none of these figures meets a row yet.
 
@@ -97,58 +97,60 @@ The band codes, the bank and its corner search belong to the bank. The C_m figur
 
 ## Step 5: output match
 
-L_load runs from the collector to VCC, C_mo in series to RFOUT and L_mo from RFOUT to GND. The collector node alone has an R_h of a few ohms, so an undamped match is narrow (S22 near -1 dB at 4.5 GHz and 6.0 GHz). An rppd damping resistor across L_load is therefore one of the candidates.
+L_load runs from the collector to VCC, C_mo in series to RFOUT and L_mo from RFOUT to GND. The collector node alone has an R_h of a few ohms, so an undamped match is narrow (S22 near -1 dB at 4.5 GHz and 6.0 GHz). An rppd damping resistor across L_load is therefore one of the candidates. C_mo and L_mo come from equations 3.32 to 3.39 and are refined on S22 at 5.0 GHz as at the input.
 
-| L_load | damping | S21 at 4.5 / 5.0 / 5.5 / 6.0 GHz (dB) | S22 at 4.5 / 5.0 / 5.5 / 6.0 GHz (dB) |
-|---|---|---|---|
-| 1.0 nH | none | 12.07 / 21.16 / 15.56 / 11.41 | -1.09 / -61.03 / -1.24 / -0.50 |
-| 1.5 nH | none | 14.18 / 23.38 / 17.53 / 13.38 | -1.06 / -62.28 / -1.37 / -0.64 |
-| 1.5 nH | 250.2 ohm | 15.51 / 16.95 / 15.90 / 14.46 | -6.77 / -59.31 / -10.04 / -6.52 |
-| 1.5 nH | 200.3 ohm | 15.21 / 16.19 / 15.27 / 14.03 | -8.25 / -70.89 / -11.81 / -8.10 |
-| 1.5 nH | 149.7 ohm | 14.61 / 15.15 / 14.33 / 13.30 | -10.66 / -68.90 / -14.64 / -10.72 |
-| 2.0 nH | 399.9 ohm | 17.47 / 18.63 / 17.44 / 15.79 | -7.30 / -48.40 / -9.99 / -6.17 |
+| L_load | damping | S21 at 4.5 / 5.0 / 5.5 / 6.0 GHz, tt (dB) | S22 at 4.5 / 5.0 / 5.5 / 6.0 GHz, tt (dB) | S21 at 5.0 GHz, slow_hot (dB) |
+|---|---|---|---|---|
+| 1.0 nH | none | 12.07 / 21.16 / 15.56 / 11.41 | -1.09 / -61.03 / -1.24 / -0.50 | 16.96 |
+| 1.0 nH | 399.9 ohm | 13.27 / 17.55 / 15.42 / 12.78 | -2.90 / -46.14 / -4.46 / -2.23 | 15.33 |
+| 1.5 nH | none | 14.18 / 23.38 / 17.53 / 13.38 | -1.06 / -62.28 / -1.37 / -0.64 | 19.38 |
+| 1.5 nH | 399.9 ohm | 15.73 / 18.39 / 16.93 / 14.92 | -4.59 / -44.02 / -7.02 / -4.09 | 16.63 |
+| 1.5 nH | 250.2 ohm | 15.51 / 16.95 / 15.90 / 14.46 | -6.77 / -59.31 / -10.04 / -6.52 | 15.37 |
+| 1.5 nH | 200.3 ohm | 15.21 / 16.19 / 15.27 / 14.03 | -8.25 / -70.89 / -11.81 / -8.10 | 14.67 |
+| 1.5 nH | 149.7 ohm | 14.61 / 15.15 / 14.33 / 13.30 | -10.66 / -68.90 / -14.64 / -10.72 | 13.67 |
+| 2.0 nH | 399.9 ohm | 17.47 / 18.63 / 17.44 / 15.79 | -7.30 / -48.40 / -9.99 / -6.17 | 17.04 |
 
-The full table is in the report. The procedure keeps S21 at 5.0 GHz at least 3 dB over its 12 dB row at tt, for the corners and the extraction to spend, and takes the least worst-band S22 among those: L_load 1.5 nH with 149.7 ohm. Its S22 stays at or below -10.66 dB in all four bands at tt, and S21 lies between 13.30 dB and 15.15 dB over them.
+The full table, with the candidates at 1.0 nH, 200 ohm and 250 ohm and at 2.0 nH, is in the report. S21 is a binding row and S22 a stretch row, so the procedure keeps S21 at 5.0 GHz at slow_hot, its least corner, at least 3 dB over the 12 dB row for the extraction to spend, and takes the least worst-band S22 among those: L_load 1.5 nH with 250.2 ohm. S21 lies between 14.46 dB and 16.95 dB over the four bands at tt. S22 reaches only -6.52 dB at 6.0 GHz and -6.77 dB at 4.5 GHz, so the stretch row on S22 is not met by this match. The 149.7 ohm damping meets it at -10.66 dB, at the cost of 1.70 dB of S21 at slow_hot (13.67 dB, 1.67 dB over the row).
 
 ## Step 6: NF at the derived Z_OPT
 
 | two-port | derived Zsopt | derived Fmin | NF simulated at Zsopt |
 |---|---|---|---|
 | Q1 with L_e and Cex | 51.75 + 74.11j ohm | 0.3889 dB | 0.3889 dB |
-| amplifier at RFIN | 66.92 - 12.15j ohm | 1.2912 dB | 1.2912 dB |
+| amplifier at RFIN | 67.26 - 12.46j ohm | 1.2553 dB | 1.2553 dB |
 
-Both agree to 1e-4 dB, inside the 0.2 dB that the check allows. At 50 ohm the amplifier's NF is 1.3519 dB, 0.061 dB over its NFmin.
+Both agree to 1e-4 dB, inside the 0.2 dB that the check allows. At 50 ohm the amplifier's NF is 1.3176 dB, 0.062 dB over its NFmin.
 
 ## Step 7: independent checks
 
-S-parameters from ngspice's `.sp` analysis are compared with those computed from the port voltages and the currents in two ammeters of an `.ac` run, driven at port 1 and then at port 2 with the other port in 50 ohm. At 5.0 GHz the four entries differ by at most 2.9e-10 (limit 1e-3), with S21 5.11283 - 2.56697j (15.15 dB) and S12 3.7e-4 + 1.2e-4j. A doubled gain or swapped ports fail the check by orders of magnitude (tests `procedure-13` and `procedure-14`).
+S-parameters from ngspice's `.sp` analysis are compared with those computed from the port voltages and the currents in two ammeters of an `.ac` run, driven at port 1 and then at port 2 with the other port in 50 ohm. At 5.0 GHz the four entries differ by at most 3.5e-10 (limit 1e-3), with S21 6.93408 - 1.20700j (16.95 dB) and S12 3.9e-4 + 2.7e-4j. A doubled gain or swapped ports fail the check by orders of magnitude (tests `procedure-13` and `procedure-14`).
 
-NF from `.noise` at 50 ohm is 1.3519 dB, and the C_A fitted at the four other impedances gives 1.3519 dB at 50 ohm (limit 0.02 dB). ngspice's `.sp` noise analysis gives 1.3124 dB with its source at the circuit's 300.15 K, which is 1.3519 dB once referred to 290 K, and that comparison is held to the same limit.
+NF from `.noise` at 50 ohm is 1.3176 dB, and the C_A fitted at the four other impedances gives 1.3176 dB at 50 ohm (limit 0.02 dB). ngspice's `.sp` noise analysis gives 1.2790 dB with its source at the circuit's 300.15 K, which is 1.3176 dB once referred to 290 K, and that comparison is held to the same limit.
 
 Hand checks in `tests/procedure.test`: the L section against the thesis's worked example of section 3.4 (equations 3.42 to 3.49, within 1 %), the C_A fit on a 300 ohm and 2 kohm two-port against its closed form, and a 50 ohm shunt resistor at 85 C, which reads 3.493 dB with the source at 290 K where a source at the circuit temperature reads 3.010 dB.
 
 ## Step 8: NF budget
 
-At 5.0 GHz, tt, with a 50 ohm source at 290 K, F - 1 = 0.3652 (NF 1.352 dB). Each part's share comes from the per-device noise of the `.noise` run.
+At 5.0 GHz, tt, with a 50 ohm source at 290 K, F - 1 = 0.3544 (NF 1.318 dB). Each part's share comes from the per-device noise of the `.noise` run.
 
 | part | share of F - 1 | NF without it |
 |---|---|---|
-| Q1 | 0.0914 (25.0 %) | 1.051 dB |
-| Q2 | 0.0197 (5.4 %) | 1.289 dB |
-| L_e | 0.0049 (1.3 %) | 1.336 dB |
-| L_c | 0.1570 (43.0 %) | 0.821 dB |
-| L_m | 0.0424 (11.6 %) | 1.215 dB |
-| bank switch (0.5 ohm) | 0.0170 (4.6 %) | 1.298 dB |
-| L_load | 0.0034 (0.9 %) | 1.341 dB |
-| damping | 0.0260 (7.1 %) | 1.268 dB |
-| L_mo | 0.0014 (0.4 %) | 1.348 dB |
-| rest | 0.0020 (0.6 %) | 1.345 dB |
+| Q1 | 0.0914 (25.8 %) | 1.014 dB |
+| Q2 | 0.0197 (5.6 %) | 1.254 dB |
+| L_e | 0.0049 (1.4 %) | 1.302 dB |
+| L_c | 0.1570 (44.3 %) | 0.783 dB |
+| L_m | 0.0424 (12.0 %) | 1.179 dB |
+| bank switch (0.5 ohm) | 0.0170 (4.8 %) | 1.263 dB |
+| L_load | 0.0034 (1.0 %) | 1.307 dB |
+| damping | 0.0156 (4.4 %) | 1.267 dB |
+| L_mo | 0.0011 (0.3 %) | 1.314 dB |
+| rest | 0.0020 (0.6 %) | 1.311 dB |
 
-The shares add up to the output noise within 0.1 %, which the step checks. A second simulation with the switch term made noiseless gives NF 1.2976 dB, against 1.2976 dB from its share. L_c dominates through its silicon loss at the base node. The switch term is 0.054 dB, far under the plan's 0.5 dB per ohm, because the middle node sits at about 32 ohm.
+The shares add up to the output noise within 0.1 %, which the step checks. A second simulation with the switch term made noiseless gives NF 1.2629 dB, against 1.2629 dB from its share. L_c dominates through its silicon loss at the base node. The switch term is 0.055 dB, far under the plan's 0.5 dB per ohm, because the middle node sits at about 32 ohm.
 
 ## Limits of this sizing
 
 - The spiral model is the one before its repair against the measured coil. Its Q of 36 to 45 for the wide two-turn coils is optimistic, and every value above must be found again once the model is held to that coil.
 - Leads and straps are not included. L_e (242.5 pH) is about the inductance of a 300 um lead, so the floorplan and the route model will move L_e, L_c and L_m.
 - The bias is ideal and the bank is a fixed cap_cmim with 0.5 ohm in series. The codes, the switch parasitics and the bias network's noise and spread are not in these figures.
-- The output's damping resistor costs 7.1 % of F - 1 and about 8 dB of peak gain, and buys an S22 at or below -10 dB in all four bands.
+- The output's damping resistor costs 4.4 % of F - 1 and 6.4 dB of peak gain, and S22 still reaches only -6.52 dB at the band edges.
