@@ -44,19 +44,29 @@ proc procedure::si {value unit} {
 }
 
 # step 1: a unit Q1 in common emitter at Q1's collector voltage, swept in collector current
-proc procedure::unit_point {current} {
+proc procedure::unit_points {currents} {
     variable folder
     variable unit_vce
-    set impedances [circuit::fit_impedances [expr {50 * $procedure::budget / $current}]]
-    lassign [circuit::noise_control $impedances out b] control names
-    set lines [list "unit npn13G2 at $current A" {*}[spice::header tt] \
-        "xq1_0 c1 b e 0 npn13G2 Nx=1" "vic c1 mid 0" "vce vcc 0 $unit_vce" "lchoke vcc mid 1" \
-        "vnb nb 0 0.8" "lbias nb b 1" "ve e 0 0" "cout c1 out 100p" "rload out 0 50 noisy=0" \
-        {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control $current] \
-        {*}[circuit::operating_point_control] {*}$control ".endc" ".end"]
-    set figures [spice::run [file join $folder unit] unit $lines [concat [circuit::operating_point_names] $names]]
-    set correlation [circuit::correlation $figures $impedances]
-    return [dict merge $figures [rf::noise_parameters $correlation] [dict create correlation $correlation]]
+    set jobs {}
+    set fits {}
+    set index 0
+    foreach current $currents {
+        set impedances [circuit::fit_impedances [expr {50 * $procedure::budget / $current}]]
+        lassign [circuit::noise_control $impedances out b] control names
+        set lines [list "unit npn13G2 at $current A" {*}[spice::header tt] \
+            "xq1_0 c1 b e 0 npn13G2 Nx=1" "vic c1 mid 0" "vce vcc 0 $unit_vce" "lchoke vcc mid 1" \
+            "vnb nb 0 0.8" "lbias nb b 1" "ve e 0 0" "cout c1 out 100p" "rload out 0 50 noisy=0" \
+            {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control $current] \
+            {*}[circuit::operating_point_control] {*}$control ".endc" ".end"]
+        lappend jobs [list [file join $folder unit[incr index]] unit $lines [concat [circuit::operating_point_names] $names]]
+        lappend fits $impedances
+    }
+    set points {}
+    foreach figures [spice::run_all $jobs] impedances $fits {
+        set correlation [circuit::correlation $figures $impedances]
+        lappend points [dict merge $figures [rf::noise_parameters $correlation] [dict create correlation $correlation]]
+    }
+    return $points
 }
 
 proc procedure::step1 {} {
@@ -66,8 +76,7 @@ proc procedure::step1 {} {
         lappend currents [expr {10e-6 * pow(40.0, $k / 24.0)}]
     }
     set nfmins {}
-    foreach current $currents {
-        set point [unit_point $current]
+    foreach current $currents point [unit_points $currents] {
         lappend nfmins [dict get $point nfmin]
         say [format "  Ic %7.2f uA   Jc %6.3f mA/um2   NFmin %.4f dB   fT %6.1f GHz" [expr {$current * 1e6}] \
             [expr {$current * 1e3 / (0.9 * 0.07)}] [dict get $point nfmin] \
@@ -82,7 +91,7 @@ proc procedure::step1 {} {
     variable budget
     variable ratio
     set units [expr {$ratio * max(1, round($budget / $current / $ratio))}]
-    set point [unit_point $current]
+    set point [lindex [unit_points [list $current]] 0]
     say [format "  least NFmin %.4f dB at %.2f uA per emitter (%.3f mA/um2), the sampled least refined by a parabola in log Ic" \
         [dict get $point nfmin] [expr {$current * 1e6}] [expr {$current * 1e3 / (0.9 * 0.07)}]]
     set total [expr {$units * $current}]
