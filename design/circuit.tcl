@@ -51,8 +51,10 @@ proc circuit::cmim_side {capacitance} {
     return $side
 }
 
-proc circuit::cmim_capacitance {side} {
-    return [expr {1.5e-15 * $side * $side + 40e-18 * 4 * $side}]
+# the area term follows the corner's cap library (cap_bcs 0.9, cap_wcs 1.1), the edge term does not
+proc circuit::cmim_capacitance {side {corner tt}} {
+    set factor [dict get {cap_typ 1.0 cap_bcs 0.9 cap_wcs 1.1} [dict get $spice::corners $corner cap]]
+    return [expr {$factor * 1.5e-15 * $side * $side + 40e-18 * 4 * $side}]
 }
 
 proc circuit::cmim_lines {name side plus minus} {
@@ -198,10 +200,11 @@ proc circuit::noise_control {impedances output node} {
     return [list $lines $names]
 }
 
-# the four source impedances of a correlation fit, scaled to the device
+# the four source impedances of a correlation fit, scaled to the device; the scale itself is left
+# out, so that a noise figure at 50 ohm is a prediction of the fit and not one of its inputs
 proc circuit::fit_impedances {scale} {
     set result {}
-    foreach point {{1 0} {4 0} {2 2} {1 -1}} {
+    foreach point {{2 0} {0.5 0} {1 1} {1 -1}} {
         lassign $point r x
         lappend result [list [expr {$r * $scale}] [expr {$x * $scale}]]
     }
@@ -295,7 +298,13 @@ proc circuit::amplifier {design} {
     if {[dict exists $design lm]} {
         lappend lines {*}[spiral_lines lm [dict get $design lm] rfin 0]
         lappend lines "rswitch rfin bank $switch_resistance[expr {[dict exists $design quiet_switch] ? { noisy=0} : {}}]"
-        lappend lines {*}[cmim_lines cm [dict get $design cm] bank b]
+        if {[dict exists $design cm_corner]} {
+            # C_m as the kit's cap_cmim network written out, so that a scan can alter its capacitance
+            lappend lines "rcm bank cm_plate 55m" [format "ccm cm_plate b %.6e" \
+                [cmim_capacitance [dict get $design cm] [dict get $design cm_corner]]]
+        } else {
+            lappend lines {*}[cmim_lines cm [dict get $design cm] bank b]
+        }
         lappend lines {*}[spiral_lines lc [dict get $design lc] b nb]
     } else {
         lappend lines "lbias nb b 1" "cin rfin b 100p"
@@ -365,7 +374,7 @@ proc circuit::sp_result {figures frequencies} {
 proc circuit::noise_job {folder design corner {impedances {}}} {
     variable frequency
     if {$impedances eq ""} {
-        set impedances [concat [fit_impedances 50] {{50 0}}]
+        set impedances [concat [fit_impedances 50] {{50 0} {75 25}}]
     }
     lassign [noise_control $impedances rfout rfin] control names
     set lines [list "amplifier noise" {*}[spice::header $corner] {*}[amplifier $design] \
@@ -448,4 +457,27 @@ proc circuit::budget_groups {text groups} {
         error "the noise run printed no device's share"
     }
     return $shares
+}
+
+# S11 at each frequency for each C_m side, in one run at one corner
+proc circuit::scan_job {folder design corner sides frequencies} {
+    set design [dict merge $design [dict create cm [lindex $sides 0] cm_corner $corner]]
+    set lines [list "amplifier C_m scan" {*}[spice::header $corner] {*}[amplifier $design] \
+        "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50" "v2 rfout 0 dc 0 ac 0 portnum 2 z0 50" \
+        ".control" "set numdgt = 15" {*}[bias $design]]
+    set names {vbias ic_q1}
+    set count [llength $frequencies]
+    set index 0
+    foreach side $sides {
+        lappend lines [format "alter ccm = %.6e" [cmim_capacitance $side $corner]] \
+            "sp lin $count [lindex $frequencies 0] [lindex $frequencies end] 1"
+        for {set point 0} {$point < $count} {incr point} {
+            set name s11_${index}_$point
+            lappend lines "let $name = db(S_1_1\[$point\])" "print $name"
+            lappend names $name
+        }
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return [list $folder scan $lines $names]
 }

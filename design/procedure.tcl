@@ -13,7 +13,12 @@ namespace eval procedure {
     variable unit_vce 0.62
     variable emitter_targets {0.10e-9 0.13e-9 0.16e-9 0.20e-9 0.25e-9 0.30e-9 0.40e-9 0.50e-9}
     variable cex_targets {0 50e-15 100e-15 150e-15 200e-15 300e-15 400e-15 600e-15 800e-15}
-    variable collector_targets {1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9}
+    variable collector_targets {0.8e-9 0.9e-9 1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9}
+    variable lm_scales {0.8 0.9 1.0 1.12 1.25}
+    variable stability_frequencies {}
+    for {set step 0} {$step <= 38} {incr step} {
+        lappend stability_frequencies [expr {1e9 + 0.5e9 * $step}]
+    }
     variable load_targets {1.0e-9 1.5e-9 2.0e-9}
     variable damping_targets {"" 400 250 200 150}
     # S21 at 5.0 GHz at slow_hot, its least corner, kept 3 dB over its row for the extraction to spend
@@ -26,8 +31,11 @@ namespace eval procedure {
         "bank switch" {rswitch$} L_load {(xlload\.|rlloadsi)} damping {xrdamp} L_mo {(xlmo\.|rlmosi)}
     }
     variable bands {4.5e9 5.0e9 5.5e9 6.0e9}
-    variable tuning_scales {0.5 0.55 0.6 0.66 0.72 0.78 0.85 0.92 1.0 1.08 1.17 1.27 1.38 1.5 1.65 1.8 2.0}
-    variable window_scales {0.85 0.90 0.95 1.05 1.10 1.15}
+    variable scan_scales {}
+    for {set step 0} {$step <= 80} {incr step} {
+        lappend scan_scales [expr {0.65 + 0.01 * $step}]
+    }
+    unset step
 }
 
 proc procedure::say {text} {
@@ -164,6 +172,23 @@ proc procedure::core_point {design name le cex {extra {}}} {
     return [lindex [core_points $design [list [list $name $le $cex $extra]]] 0]
 }
 
+# Q1 alone in common emitter, its collector held at the cascode's Vce by an ideal source
+proc procedure::single_point {design vce} {
+    variable folder
+    set lines [list "Q1 without Q2" {*}[spice::header tt]]
+    for {set unit 0} {$unit < [dict get $design units]} {incr unit} {
+        lappend lines "xq1_$unit c1 b e 0 npn13G2 Nx=$circuit::q1_nx"
+    }
+    lappend lines "vic c1 mid 0" [format "vfix top 0 %.4f" $vce] "lfix top mid 1" "cout mid out 100p" \
+        "rload out 0 50 noisy=0" "vnb nb 0 0.8" "lbias nb b 1" "ve e 0 0"
+    set impedances [circuit::fit_impedances 50]
+    lassign [circuit::noise_control $impedances out b] control names
+    lappend lines {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control [dict get $design current]] \
+        {*}[circuit::operating_point_control] {*}$control ".endc" ".end"
+    set figures [spice::run [file join $folder single] single $lines [concat [circuit::operating_point_names] $names]]
+    return [core_result $design $figures $impedances]
+}
+
 proc procedure::step2 {design} {
     set omega [rf::omega $circuit::frequency]
     say "step 2: chain correlation matrix C_A of Q1 from .noise at four source impedances (normalised by 4 k 290 K)"
@@ -177,7 +202,9 @@ proc procedure::step2 {design} {
     say [format "  crude L_e = (r_b + 1/(2 gm)) / (w sqrt(gm r_b / 2)) = %s (equation 3.22)" [si $le_crude H]]
     set coil [circuit::spiral_for $le_crude]
     set degenerated [core_point $design crude [dict get $coil geometry] ""]
-    foreach {label point} [list "Q1 alone" $bare "Q1 with L_e [si [dict get $coil inductance] H] ([dict get $coil geometry])" $degenerated] {
+    set single [single_point $design [dict get $bare op_vce]]
+    foreach {label point} [list "Q1 alone" $bare "Q1 alone without Q2, its collector on an ideal source at the same Vce" $single \
+        "Q1 with L_e [si [dict get $coil inductance] H] ([dict get $coil geometry])" $degenerated] {
         set correlation [dict get $point correlation]
         say "  $label:"
         say [format "    C_A11 %.4f ohm          r_b + 1/(2 gm) = %.4f ohm (equation 3.14)" \
@@ -340,6 +367,9 @@ proc procedure::noise_points {designs corner} {
         set point [rf::noise_parameters $correlation]
         dict set point correlation $correlation
         dict set point nf [rf::db10 [rf::noise_factor_from_density [dict get $figures noise_5] 50]]
+        lassign [lindex $impedances 5] r x
+        dict set point nf_complex [rf::db10 [rf::noise_factor_from_density [dict get $figures noise_6] $r]]
+        dict set point complex_impedance [lindex $impedances 5]
         dict set point figures $figures
         lappend results $point
     }
@@ -388,29 +418,17 @@ proc procedure::refine_output {design} {
 }
 
 # the three corners at 5 GHz with the values held, and the Cm window at tt
-proc procedure::input_figures {design} {
-    variable window_scales
-    set frequency $circuit::frequency
-    set figures {}
-    foreach corner {tt slow_hot fast_cold} {
-        set point [lindex [sp_points [list $design] $corner [list $frequency]] 0]
-        dict set figures s11_$corner [s11_db [dict get $point [circuit::key $frequency]]]
-    }
-    set cm [circuit::cmim_capacitance [dict get $design cm]]
-    set designs [lmap scale $window_scales {dict merge $design [dict create cm [circuit::cmim_side [expr {$cm * $scale}]]]}]
-    dict set figures window [lmap point [sp_points $designs tt [list $frequency]] {s11_db [dict get $point [circuit::key $frequency]]}]
-    lassign [noise_points [list $design] tt] noise
-    dict set figures nf_tt [dict get $noise nf]
-    dict set figures nfmin_tt [dict get $noise nfmin]
-    lassign [noise_points [list $design] slow_hot] noise
-    dict set figures nf_slow_hot [dict get $noise nf]
-    return $figures
+# NF at 5.0 GHz at tt and slow_hot
+proc procedure::input_noise {design} {
+    lassign [noise_points [list $design] tt] tt
+    lassign [noise_points [list $design] slow_hot] hot
+    return [dict create nf_tt [dict get $tt nf] nfmin_tt [dict get $tt nfmin] nf_slow_hot [dict get $hot nf]]
 }
 
 # step 4: L_c with X_eqv = X_OPT, and as large as the capacitor corners need
 proc procedure::step4 {design} {
     variable collector_targets
-    variable window_scales
+    variable lm_scales
     set omega [rf::omega $circuit::frequency]
     set device [dict get $design device]
     say "step 4: L_c from Q1's base to NB (ideal AC ground in this bench), and the pi network's first L section"
@@ -451,52 +469,140 @@ proc procedure::step4 {design} {
             say "    skipped: $message"
             continue
         }
-        set figures [input_figures $trial]
         set lm_model [circuit::spiral [dict get $trial lm]]
-        say [format "    with spirals, refined on S11: L_m %s (%s, Q %.1f), C_m %s" [si [dict get $lm_model inductance] H] \
+        say [format "    with spirals, refined on S11 at 5.0 GHz and tt: L_m %s (%s, Q %.1f), C_m %s" [si [dict get $lm_model inductance] H] \
             [dict get $trial lm] [models::spiral::quality $lm_model] [si [circuit::cmim_capacitance [dict get $trial cm]] F]]
-        say [format "    S11 at 5.0 GHz: tt %.2f, slow_hot %.2f, fast_cold %.2f dB; NF tt %.3f dB (NFmin %.3f), slow_hot %.3f dB" \
-            [dict get $figures s11_tt] [dict get $figures s11_slow_hot] [dict get $figures s11_fast_cold] \
-            [dict get $figures nf_tt] [dict get $figures nfmin_tt] [dict get $figures nf_slow_hot]]
-        say "    S11 at tt with C_m scaled by [join $window_scales {, }]: [join [lmap v [dict get $figures window] {format %.1f $v}] {, }] dB"
-        set tune [tuning $trial]
-        dict set figures tuning $tune
-        say "    C_m alone at tt: [join [lmap band [dict keys $tune] {format {%.1f GHz %.1f dB at %s} [expr {$band / 1e9}] [lindex [dict get $tune [circuit::key $band]] 0] [si [lindex [dict get $tune [circuit::key $band]] 1] F]}] {, }]"
-        lappend candidates [dict create design $trial figures $figures section $section]
+
+        # L_m is also tried off the 5.0 GHz value, since one L_m serves all four bands
+        foreach scale $lm_scales {
+            if {[catch {
+                set variant [dict merge $trial [dict create lm [circuit::spiral_near [dict get $trial lm] \
+                    [expr {[dict get $lm_model inductance] * $scale}]]]]
+                set windows [band_windows $variant]
+            } message]} {
+                say [format "    L_m x %.2f skipped: %s" $scale $message]
+                continue
+            }
+            set variant [dict merge $variant [dict create cm [dict get $windows [circuit::key $circuit::frequency] side]]]
+            set model [circuit::spiral [dict get $variant lm]]
+            set noise [input_noise $variant]
+            set worst [tcl::mathfunc::max {*}[lmap row [dict values $windows] {dict get $row worst}]]
+            set narrowest [tcl::mathfunc::min {*}[lmap row [dict values $windows] {window_width [dict get $row window10]}]]
+            say [format "    L_m %s (%s, Q %.1f): worst band %.2f dB, narrowest -10 dB window %.1f %%; NF at 5.0 GHz tt %.3f dB (NFmin %.3f), slow_hot %.3f dB" \
+                [si [dict get $model inductance] H] [dict get $variant lm] [models::spiral::quality $model] $worst [expr {100 * $narrowest}] \
+                [dict get $noise nf_tt] [dict get $noise nfmin_tt] [dict get $noise nf_slow_hot]]
+            say_windows $windows
+            lappend candidates [dict create design $variant figures [dict merge $noise [dict create windows $windows]] section $section]
+        }
     }
     lassign [pick_input $candidates] chosen worst
-    say [format "  chosen: the L_c whose worst S11, over the three corners at 5.0 GHz and the four bands with C_m free at tt, is least: %.2f dB" $worst]
+    say [format "  chosen: the L_c and L_m whose narrowest band, each with one C_m over the three corners at or under -10 dB, is widest: %.1f %% of C_m" [expr {100 * $worst}]]
+    say "  C_m is the 5.0 GHz band's, [si [circuit::cmim_capacitance [dict get $chosen design cm]] F]; the other bands' values are the bank's starting point"
     return [dict merge [dict get $chosen design] [dict create input [dict get $chosen figures] section [dict get $chosen section]]]
 }
 
-# best S11 in each band with C_m free and everything else held, at tt
-proc procedure::tuning {design} {
+# every band's C_m held over the three corners: the side whose worst corner S11 is least, and the
+# range of sides whose worst corner stays at or under -10 dB and -12 dB
+proc procedure::band_windows {design} {
+    variable folder
     variable bands
-    variable tuning_scales
+    variable scan_scales
     set cm [circuit::cmim_capacitance [dict get $design cm]]
-    set designs [lmap scale $tuning_scales {dict merge $design [dict create cm [circuit::cmim_side [expr {$cm * $scale}]]]}]
-    set points [sp_points $designs tt $bands]
+    set sides [lsort -real -unique [lmap scale $scan_scales {circuit::cmim_side [expr {$cm * $scale}]}]]
+    set corners {tt slow_hot fast_cold}
+    set jobs [lmap corner $corners {circuit::scan_job [file join $folder scan_$corner] $design $corner $sides $bands}]
+    set runs [spice::run_all $jobs 3]
     set result {}
+    set point 0
     foreach band $bands {
-        set values [lmap point $points {s11_db [dict get $point [circuit::key $band]]}]
-        set best [rf::least $values]
-        dict set result [circuit::key $band] [list [lindex $values $best] [expr {$cm * [lindex $tuning_scales $best]}]]
+        set values [lmap run $runs {
+            set row {}
+            for {set index 0} {$index < [llength $sides]} {incr index} {
+                lappend row [dict get $run s11_${index}_$point]
+            }
+            set row
+        }]
+        if {[catch {hold_over_corners $values} held]} {
+            error "[expr {$band / 1e9}] GHz: $held"
+        }
+        set best [dict get $held index]
+        set windows [lmap range [dict get $held windows] {
+            expr {[llength $range] ? [lmap index $range {circuit::cmim_capacitance [lindex $sides $index]}] : {}}
+        }]
+        set side [lindex $sides $best]
+        dict set result [circuit::key $band] [dict create worst [dict get $held worst] side $side \
+            cm [circuit::cmim_capacitance $side] corners [lmap row $values {lindex $row $best}] \
+            window10 [lindex $windows 0] window12 [lindex $windows 1]]
+        incr point
     }
     return $result
 }
 
-# the input candidate whose worst S11 (three corners at 5.0 GHz, each band with C_m free) is least
-proc procedure::pick_input {candidates} {
-    set worst [lmap candidate $candidates {
-        set f [dict get $candidate figures]
-        set values [list [dict get $f s11_tt] [dict get $f s11_slow_hot] [dict get $f s11_fast_cold]]
-        foreach band [dict keys [dict get $f tuning]] {
-            lappend values [lindex [dict get $f tuning $band] 0]
+# one scan per corner, S11 (dB) at each step of C_m: the step whose worst corner is least, and the
+# first and last steps whose worst corner is at or under -10 dB and -12 dB
+proc procedure::hold_over_corners {values} {
+    set count [llength [lindex $values 0]]
+    foreach row $values {
+        if {[llength $row] != $count || $count < 3} {
+            error "the corners' scans have [lmap row $values {llength $row}] steps"
         }
-        tcl::mathfunc::max {*}$values
-    }]
+    }
+    set worst {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend worst [tcl::mathfunc::max {*}[lmap row $values {lindex $row $index}]]
+    }
     set best [rf::least $worst]
-    return [list [lindex $candidates $best] [lindex $worst $best]]
+    if {$best == 0 || $best == $count - 1} {
+        error "the least worst corner is at the end of the scan"
+    }
+    set windows {}
+    foreach limit {-10 -12} {
+        set inside {}
+        set index 0
+        foreach value $worst {
+            if {$value <= $limit} {
+                lappend inside $index
+            }
+            incr index
+        }
+        lappend windows [expr {[llength $inside] ? [list [lindex $inside 0] [lindex $inside end]] : {}}]
+    }
+    return [dict create index $best worst [lindex $worst $best] windows $windows]
+}
+
+proc procedure::say_windows {windows} {
+    dict for {band row} $windows {
+        set text [format "    %.1f GHz: C_m %s held over the corners, S11 tt / slow_hot / fast_cold %s dB, worst %.2f dB" \
+            [expr {$band / 1e9}] [si [dict get $row cm] F] [join [lmap v [dict get $row corners] {format %.2f $v}] { / }] \
+            [dict get $row worst]]
+        foreach key {window10 window12} limit {-10 -12} {
+            if {[llength [dict get $row $key]]} {
+                append text [format ", %d dB from %s to %s" $limit {*}[lmap c [dict get $row $key] {si $c F}]]
+            } else {
+                append text ", no side at $limit dB"
+            }
+        }
+        say $text
+    }
+}
+
+# relative width of a band's C_m window, 0 where none holds the limit
+proc procedure::window_width {window} {
+    if {[llength $window] == 0} {
+        return 0.0
+    }
+    lassign $window low high
+    return [expr {2.0 * ($high - $low) / ($high + $low)}]
+}
+
+# the input candidate whose narrowest band, each with one C_m over the three corners at or under
+# -10 dB, is widest: a code must hold its band through the cap_cmim and device spread
+proc procedure::pick_input {candidates} {
+    set narrowest [lmap candidate $candidates {
+        tcl::mathfunc::min {*}[lmap row [dict values [dict get $candidate figures windows]] {window_width [dict get $row window10]}]
+    }]
+    set best [rf::least [lmap value $narrowest {expr {-$value}}]]
+    return [list [lindex $candidates $best] [lindex $narrowest $best]]
 }
 
 # the output candidate of least worst-band S22 among those with S21 at 5.0 GHz at the floor or over it
@@ -643,6 +749,13 @@ proc procedure::step7 {design} {
     set gap [nf_check [dict get $whole nf] $fitted]
     say [format "  NF at 50 ohm: .noise %.4f dB, from C_A fitted at four other impedances %.4f dB (%+.4f dB, within %.2f dB)" \
         [dict get $whole nf] $fitted $gap $procedure::nf_tolerance]
+
+    # 50 ohm cannot see the sign of Im(C_A12), so a fifth source with a reactance is held out too
+    set complex [dict get $whole complex_impedance]
+    set fitted [rf::db10 [rf::noise_factor [dict get $whole correlation] $complex]]
+    set gap [nf_check [dict get $whole nf_complex] $fitted]
+    say [format "  NF at %.0f %+.0fj ohm: .noise %.4f dB, from the same C_A %.4f dB (%+.4f dB)" {*}$complex \
+        [dict get $whole nf_complex] $fitted $gap]
     set temperature [expr {[dict get $spice::corners tt temperature] + 273.15}]
     set referred [rf::db10 [rf::refer_noise_factor [expr {pow(10, [dict get $sp sp_nf] / 10)}] $temperature]]
     set gap [nf_check [dict get $whole nf] $referred]
@@ -701,13 +814,26 @@ proc procedure::summary {design} {
         dict set design figures $corner $row
         say [format "  %-9s NF %.3f dB (NFmin %.3f), S21 %.2f dB, S11 %.2f dB, S22 %.2f dB" $corner {*}[dict values $row]]
     }
-    # a netlist holds its C_m, so the tuning table is the procedure's alone
+    variable stability_frequencies
+    foreach corner {tt slow_hot fast_cold} {
+        lassign [sp_points [list $design] $corner $stability_frequencies] sweep
+        set factors [lmap frequency $stability_frequencies {rf::stability [dict get $sweep [circuit::key $frequency]]}]
+        set k [tcl::mathfunc::min {*}[lmap f $factors {dict get $f k}]]
+        set mu [tcl::mathfunc::min {*}[lmap f $factors {dict get $f mu}]]
+        set delta [tcl::mathfunc::max {*}[lmap f $factors {dict get $f delta}]]
+        dict set design stability $corner [dict create k $k mu $mu delta $delta]
+        say [format "  %-9s stability from 1 to 20 GHz: least K %.2f, least mu %.3f, greatest |delta| %.3f%s" $corner $k $mu $delta \
+            [expr {$k > 1 && $delta < 1 ? ", unconditionally stable" : ", NOT unconditionally stable"}]]
+    }
+
+    # a netlist holds its C_m, so the band table is the procedure's alone
     if {[dict exists $design netlist]} {
         return $design
     }
-    set tune [tuning $design]
-    dict set design tuning $tune
-    say "  C_m alone at tt: [join [lmap band [dict keys $tune] {format {%.1f GHz %.1f dB at %s} [expr {$band / 1e9}] [lindex [dict get $tune $band] 0] [si [lindex [dict get $tune $band] 1] F]}] {, }]"
+    say "  each band with one C_m over the three corners:"
+    set windows [band_windows $design]
+    dict set design windows $windows
+    say_windows $windows
     return $design
 }
 

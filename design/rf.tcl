@@ -348,3 +348,21 @@ proc rf::vertex {before middle after} {
     }
     return $offset
 }
+
+# Rollett's K, |delta| and Edwards and Sinsky's mu from a two-port's S-parameters
+proc rf::stability {s} {
+    foreach key {s11 s21 s12 s22} {
+        if {![dict exists $s $key]} {
+            error "no $key for the stability factors"
+        }
+        set $key [complex [dict get $s $key]]
+    }
+    set delta [sub [mul $s11 $s22] [mul $s12 $s21]]
+    set loop [magnitude [mul $s12 $s21]]
+    if {$loop == 0} {
+        error "S12 S21 is zero, so K is unbounded"
+    }
+    set k [expr {(1 - pow([magnitude $s11], 2) - pow([magnitude $s22], 2) + pow([magnitude $delta], 2)) / (2 * $loop)}]
+    set mu [expr {(1 - pow([magnitude $s11], 2)) / ([magnitude [sub $s22 [mul $delta [conj $s11]]]] + $loop)}]
+    return [dict create k $k delta [magnitude $delta] mu $mu]
+}

@@ -213,3 +213,40 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - The spiral procedure refuses a diameter under the PCell's least, a width over 20 um and a marker over 400 um, and ``spiral_max`` and ``spiral_tap_max`` hold the greatest sizes at 400 um.
      - tests ``spiral-model-8`` and ``spiral-model-9``; DRC and LVS of the four extreme spiral cells in ``signoff run signoff/tiles.toml``
      - closed
+
+Review of the sizing procedure
+------------------------------
+
+One reviewer who had no part in the sizing read the requirements, the plan, the procedure's report and its code, and ran ngspice on the sized schematic. Each row is a fault shown there with its failing case. The first two changed the procedure, and the third changed its report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - P1
+     - The procedure judged the corners at 5.0 GHz only and the other bands at tt with C_m free, and printed -13.35 dB as the chosen input's worst figure. With one C_m per band held over the three corners, as a fixed code holds it, that input (L_c 1.3 nH) reached -10.34 dB at 6.0 GHz (slow_hot) and -11.98 dB at 4.5 GHz (fast_cold), and the other L_c of its table did no better at 6.0 GHz.
+     - misses a row on silicon, report misleads
+     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. The chosen input (L_c 1.4 nH, L_m 2.758 nH) holds every band at -10 dB over at least 21.4 % of C_m, but its worst corners are -11.18 dB at 4.5 GHz and -10.39 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
+     - step 4 and the band table of ``make procedure`` (doc/procedure.md); tests ``procedure-32``, ``procedure-36`` and ``procedure-37``
+     - open
+   * - P2
+     - The check of NF from ``.noise`` at 50 ohm against NF from C_A could not fail, because 50 ohm was one of the four impedances of the fit, whose exact solution gives its inputs back. A fit with the sign of Im(C_A12) flipped still passed it, and step 6 passed that flip too (0.064 dB inside 0.2 dB), while Zsopt moved to its conjugate.
+     - a check cannot fail
+     - The fit takes 100, 25, 50 + 50j and 50 - 50j ohm, so 50 ohm is a prediction. A fifth source of 75 + 25j ohm is held out as well, because no resistive source sees the sign of Im(C_A12), and it is held to the same 0.02 dB.
+     - step 7 of ``make procedure``; tests ``procedure-23`` (the fit holds no 50 ohm) and ``procedure-35`` (the flipped fit passes at 50 ohm and fails at 75 + 25j ohm)
+     - closed
+   * - P3
+     - The report blamed Q2 and the cascode node for C_A22 being 2.6 times equation 3.15. Q1 alone at the same Vce gives 4.189e-4 S, still 2.2 times the approximation, so those explain only a quarter of the gap.
+     - report misleads
+     - Step 2 prints Q1 without Q2 beside the cascode, and the report gives the split and names terms that equation 3.15 leaves out.
+     - step 2 of ``make procedure``
+     - closed
+
+Held on review, on the sizing before these repairs: stability from 1 GHz to 20 GHz at the three corners and 1.35 V to 1.65 V (least K 36.2, least mu 1.044), Q1's Vce of 0.434 V at 1.35 V, 0 C and hbt_wcs, the greatest Vce at 1.65 V (0.911 V for Q2), the netlist's figures against the sizing (within 1e-4 dB), the 290 K normalisation against ngspice's own ``.sp`` noise figure, and the picks of steps 4 and 5 from their printed tables. The repaired procedure prints the stability factors of the chosen point at each corner (least K 36.84, least mu 1.044).
+

@@ -212,6 +212,9 @@ test procedure-22 {the noise figure at 85 C by hand} -body {
 test procedure-23 {the fit and the source impedances of the benches on a passive two-port by hand} -body {
     set folder [file join $root build test procedure]
     set impedances [concat [circuit::fit_impedances 50] {{50 0}}]
+    if {[lsearch -exact [lrange $impedances 0 3] {50.0 0.0}] >= 0} {
+        error "the fit holds 50 ohm itself"
+    }
     lassign [circuit::noise_control $impedances out in] control names
     set lines [list "passive two-port" ".temp 27" "r1 in x 300" "r2 x 0 2k" "g1 0 out x 0 0.01" "rload out 0 50 noisy=0" \
         {*}[circuit::noise_source in] ".control" {*}$control ".endc" ".end"]
@@ -305,19 +308,23 @@ test procedure-31 {the netlist check holds at 0.01 dB and fails just past it, ei
         [llength [verify::compare $recorded {tt {nf 1.352 s21 15.1399}}]]
 } -result {{} 1 1}
 
-proc input_candidate {name tt hot cold bands} {
-    return [dict create name $name figures [dict create s11_tt $tt s11_slow_hot $hot s11_fast_cold $cold \
-        tuning [dict create 4.5e+09 [list [lindex $bands 0] 0] 6e+09 [list [lindex $bands 1] 0]]]]
+proc input_candidate {name windows} {
+    set rows {}
+    foreach band {4.5e+09 5e+09 6e+09} window $windows {
+        dict set rows $band [dict create window10 $window]
+    }
+    return [dict create name $name figures [dict create windows $rows]]
 }
 
-test procedure-32 {the input pick takes the least worst S11, a band or a corner, in both orders} -body {
-    set a [input_candidate a -40 -14 -13 {-17 -13.3}]
-    set b [input_candidate b -40 -16 -15 {-16 -12.4}]
-    set c [input_candidate c -40 -11 -15 {-20 -20}]
+test procedure-32 {the input pick takes the candidate whose narrowest window is widest, in both orders} -body {
+    set a [input_candidate a {{450 530} {350 480} {300 420}}]
+    set b [input_candidate b {{600 618} {480 520} {330 375}}]
+    set c [input_candidate c {{440 540} {} {300 420}}]
     list [dict get [lindex [procedure::pick_input [list $a $b $c]] 0] name] \
-        [dict get [lindex [procedure::pick_input [list $c $b $a]] 0] name] [lindex [procedure::pick_input [list $b $a]] 1] \
+        [dict get [lindex [procedure::pick_input [list $c $b $a]] 0] name] [format %.4f [lindex [procedure::pick_input [list $b $c]] 1]] \
+        [format %.4f [procedure::window_width {400 500}]] [procedure::window_width {}] \
         [refused {procedure::pick_input {}} "*no values*"]
-} -result {a a -13 refused}
+} -result {a a 0.0296 0.2222 0.0 refused}
 
 test procedure-33 {the output pick keeps S21 at its floor, refuses just under it, and takes the least S22 in both orders} -body {
     set a [dict create name a s21 15.0 s22 -10.7]
@@ -332,3 +339,38 @@ test procedure-34 {the linear solve, and a singular, short or garbled system} -b
         [refused {rf::solve {{1 2}} {1 2}} "*rows*"] [refused {rf::solve {{1 2} {3 x}} {1 2}} "*not a number*"] \
         [refused {rf::solve {{0 0} {0 0}} {1 2}} "*singular*"]
 } -result {{0.8000 1.4000} refused refused refused refused}
+
+# F at a source with a reactance sees the sign of Im(C_A12), F at 50 ohm does not
+test procedure-35 {a fit with the sign of Im C_A12 flipped passes at 50 ohm and fails at the complex held-out source} -body {
+    set points [sample_points $sample_matrix [circuit::fit_impedances 50]]
+    set fit [rf::correlation_fit $points]
+    set flipped [dict replace $fit c12 [list [lindex [dict get $fit c12] 0] [expr {-[lindex [dict get $fit c12] 1]}]]]
+    set true50 [rf::db10 [rf::noise_factor $sample_matrix {50 0}]]
+    set true75 [rf::db10 [rf::noise_factor $sample_matrix {75 25}]]
+    list [expr {abs([procedure::nf_check $true50 [rf::db10 [rf::noise_factor $flipped {50 0}]]]) < 1e-9}] \
+        [refused {procedure::nf_check $true75 [rf::db10 [rf::noise_factor $flipped {75 25}]]} "*outside*"] \
+        [expr {abs([procedure::nf_check $true75 [rf::db10 [rf::noise_factor $fit {75 25}]]]) < 1e-9}]
+} -result {1 refused 1}
+
+test procedure-36 {holding C_m over the corners picks the least worst corner, in both orders of the corners} -body {
+    set tt {-8 -14 -20 -13 -9.999}
+    set hot {-9 -10 -12.5 -16 -12}
+    list [procedure::hold_over_corners [list $tt $hot]] [dict get [procedure::hold_over_corners [list $hot $tt]] index]
+} -result {{index 3 worst -13 windows {{1 3} {2 3}}} 3}
+
+test procedure-37 {a best step at the end of the scan, unequal scans and garbled values fail} -body {
+    list [refused {procedure::hold_over_corners {{-20 -15 -10} {-19 -14 -9}}} "*end of the scan*"] \
+        [refused {procedure::hold_over_corners {{-20 -15 -10} {-19 -14}}} "*steps*"] \
+        [refused {procedure::hold_over_corners {{-9 -15 -10} {-9 x -9}}} "*"]
+} -result {refused refused refused}
+
+# S11 = S22 = 0 and S21 = S12 = 0.5: delta = -0.25, K = (1 + 0.0625) / (2 0.25) = 2.125,
+# mu = 1 / (0 + 0.25) = 4; S11 = S22 = 0.5 with S21 = 10 and S12 = 0.05 give delta = -0.25 and
+# K = (1 - 0.25 - 0.25 + 0.0625) / (2 0.5) = 0.5625
+test procedure-38 {stability factors by hand, and S-parameters without a loop or an entry} -body {
+    set passive [rf::stability {s11 {0 0} s21 {0.5 0} s12 {0.5 0} s22 {0 0}}]
+    set active [rf::stability {s11 {0.5 0} s21 {10 0} s12 {0.05 0} s22 {0.5 0}}]
+    list [format %.4f [dict get $passive k]] [format %.4f [dict get $passive delta]] [format %.4f [dict get $passive mu]] \
+        [format %.4f [dict get $active k]] [refused {rf::stability {s11 {0 0} s21 {1 0} s12 {0 0} s22 {0 0}}} "*unbounded*"] \
+        [refused {rf::stability {s11 {0 0} s21 {1 0} s12 {0.1 0}}} "*no s22*"]
+} -result {2.1250 0.2500 4.0000 0.5625 refused refused}
