@@ -126,7 +126,14 @@ proc spice::run_all {jobs {workers 4}} {
         lassign [lindex $running 0] index channel
         set running [lrange $running 1 end]
         lassign [lindex $jobs $index] folder name lines expected
-        lset results $index [finish $channel $folder $name $expected]
+        if {[catch {finish $channel $folder $name $expected} figures]} {
+            # the runs still going are waited for, so that none outlives the failure
+            foreach run $running {
+                catch {close [lindex $run 1]}
+            }
+            error $figures
+        }
+        lset results $index $figures
     }
     return $results
 }

@@ -374,3 +374,12 @@ test procedure-38 {stability factors by hand, and S-parameters without a loop or
         [format %.4f [dict get $active k]] [refused {rf::stability {s11 {0 0} s21 {1 0} s12 {0 0} s22 {0 0}}} "*unbounded*"] \
         [refused {rf::stability {s11 {0 0} s21 {1 0} s12 {0.1 0}}} "*no s22*"]
 } -result {2.1250 0.2500 4.0000 0.5625 refused refused}
+
+test procedure-39 {a failing run among several fails them all, and its reason reaches the caller} -body {
+    set folder [file join $root build test procedure]
+    set good [list "good deck" "r1 a 0 1" "v1 a 0 1" ".control" "op" "let x = v(a)" "print x" ".endc" ".end"]
+    set bad [list "bad deck" "r1 a 0" ".end"]
+    set jobs [list [list [file join $folder all1] run $good {x}] [list [file join $folder all2] run $bad {x}] \
+        [list [file join $folder all3] run $good {x}]]
+    list [dict get [lindex [spice::run_all [list [lindex $jobs 0]]] 0] x] [refused {spice::run_all $jobs 2} "*all2*"]
+} -result {1.0 refused}
