@@ -39,7 +39,7 @@ Each band is held by one C_m over the three corners, because a code is fixed for
 | 5.5 GHz | 360.8 fF | -16.81 / -12.13 / -29.66 | -12.13 dB | 271.7 fF to 554.9 fF | 337.6 fF to 388.0 fF |
 | 6.0 GHz | 430.6 fF | -11.51 / -10.39 / -12.91 | -10.39 dB | 349.2 fF to 531.5 fF | none |
 
-The plan asks -12 dB at every band's worst corner before the bank is laid out. The 4.5 GHz and 6.0 GHz bands miss it by 0.82 dB and 1.61 dB at schematic level, before the switches, the cmim plates' substrate capacitance and the routes are added. The bank search has to find that margin, and the plan names lowering the input's Q by resistance as one way, which the NF (1.72 dB at slow_hot against 3.5 dB) leaves room for. Note that the 6.0 GHz band's C_m lies above the 5.0 GHz band's, because with an L_m this large the 6.0 GHz match sits on the other branch of the pi network's solutions.
+The plan asks -12 dB at every band's worst corner before the bank is laid out. The 4.5 GHz and 6.0 GHz bands miss it by 0.82 dB and 1.61 dB at schematic level, before the switches, the cmim plates' substrate capacitance and the routes are added. The bank search has to find that margin, and the plan names lowering the input's Q by resistance as one way, which the NF (1.72 dB at slow_hot against 3.5 dB) leaves room for. Note that with this L_m the 6.0 GHz band's C_m (430.6 fF) lies above the 5.0 GHz band's (388.0 fF), so the bank cannot take the order of the bands for the order of its capacitances.
 
 ## Step 1: current density
 
