@@ -4,6 +4,7 @@ namespace eval circuit {
     # Q2's base sits this far under VCC (the plan's headroom budget)
     variable drop 0.10
     variable q1_nx 1
+    # defaults of a new sizing; a sizing read back carries its own
     variable q2 {units 5 nx 10}
     # the bank is not drawn yet, so its on switches stand in as the plan's 0.5 ohm in series with Cm
     variable switch_resistance 0.5
@@ -79,11 +80,11 @@ proc circuit::rppd_resistance {size} {
 }
 
 # Q1 as repeated Nx 1 units with collectors on c1, an ammeter into the cascode node, and Q2
-proc circuit::transistors {units} {
+proc circuit::transistors {design} {
     variable q1_nx
-    variable q2
+    set q2 [dict get $design q2]
     set lines {}
-    for {set unit 0} {$unit < $units} {incr unit} {
+    for {set unit 0} {$unit < [dict get $design units]} {incr unit} {
         lappend lines "xq1_$unit c1 b e 0 npn13G2 Nx=$q1_nx"
     }
     lappend lines "vic c1 mid 0"
@@ -286,12 +287,12 @@ proc circuit::spiral_near {geometry inductance} {
 # NB) or an ideal choke with the port at the base; output match (Lload, Cmo, Lmo), L_load with
 # the port coupled at the collector, or an ideal choke in its place
 proc circuit::amplifier {design} {
-    variable switch_resistance
+    set switch_resistance [dict get $design switch_resistance]
     if {[dict exists $design netlist]} {
         return [list ".include [dict get $design netlist]" "xamp rfin rfout vcc vb2 nb 0 lna_test" \
             ".save all @q.xamp.x1.xq1_0.qnpn13g2\[ic\]" {*}[supplies]]
     }
-    set lines [transistors [dict get $design units]]
+    set lines [transistors $design]
     lappend lines {*}[supplies]
     lappend lines {*}[spiral_lines le [dict get $design le] e 0]
     lappend lines {*}[cmim_lines cex [dict get $design cex] b e]

@@ -60,10 +60,6 @@ proc rf::conj {a} {
     return [list $ar [expr {-$ai}]]
 }
 
-proc rf::parallel {a b} {
-    return [div [mul $a $b] [add $a $b]]
-}
-
 proc rf::db10 {x} {
     if {![string is double -strict $x] || $x <= 0} {
         error "no decibels of '$x'"

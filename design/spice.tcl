@@ -6,7 +6,6 @@ namespace eval spice {
         slow_hot {hbt hbt_wcs cap cap_wcs res res_wcs mos mos_ss temperature 85}
         fast_cold {hbt hbt_bcs cap cap_bcs res res_bcs mos mos_ff temperature 0}
     }
-    variable run_count 0
 }
 
 proc spice::header {corner} {
@@ -85,11 +84,9 @@ proc spice::start {folder name} {
 }
 
 proc spice::finish {channel folder name expected} {
-    variable run_count
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set status [catch {read $channel; close $channel} message]
-    incr run_count
     if {$status} {
         error "ngspice failed on $deck (see $log): $message"
     }

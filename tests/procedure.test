@@ -3,6 +3,10 @@ namespace import -force tcltest::test
 
 source [file join $root design procedure.tcl]
 
+proc parallel {a b} {
+    return [rf::div [rf::mul $a $b] [rf::add $a $b]]
+}
+
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
 }
@@ -78,7 +82,7 @@ test procedure-7 {the approximations of equations 3.14 to 3.16, 3.20 and 3.22} -
 test procedure-8 {X_eqv of equation 3.31 is the reactance of Z_in in parallel with L_c} -body {
     set omega [rf::omega 5e9]
     set zin {51.7 -74.2}
-    set exact [lindex [rf::parallel $zin [list 0 [expr {$omega * 1.3e-9}]]] 1]
+    set exact [lindex [parallel $zin [list 0 [expr {$omega * 1.3e-9}]]] 1]
     list [near [rf::equivalent_reactance $zin 1.3e-9 $omega] $exact 1e-9] \
         [near [rf::equivalent_reactance $zin 1e-15 $omega] [expr {$omega * 1e-15}] 1e-9] \
         [near [rf::equivalent_reactance $zin 1e3 $omega] -74.2 1e-6]
@@ -88,7 +92,7 @@ test procedure-8 {X_eqv of equation 3.31 is the reactance of Z_in in parallel wi
 # Q_R 4.74, R_h 7.1 ohm, X_Cm2 33.7 ohm, Q_L 2.46, X_Cm1 17.5 ohm, X_Lm 20.3 ohm, C_m 622 fF, L_m 646 pH
 test procedure-9 {the L section against the thesis's worked example, within its rounding} -body {
     set omega [rf::omega 5e9]
-    set node [rf::parallel {166 0} {0 35}]
+    set node [parallel {166 0} {0 35}]
     set section [rf::l_section $node 50.0 $omega]
     set result {}
     foreach {key value} {qr 4.74 rh 7.1 xcm2 33.7 ql 2.46 xcm1 17.5 xlm 20.3 cm 622e-15 lm 646e-12} {

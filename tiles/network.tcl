@@ -76,7 +76,6 @@ proc tiles::network::resistors {elements sheet} {
     return $result
 }
 
-# node voltages of a resistor network fed by currents into nodes, with the reference node at 0 V
 # gaussian elimination with partial pivoting on the rows of an augmented matrix; a pivot at or
 # under the threshold fails with its column
 proc tiles::network::eliminate {matrix threshold} {
@@ -121,6 +120,7 @@ proc tiles::network::eliminate {matrix threshold} {
     return $result
 }
 
+# node voltages of a resistor network fed by currents into nodes, with the reference node at 0 V
 proc tiles::network::solve {resistors currents reference} {
     set index [dict create $reference -1]
     set names {}

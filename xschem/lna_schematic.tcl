@@ -122,7 +122,7 @@ proc test {sizing} {
         incr place
     }
     lappend lines "C {lna_core.sym} 0 0 0 0 {name=x1}" {*}[pins 0 0 $labels]
-    lappend lines "C {res.sym} 300 0 0 0 {name=RSWITCH\nvalue=$circuit::switch_resistance\nm=1}" \
+    lappend lines "C {res.sym} 300 0 0 0 {name=RSWITCH\nvalue=[dict get $sizing switch_resistance]\nm=1}" \
         {*}[pins 300 0 {0 -30 RFIN 0 30 CORE_IN}]
     set y 300
     foreach {name la lb} {lm RFIN GND lc BASE NB le EMITTER GND lload VCC COLLECTOR lmo RFOUT GND} {
