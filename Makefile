@@ -16,7 +16,7 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s
 
 LNA_SCHEMATICS := lna_core lna_test
 
-.PHONY: all views layouts netlists own signoff test procedure review lock clean
+.PHONY: all views layouts netlists own signoff test procedure routes review lock clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -88,6 +88,11 @@ procedure:
 	tclsh xschem/lna_schematic.tcl design/sizing.tcl
 	$(MAKE) $(LNA_SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
+	$(MAKE) routes
+
+# the route table of the floorplan at the sizing, from the route model
+routes:
+	tclsh design/route_table.tcl design/sizing.tcl doc/route_table.md
 
 # shortest runs behind the design review rows, outside CI
 review:

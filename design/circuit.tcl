@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] floorplan.tcl]
+
 namespace eval circuit {
     variable frequency 5e9
     variable vcc 1.5
@@ -11,6 +13,7 @@ namespace eval circuit {
     variable spiral_space 2.1
     variable stack ""
     variable models {}
+    variable route_cache {}
 }
 
 proc circuit::stack {} {
@@ -85,7 +88,7 @@ proc circuit::transistors {design} {
     set q2 [dict get $design q2]
     set lines {}
     for {set unit 0} {$unit < [dict get $design units]} {incr unit} {
-        lappend lines "xq1_$unit c1 b e 0 npn13G2 Nx=$q1_nx"
+        lappend lines "xq1_$unit c1 qb qe 0 npn13G2 Nx=$q1_nx"
     }
     lappend lines "vic c1 mid 0"
     for {set unit 0} {$unit < [dict get $q2 units]} {incr unit} {
@@ -134,7 +137,7 @@ proc circuit::read_sizing {file} {
         }
         dict set sizing {*}$line
     }
-    foreach key {units current le cex lc lm cm lload damping cmo lmo q2 switch_resistance} {
+    foreach key {units current le cex lc lm cm lload damping cmo lmo q2 switch_resistance routes} {
         if {![dict exists $sizing $key]} {
             error "the sizing in $file has no $key"
         }
@@ -153,7 +156,7 @@ proc circuit::operating_point_control {} {
         "let op_cbe = @$device\[cbe\] + @$device\[cbex\] + @$model\[cbeo\]" \
         "let op_cbc = @$device\[cbc\] + @$device\[cbcx\] + @$model\[cbco\]" \
         "let op_rbx = @$model\[rbx\]" \
-        "let op_vce = v(c1) - v(e)" \
+        "let op_vce = v(c1) - v(qe)" \
         "print op_gm op_gpi op_gx op_cbe op_cbc op_rbx op_vce"]
 }
 
@@ -283,6 +286,76 @@ proc circuit::spiral_near {geometry inductance} {
     return [dict get [spiral_for $inductance] geometry]
 }
 
+# the floorplan's route descriptions for a design, kept by the parts that set them
+proc circuit::routes {design} {
+    variable route_cache
+    set key {}
+    foreach name {units le lc lm lload lmo} {
+        lappend key [expr {[dict exists $design $name] ? [dict get $design $name] : ""}]
+    }
+    if {![dict exists $route_cache $key]} {
+        dict set route_cache $key [floorplan::routes $design [stack]]
+    }
+    return [dict get $route_cache $key]
+}
+
+# the floorplan's descriptions of one route group (a lead of several parts is one group)
+proc circuit::route_group {design group} {
+    set result {}
+    foreach entry [routes $design] {
+        if {[regexp "^${group}(_\\d+)?\$" [dict get $entry name]]} {
+            lappend result $entry
+        }
+    }
+    if {![llength $result]} {
+        error "the floorplan gives the design no route $group"
+    }
+    return $result
+}
+
+# the series L and R of a route group, or a short between its nodes where the design is sized
+# without routes
+proc circuit::route_lines {design group} {
+    if {![dict exists $design routes]} {
+        lassign [floorplan::nodes $group] from to
+        return [list "vroute_$group $from $to 0"]
+    }
+    return [models::routes::elements [stack] [route_group $design $group]]
+}
+
+# a route group's series inductance at the frequency, 0 where the design is sized without routes
+proc circuit::route_inductance {design group} {
+    if {![dict exists $design routes]} {
+        return 0.0
+    }
+    set total 0.0
+    foreach entry [route_group $design $group] {
+        set total [expr {$total + [dict get [models::routes::figures [stack] $entry] inductance]}]
+    }
+    return $total
+}
+
+# Q1's feed: the bank-to-base route from the pi network's middle node bj, the base strap to Q1's
+# bases qb, and the emitter strap from Q1's emitters qe to the emitter feed ef
+proc circuit::feed_lines {design} {
+    return [concat [route_lines $design bank_base] [route_lines $design strap_b] [route_lines $design strap_e]]
+}
+
+# L_e with its lead from the emitter feed, or the feed grounded
+proc circuit::emitter_lines {design geometry} {
+    if {$geometry eq ""} {
+        return [list "ve ef 0 0"]
+    }
+    set design [dict merge $design [dict create le $geometry]]
+    return [concat [route_lines $design lead_le] [spiral_lines le $geometry le_pin 0]]
+}
+
+# L_c with its lead from the middle node to NB
+proc circuit::base_coil_lines {design geometry} {
+    set design [dict merge $design [dict create lc $geometry]]
+    return [concat [route_lines $design lead_lc] [spiral_lines lc $geometry lc_pin nb]]
+}
+
 # the amplifier: input match (Lm at RFIN, Cm with the switch term in series, Lc from the base to
 # NB) or an ideal choke with the port at the base; output match (Lload, Cmo, Lmo), L_load with
 # the port coupled at the collector, or an ideal choke in its place
@@ -294,33 +367,36 @@ proc circuit::amplifier {design} {
     }
     set lines [transistors $design]
     lappend lines {*}[supplies]
-    lappend lines {*}[spiral_lines le [dict get $design le] e 0]
-    lappend lines {*}[cmim_lines cex [dict get $design cex] b e]
+    lappend lines {*}[feed_lines $design]
+    lappend lines {*}[emitter_lines $design [dict get $design le]]
+    lappend lines {*}[cmim_lines cex [dict get $design cex] qb qe]
     if {[dict exists $design lm]} {
-        lappend lines {*}[spiral_lines lm [dict get $design lm] rfin 0]
+        lappend lines {*}[route_lines $design lead_lm] {*}[spiral_lines lm [dict get $design lm] lm_pin 0]
         lappend lines "rswitch rfin bank $switch_resistance[expr {[dict exists $design quiet_switch] ? { noisy=0} : {}}]"
         if {[dict exists $design cm_corner]} {
             # C_m as the kit's cap_cmim network written out, so that a scan can alter its capacitance
-            lappend lines "rcm bank cm_plate 55m" [format "ccm cm_plate b %.6e" \
+            lappend lines "rcm bank cm_plate 55m" [format "ccm cm_plate bj %.6e" \
                 [cmim_capacitance [dict get $design cm] [dict get $design cm_corner]]]
         } else {
-            lappend lines {*}[cmim_lines cm [dict get $design cm] bank b]
+            lappend lines {*}[cmim_lines cm [dict get $design cm] bank bj]
         }
-        lappend lines {*}[spiral_lines lc [dict get $design lc] b nb]
+        lappend lines {*}[base_coil_lines $design [dict get $design lc]]
     } else {
-        lappend lines "lbias nb b 1" "cin rfin b 100p"
+        lappend lines "lbias nb bj 1" "cin rfin bj 100p"
     }
     if {[dict exists $design damping]} {
         lappend lines [format "xrdamp c vcc 0 rppd w=%.3fu l=%.3fu b=0 m=1" {*}[dict get $design damping]]
     }
-    if {[dict exists $design lmo]} {
-        lappend lines {*}[spiral_lines lload [dict get $design lload] vcc c]
-        lappend lines {*}[cmim_lines cmo [dict get $design cmo] c rfout]
-        lappend lines {*}[spiral_lines lmo [dict get $design lmo] rfout 0]
-    } elseif {[dict exists $design lload]} {
-        lappend lines {*}[spiral_lines lload [dict get $design lload] vcc c] "cout c rfout 100p"
+    if {[dict exists $design lload]} {
+        lappend lines {*}[route_lines $design lead_lload] {*}[spiral_lines lload [dict get $design lload] vcc lload_pin]
     } else {
-        lappend lines "lchoke vcc c 1" "cout c rfout 100p"
+        lappend lines "lchoke vcc c 1"
+    }
+    if {[dict exists $design lmo]} {
+        lappend lines {*}[cmim_lines cmo [dict get $design cmo] c rfout]
+        lappend lines {*}[route_lines $design lead_lmo] {*}[spiral_lines lmo [dict get $design lmo] lmo_pin 0]
+    } else {
+        lappend lines "cout c rfout 100p"
     }
     return $lines
 }

@@ -28,7 +28,7 @@ namespace eval procedure {
     variable nf_tolerance 0.02
     variable budget_groups {
         Q1 {xq1_} Q2 {xq2_} L_e {(xle\.|rlesi)} L_c {(xlc\.|rlcsi)} L_m {(xlm\.|rlmsi)}
-        "bank switch" {rswitch$} L_load {(xlload\.|rlloadsi)} damping {xrdamp} L_mo {(xlmo\.|rlmosi)}
+        "bank switch" {rswitch$} routes {rroute_} L_load {(xlload\.|rlloadsi)} damping {xrdamp} L_mo {(xlmo\.|rlmosi)}
     }
     variable bands {4.5e9 5.0e9 5.5e9 6.0e9}
     variable scan_scales {}
@@ -60,11 +60,11 @@ proc procedure::unit_points {currents} {
     set index 0
     foreach current $currents {
         set impedances [circuit::fit_impedances [expr {50 * $procedure::budget / $current}]]
-        lassign [circuit::noise_control $impedances out b] control names
+        lassign [circuit::noise_control $impedances out qb] control names
         set lines [list "unit npn13G2 at $current A" {*}[spice::header tt] \
-            "xq1_0 c1 b e 0 npn13G2 Nx=1" "vic c1 mid 0" "vce vcc 0 $unit_vce" "lchoke vcc mid 1" \
-            "vnb nb 0 0.8" "lbias nb b 1" "ve e 0 0" "cout c1 out 100p" "rload out 0 50 noisy=0" \
-            {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control $current] \
+            "xq1_0 c1 qb qe 0 npn13G2 Nx=1" "vic c1 mid 0" "vce vcc 0 $unit_vce" "lchoke vcc mid 1" \
+            "vnb nb 0 0.8" "lbias nb qb 1" "ve qe 0 0" "cout c1 out 100p" "rload out 0 50 noisy=0" \
+            {*}[circuit::noise_source qb] ".control" {*}[circuit::bias_control $current] \
             {*}[circuit::operating_point_control] {*}$control ".endc" ".end"]
         lappend jobs [list [file join $folder unit[incr index]] unit $lines [concat [circuit::operating_point_names] $names]]
         lappend fits $impedances
@@ -108,32 +108,29 @@ proc procedure::step1 {} {
     say [format "  supply estimate Ic (1 + 1/%d) + 0.15 mA reference + 0.05 mA VB2 network = %.2f mA, under the 6 mA row" \
         $ratio [expr {($total * (1 + 1.0 / $ratio) + 0.2e-3) * 1e3}]]
     return [dict create density $current units $units current $total nfmin [dict get $point nfmin] \
-        q2 $circuit::q2 switch_resistance $circuit::switch_resistance]
+        q2 $circuit::q2 switch_resistance $circuit::switch_resistance routes floorplan]
 }
 
-# Q1 (units of Nx 1), Q2, Le and Cex with the bias fed through an ideal choke: the two-port from
-# Q1's base to a noiseless 50 ohm load at Q2's collector
+# Q1 (units of Nx 1) with its straps and the bank-to-base route, Q2, Le with its lead and Cex,
+# the bias fed through an ideal choke: the two-port from the pi network's middle node to a
+# noiseless 50 ohm load at Q2's collector
 proc procedure::core_job {design name le cex {extra {}} {impedances {}}} {
     variable folder
     set lines [list "Q1 two-port $name" {*}[spice::header tt] {*}[circuit::transistors $design] \
-        {*}[circuit::supplies] "lchoke vcc c 1" "cout c out 100p" "rload out 0 50 noisy=0"]
-    if {$le eq ""} {
-        lappend lines "ve e 0 0"
-    } else {
-        lappend lines {*}[circuit::spiral_lines le $le e 0]
-    }
+        {*}[circuit::supplies] {*}[circuit::feed_lines $design] "lchoke vcc c 1" "cout c out 100p" "rload out 0 50 noisy=0"]
+    lappend lines {*}[circuit::emitter_lines $design $le]
     if {$cex ne ""} {
-        lappend lines {*}[circuit::cmim_lines cex $cex b e]
+        lappend lines {*}[circuit::cmim_lines cex $cex qb qe]
     }
     if {$extra eq ""} {
-        set extra [list "lbias nb b 1"]
+        set extra [list "lbias nb bj 1"]
     }
     lappend lines {*}$extra
     if {$impedances eq ""} {
         set impedances [circuit::fit_impedances 50]
     }
-    lassign [circuit::noise_control $impedances out b] control names
-    lappend lines {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control [dict get $design current]] \
+    lassign [circuit::noise_control $impedances out bj] control names
+    lappend lines {*}[circuit::noise_source bj] ".control" {*}[circuit::bias_control [dict get $design current]] \
         {*}[circuit::operating_point_control] {*}$control ".endc" ".end"
     return [list [list [file join $folder $name] core $lines [concat [circuit::operating_point_names] $names]] $impedances]
 }
@@ -178,13 +175,14 @@ proc procedure::single_point {design vce} {
     variable folder
     set lines [list "Q1 without Q2" {*}[spice::header tt]]
     for {set unit 0} {$unit < [dict get $design units]} {incr unit} {
-        lappend lines "xq1_$unit c1 b e 0 npn13G2 Nx=$circuit::q1_nx"
+        lappend lines "xq1_$unit c1 qb qe 0 npn13G2 Nx=$circuit::q1_nx"
     }
     lappend lines "vic c1 mid 0" [format "vfix top 0 %.4f" $vce] "lfix top mid 1" "cout mid out 100p" \
-        "rload out 0 50 noisy=0" "vnb nb 0 0.8" "lbias nb b 1" "ve e 0 0"
+        "rload out 0 50 noisy=0" "vnb nb 0 0.8" "lbias nb bj 1" {*}[circuit::feed_lines $design] \
+        {*}[circuit::emitter_lines $design ""]
     set impedances [circuit::fit_impedances 50]
-    lassign [circuit::noise_control $impedances out b] control names
-    lappend lines {*}[circuit::noise_source b] ".control" {*}[circuit::bias_control [dict get $design current]] \
+    lassign [circuit::noise_control $impedances out bj] control names
+    lappend lines {*}[circuit::noise_source bj] ".control" {*}[circuit::bias_control [dict get $design current]] \
         {*}[circuit::operating_point_control] {*}$control ".endc" ".end"
     set figures [spice::run [file join $folder single] single $lines [concat [circuit::operating_point_names] $names]]
     return [core_result $design $figures $impedances]
@@ -193,6 +191,8 @@ proc procedure::single_point {design vce} {
 proc procedure::step2 {design} {
     set omega [rf::omega $circuit::frequency]
     say "step 2: chain correlation matrix C_A of Q1 from .noise at four source impedances (normalised by 4 k 290 K)"
+    say "  Q1 is fed from the pi network's middle node through the floorplan's bank-to-base route and its base strap, its emitters through the emitter strap:"
+    say_routes $design {bank_base strap_b strap_e}
     set bare [core_point $design bare "" ""]
     set approximation [rf::correlation_approximation [dict get $bare gm] [dict get $bare rpi] [dict get $bare cpi] \
         [dict get $bare cmu] [dict get $bare rb] $omega]
@@ -229,6 +229,29 @@ proc procedure::interpolate {xs ys x} {
         }
     }
     error "$x is outside the samples"
+}
+
+# the emitter path's series inductance beside the coil: L_e's lead and Q1's emitter strap
+proc procedure::emitter_route_inductance {design geometry} {
+    set design [dict merge $design [dict create le $geometry]]
+    return [expr {[circuit::route_inductance $design lead_le] + [circuit::route_inductance $design strap_e]}]
+}
+
+# the route model's figures of the floorplan's route groups, as the benches take them
+proc procedure::say_routes {design groups} {
+    if {![dict exists $design routes]} {
+        say "    (sized without routes)"
+        return
+    }
+    foreach group $groups {
+        foreach entry [circuit::route_group $design $group] {
+            set figures [models::routes::figures [circuit::stack] $entry]
+            say [format "    %-11s %-5s %-9s %6.1f um x %4.1f um: L %6.2f pH, R %.4f ohm at 5.0 GHz (%.4f ohm DC), %s to %s" \
+                [dict get $entry name] [dict get $entry kind] [dict get $entry layer] [dict get $entry length] \
+                [dict get $entry width] [expr {[dict get $figures inductance] * 1e12}] [dict get $figures resistance] \
+                [dict get $figures dc] [dict get $entry from] [dict get $entry to]]
+        }
+    }
 }
 
 # step 3: for each L_e the Cex that puts R_in on R_OPT, and the reactances that are left there
@@ -270,18 +293,18 @@ proc procedure::step3 {design} {
             }
         }
         set root [rf::zero_crossing $capacitances $gaps]
-        set inductance [dict get $coil inductance]
+        set inductance [expr {[dict get $coil inductance] + [emitter_route_inductance $design [dict get $coil geometry]]}]
         set approximate [rf::input_resistance_approximation [dict get $first gm] $inductance [dict get $first cpi]]
         if {$root eq ""} {
             say [format "  L_e %s (%s, Q %.1f): R_in - R_OPT runs from %+.1f to %+.1f ohm, no crossing; gm L_e / C_pi = %.1f ohm (equation 3.20) against R_in %.1f ohm at Cex 0" \
-                [si $inductance H] [dict get $coil geometry] [dict get $coil q] [lindex $gaps 0] [lindex $gaps end] $approximate [lindex [dict get $first zin] 0]]
+                [si [dict get $coil inductance] H] [dict get $coil geometry] [dict get $coil q] [lindex $gaps 0] [lindex $gaps end] $approximate [lindex [dict get $first zin] 0]]
             continue
         }
         set ropt [interpolate $capacitances $resistances $root]
         set xin [interpolate $capacitances $reactances $root]
         set xopt [interpolate $capacitances $optimum $root]
         say [format "  L_e %s (%s, Q %.1f): Cex %s, R_in = R_OPT = %.1f ohm, X_in %.1f ohm, X_OPT %.1f ohm; gm L_e / C_pi = %.1f ohm at Cex 0 (equation 3.20, R_in %.1f ohm)" \
-            [si $inductance H] [dict get $coil geometry] [dict get $coil q] [si $root F] $ropt $xin $xopt $approximate [lindex [dict get $first zin] 0]]
+            [si [dict get $coil inductance] H] [dict get $coil geometry] [dict get $coil q] [si $root F] $ropt $xin $xopt $approximate [lindex [dict get $first zin] 0]]
         lappend rows [dict create coil $coil cex $root ropt $ropt xin $xin xopt $xopt]
     }
     return [dict merge $design [dict create locus $rows]]
@@ -336,7 +359,10 @@ proc procedure::step3_refine {design} {
         [si [circuit::cmim_capacitance $side] F] $side]
     say [format "    Z_in %.2f %+.2fj ohm, Z_OPT %.2f %+.2fj ohm (R_in - R_OPT %+.2f, X_in - X_OPT %+.2f ohm), Fmin %.4f dB, Rn %.3f ohm" \
         {*}[dict get $point zin] [dict get $point ropt] [dict get $point xopt] $f1 $f2 [dict get $point nfmin] [dict get $point rn]]
-    set approximate [rf::input_resistance_approximation [dict get $point gm] [dict get $model inductance] \
+    set path [expr {[dict get $model inductance] + [emitter_route_inductance $design [list $kind $w $d]]}]
+    say [format "    L_e's lead and Q1's emitter strap add %s (route model), %s in all" \
+        [si [expr {$path - [dict get $model inductance]}] H] [si $path H]]
+    set approximate [rf::input_resistance_approximation [dict get $point gm] $path \
         [expr {[dict get $point cpi] + [circuit::cmim_capacitance $side]}]]
     say [format "    R_in %.2f ohm against gm L_e / (C_pi + Cex) = %.2f ohm (equation 3.20)" [lindex [dict get $point zin] 0] $approximate]
     return [dict merge $design [dict create le [list $kind $w $d] cex $side device $point]]
@@ -441,16 +467,17 @@ proc procedure::step4 {design} {
         set coil [circuit::spiral_for $target]
         lappend coils $coil
         lappend cases [list lc[llength $coils] [dict get $design le] [dict get $design cex] \
-            [circuit::spiral_lines lc [dict get $coil geometry] b nb]]
+            [circuit::base_coil_lines $design [dict get $coil geometry]]]
     }
     set nodes [core_points $design $cases]
     set candidates {}
     foreach coil $coils node $nodes {
-        set lc [dict get $coil inductance]
+        # the equations take L_c with its lead
+        set lc [expr {[dict get $coil inductance] + [circuit::route_inductance [dict merge $design [dict create lc [dict get $coil geometry]]] lead_lc]}]
         set xeqv [rf::equivalent_reactance [dict get $device zin] $lc $omega]
         set xopt_ideal [rf::equivalent_reactance [list [dict get $device ropt] [dict get $device xopt]] $lc $omega]
         set zn [dict get $node zin]
-        say [format "  L_c %s (%s, Q %.1f):" [si $lc H] [dict get $coil geometry] [dict get $coil q]]
+        say [format "  L_c %s (%s, Q %.1f), %s with its lead:" [si [dict get $coil inductance] H] [dict get $coil geometry] [dict get $coil q] [si $lc H]]
         say [format "    X_eqv %.2f ohm (equation 3.31 with an ideal L_c), X_OPT %.2f ohm (the same with Z_OPT); simulated node Z %.2f %+.2fj ohm, Z_OPT %.2f %+.2fj ohm, Fmin %.4f dB" \
             $xeqv $xopt_ideal {*}$zn [dict get $node ropt] [dict get $node xopt] [dict get $node nfmin]]
         if {[catch {rf::l_section $zn 50.0 $omega} section]} {
@@ -827,6 +854,14 @@ proc procedure::summary {design} {
             [expr {$k > 1 && $delta < 1 ? ", unconditionally stable" : ", NOT unconditionally stable"}]]
     }
 
+    if {![dict exists $design netlist]} {
+        say "  routes of the floorplan at the chosen sizes (route model):"
+        say_routes $design {lead_lm bank_base strap_b strap_e lead_lc lead_le lead_lload lead_lmo}
+        set least [floorplan::check $design [circuit::stack]]
+        say [format "  floorplan: every spiral's marker clear of the core and of the others, the least gap %.2f um (%s to %s)" \
+            [lindex $least 2] [lindex $least 0] [lindex $least 1]]
+    }
+
     # a netlist holds its C_m, so the band table is the procedure's alone
     if {[dict exists $design netlist]} {
         return $design
@@ -841,7 +876,7 @@ proc procedure::summary {design} {
 # the sizing that the schematics are written from
 proc procedure::write_sizing {design file} {
     set sizing {}
-    foreach key {q2 switch_resistance density units current le cex lc lm cm lload damping cmo lmo figures} {
+    foreach key {q2 switch_resistance routes density units current le cex lc lm cm lload damping cmo lmo figures} {
         dict set sizing $key [dict get $design $key]
     }
     set lines [list "# generated by design/procedure.tcl (make procedure), read by xschem/lna_schematic.tcl"]

@@ -90,8 +90,8 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
    * - 13
      - The leads from ``lna_core`` to the spirals are extracted by Magic without series inductance. A lead 150 um long and 10 um wide on TopMetal2 (3 um thick) has about 0.11 nH by the straight-bar formula L = 2 l (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) nH with l in cm, which is more than the Le that R_in = 30 ohm needs (about 0.09 nH with gm 0.135 S and C_pi + Cex 0.4 pF). Sign-off would pass while the silicon is mismatched.
      - misses rows on silicon
-     - Each RF lead's inductance, ground return included, is computed from its drawn length and width, added in series in the ``lna`` netlist and the benches, and included when Le, Lc, Lm and Lload are sized.
-     - the procedure's lead table and the ``lna`` netlist; checked so far by the hand calculation in this row. ``make procedure`` does not include the leads yet, because the route model and the floorplan are not built (``part:routes`` on ``signoff/pending``).
+     - ``models/routes.tcl`` gives each lead's loop inductance (the lead with its return lead beside it), its resistance with the skin effect and its vias, from the floorplan's lengths (``design/floorplan.tcl``). ``make procedure`` sizes every inductor with its lead in series, and the test schematic carries the same elements.
+     - tests ``routes-1`` (109.75 pH for the 150 um by 10 um bar, as by hand), ``routes-4`` (a pair with its return, 91.67 pH as by hand) and ``routes-21`` (ngspice sees the elements as the model's L and R); the route table (doc/route_table.md); ``sp`` rows after extraction, not run yet because ``lna_core`` has no layout
      - open
    * - 14
      - The locked corners pair ff with bcs and ss with wcs only, but the MOS threshold and the rppd sheet resistance vary independently. A reference whose MOS term moves it by 8 % gives about +2 % and -2 % at the locked corners but -16 % at ff with wcs and +20 % at ss with bcs.
@@ -126,8 +126,8 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
    * - 19
      - No netlist models the inductance of the straps inside ``lna_core``. Q1's emitter strap across 50 emitters (about 110 um) has about 31 pH fed from one end and 6 pH from the centre, each pH adds about 1 ohm to R_in, and a 50 um route from the bank to Q1's base has about 35 pH (1.1 ohm at 5 GHz) at the few-ohm middle node.
      - misses rows on silicon
-     - ``models/routes`` computes each strap's effective L and R from its geometry and feed point. The benches add them at Q1's emitter and base ports, and Q1 is fed from the centre of its straps.
-     - the route table and its hand check; ``sp`` rows after extraction
+     - ``models/routes.tcl`` computes each strap's effective L and R from its geometry and feed point by the magnetic energy and the dissipation of uniform pickup. The floorplan feeds Q1's emitters and bases from the centres of their straps, the procedure and the test schematic place them at ``lna_core``'s EMITTER and BASE ports, and the bank-to-base route joins the new BANK port to the base strap. The 110 um by 5 um Metal2 strap has 28.39 pH from one end and 4.29 pH from its centre (row R1 below).
+     - tests ``routes-6`` to ``routes-10``; the route table; ``sp`` rows after extraction, not run yet
      - open
    * - 20
      - At Lc = Lm = 1.5 nH the best bank reached -11.1 dB, and the 6.0 GHz window common to the corners is 28 fF wide while a binary LSB covering 272 fF to 471 fF needs at least 33 fF, so no half-LSB margin exists.
@@ -232,7 +232,7 @@ One reviewer who had no part in the sizing read the requirements, the plan, the 
    * - P1
      - The procedure judged the corners at 5.0 GHz only and the other bands at tt with C_m free, and printed -13.35 dB as the chosen input's worst figure. With one C_m per band held over the three corners, as a fixed code holds it, that input (L_c 1.3 nH) reached -10.34 dB at 6.0 GHz (slow_hot) and -11.98 dB at 4.5 GHz (fast_cold), and the other L_c of its table did no better at 6.0 GHz.
      - misses a row on silicon, report misleads
-     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. The chosen input (L_c 1.4 nH, L_m 2.758 nH) holds every band at -10 dB over at least 21.4 % of C_m, but its worst corners are -11.18 dB at 4.5 GHz and -10.39 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
+     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. With the leads, straps and bank-to-base route of the floorplan in the netlist, the chosen input (L_c 1.3 nH, 1.385 nH with its lead, and L_m 2.285 nH) holds every band at -10 dB over at least 26.1 % of C_m, but its worst corners are -11.69 dB at 5.5 GHz and -10.33 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
      - step 4 and the band table of ``make procedure`` (doc/procedure.md); tests ``procedure-32``, ``procedure-36`` and ``procedure-37``
      - open
    * - P2
@@ -250,3 +250,76 @@ One reviewer who had no part in the sizing read the requirements, the plan, the 
 
 Held on review, on the sizing before these repairs: stability from 1 GHz to 20 GHz at the three corners and 1.35 V to 1.65 V (least K 36.2, least mu 1.044), Q1's Vce of 0.434 V at 1.35 V, 0 C and hbt_wcs, the greatest Vce at 1.65 V (0.911 V for Q2), the netlist's figures against the sizing (within 1e-4 dB), the 290 K normalisation against ngspice's own ``.sp`` noise figure, and the picks of steps 4 and 5 from their printed tables. The repaired procedure prints the stability factors of the chosen point at each corner (least K 36.84, least mu 1.044).
 
+Review of the plan for the bank and the bias layout
+---------------------------------------------------
+
+Rows 22 to 26 come from a review of the plan for the repairs, the bank and the bias layout, worked by reading and arithmetic. Only row 25 has been acted on so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - 22
+     - The mirror tile joins every base to one bus and every emitter to one strap, but the bias network needs QR's base apart from Q1's and QR's emitter apart from Q1's. A ``bias`` cell drawn from the tile cannot match its schematic.
+     - blocks sign-off
+     - The mirror tile gets an option with base and emitter ports for each group, and its wiring, current and centroid checks run on the split nets. Not built yet.
+     - the mirror cell at the bias network's counts, signed off with split ports
+     - open
+   * - 23
+     - With one area factor per npn13G2 instance (sigma 10 %), Q1's current sigma is about 10 % times the root of 1/Nr + 1/No. Five Nx 10 units for Q1 and one for QR give 11 %, so the Monte Carlo row fails.
+     - misses a row
+     - Instance counts are set by the formula at one Nx. The procedure sizes Q1 as 50 units of Nx 1 with QR at one unit for each five (``make procedure``, step 1).
+     - the bias bench's 40-sample mismatch run, not built yet
+     - open
+   * - 24
+     - The bank search could fix the band codes on the spiral model before its repair and without the cmim unit's substrate capacitance, and nothing would rerun it.
+     - misses rows on silicon
+     - The bank starts after both repairs, and the spiral repair reruns the bank search and the LNA's schematic rows.
+     - the bank search report, rerun; not built yet
+     - open
+   * - 25
+     - Every inductor is to be sized with its lead from the floorplan, but no floorplan existed before ``lna_core``'s layout, and a 150 um lead is about 0.11 nH, nearly all of Le.
+     - misses rows
+     - ``design/floorplan.tcl`` gives the core's outline, each spiral's pins and side, each lead's path, layer and width, and Q1's rows. The route model reads it, ``make procedure`` sizes every inductor with its lead (L_e 205.8 pH with 39.75 pH of lead and strap), and ``floorplan::check`` holds the sized spirals' markers 20 um apart. The ``lna_core`` layout is not drawn yet, so nothing is checked against it.
+     - tests ``routes-22`` to ``routes-27``; the route table (doc/route_table.md); the layout check, not written yet
+     - open
+   * - 26
+     - Start-up was to be ramped only at slow_hot and fast_cold, never at slow devices and 0 C with 1.35 V, and never where a start-up circuit may fail to let go (ff, 85 C).
+     - fails in the field
+     - Ramps also at ss with wcs at 0 C and at ff with bcs at 85 C, both at 1.35 V. Not built yet.
+     - the start-up transient of the bias bench
+     - open
+
+Review of the route model
+-------------------------
+
+Rows R1 and R2 were found while the route model and the floorplan were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - R1
+     - The plan and row 19 give a centre-fed emitter strap of 110 um by 5 um about 6 pH (one twelfth of the bar's 92.4 pH is 7.7 pH). Both take the inductance per length as constant and leave out the mutual term of the two halves, whose currents run away from the feed in opposite senses. The energy sum gives 4.29 pH, and a hand figure with that term 4.83 pH. From one end it gives 28.39 pH against the one-third rule's 30.81 pH.
+     - report misleads
+     - The route model takes the energy sum of the current profile, and doc/routes.md gives both hand figures and the reason for the gap.
+     - tests ``routes-6``, ``routes-7`` and ``routes-10``
+     - closed
+   * - R2
+     - The plan's 110 um strap across fifty emitters holds for five Nx 10 units. The procedure sizes Q1 as 50 units of Nx 1 with 10 QR units among them, and in one row of the mirror tile (6.3 um a unit) they span 378 um, where a centre-fed Metal2 strap 5 um wide has 0.554 ohm and 22.2 pH.
+     - misses rows
+     - The floorplan puts Q1 and QR in five rows of 12 units, each row with its own strap, joined at their centres by a TopMetal1 spine: 0.0543 ohm and 2.99 pH for the emitters. The mirror tile draws one row only, so the rows wait for the tile's split-port option.
+     - test ``routes-9`` (the rows' hand figure) and the route table; the mirror tile with rows, not built yet
+     - open

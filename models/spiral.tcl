@@ -92,17 +92,6 @@ proc models::spiral::vias_across {w} {
     return [expr {max(int(round($x)), 1)}]
 }
 
-# partial self inductance of a straight bar and mutual inductance of two parallel bars (H, lengths in um)
-proc models::spiral::bar {length width thickness} {
-    set perimeter [expr {$width + $thickness}]
-    return [expr {2e-7 * $length * 1e-6 * (log(2 * $length / $perimeter) + 0.5 + 0.2235 * $perimeter / $length)}]
-}
-
-proc models::spiral::mutual {length distance} {
-    set ratio [expr {$length / $distance}]
-    return [expr {2e-7 * $length * 1e-6 * (log($ratio + sqrt(1 + $ratio * $ratio)) - sqrt(1 + 1 / ($ratio * $ratio)) + 1 / $ratio)}]
-}
-
 # complete elliptic integrals of the first and second kind of parameter m, polynomial fits good to 2e-8
 proc models::spiral::elliptic {m} {
     set rest [expr {1.0 - $m}]
@@ -176,8 +165,8 @@ proc models::spiral::model {stack kind w s d {frequency ""}} {
         set pitch [expr {2 * ($w + $s)}]
     }
     set lead_thickness [dict get $lead_layer thickness]
-    set lead_self [bar $lead_length $w $lead_thickness]
-    set lead_mutual [mutual $lead_length $pitch]
+    set lead_self [models::routes::bar $lead_length $w $lead_thickness]
+    set lead_mutual [models::routes::mutual $lead_length $pitch]
     set coil [coil_inductance $shape [dict get $top thickness]]
     set inductance [expr {$coil + 2 * ($lead_self - $lead_mutual)}]
 

@@ -7,7 +7,8 @@ proc models::stack::field {path line body key} {
     if {![regexp "(?:^|\\s)$key=(\\S+)" $body -> value] || ![string is double -strict $value] || $value <= 0} {
         error "$path: no positive $key in '$line'"
     }
-    return $value
+    # as a double, so that no quotient of two whole figures is truncated
+    return [expr {double($value)}]
 }
 
 # conductors with their bottom height over the silicon and the permittivity of the oxide beneath,

@@ -23,8 +23,8 @@ proc painted {shapes layer} {
 test network-1 {sheet resistance and via resistance come from the kit's ITF file} {
     set itf [models::stack::kit_path]
     set result [tiles::network::sheet $itf]
-    list [dict get $result metal1] [dict get $result metal2] [dict get $result via1] [dict get $result metal7]
-} {0.110 0.088 9 0.011}
+    lmap layer {metal1 metal2 via1 metal7} {format %.3f [dict get $result $layer]}
+} {0.110 0.088 9.000 0.011}
 
 test network-2 {a garbled, incomplete or missing ITF file fails} {
     list [refused {tiles::network::sheet [file join $root tests cases garbled.itf]} "*no positive RPSQ in 'CONDUCTOR Metal1*"] \

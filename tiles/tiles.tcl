@@ -162,6 +162,7 @@ proc tiles::finish {cell gds} {
 }
 
 source [file join [file dirname $tiles::root] models stack.tcl]
+source [file join [file dirname $tiles::root] models routes.tcl]
 source [file join [file dirname $tiles::root] models spiral.tcl]
 source [file join $tiles::root pcell.tcl]
 source [file join $tiles::root network.tcl]

@@ -7,33 +7,36 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -20 80 200 {}
+B 4 -80 -20 80 220 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=RFIN dir=inout}
 L 4 -100 0 -80 0 {}
 T {RFIN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=BASE dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=BANK dir=inout}
 L 4 -100 20 -80 20 {}
-T {BASE} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=inout}
+T {BANK} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=BASE dir=inout}
 L 4 -100 40 -80 40 {}
-T {NB} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=EMITTER dir=inout}
+T {BASE} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=NB dir=inout}
 L 4 -100 60 -80 60 {}
-T {EMITTER} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=COLLECTOR dir=inout}
+T {NB} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=EMITTER dir=inout}
 L 4 -100 80 -80 80 {}
-T {COLLECTOR} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=RFOUT dir=inout}
+T {EMITTER} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=COLLECTOR dir=inout}
 L 4 -100 100 -80 100 {}
-T {RFOUT} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VCC dir=inout}
+T {COLLECTOR} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=RFOUT dir=inout}
 L 4 -100 120 -80 120 {}
-T {VCC} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VB2 dir=inout}
+T {RFOUT} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VCC dir=inout}
 L 4 -100 140 -80 140 {}
-T {VB2} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=GND dir=inout}
+T {VCC} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VB2 dir=inout}
 L 4 -100 160 -80 160 {}
-T {GND} -75 154 0 0 0.15 0.15 {}
+T {VB2} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=GND dir=inout}
+L 4 -100 180 -80 180 {}
+T {GND} -75 174 0 0 0.15 0.15 {}

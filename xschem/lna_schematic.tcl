@@ -6,7 +6,9 @@ source [file join $root design rf.tcl]
 source [file join $root design spice.tcl]
 source [file join $root design circuit.tcl]
 
-set core_ports {RFIN BASE NB EMITTER COLLECTOR RFOUT VCC VB2 GND}
+# BANK is the pi network's middle node at the bank's output and BASE the centre of Q1's base
+# strap: the bank-to-base route that joins them is drawn in lna, where the route model gives it
+set core_ports {RFIN BANK BASE NB EMITTER COLLECTOR RFOUT VCC VB2 GND}
 set test_ports {RFIN RFOUT VCC VB2 NB GND}
 
 proc header {generator} {
@@ -63,7 +65,7 @@ proc core {sizing} {
         }
         set y [expr {$y + 160}]
         lappend lines {*}[cmim CEX 0 $y $cex BASE EMITTER]
-        lappend lines {*}[cmim CM 200 $y $cm RFIN BASE]
+        lappend lines {*}[cmim CM 200 $y $cm RFIN BANK]
         lappend lines {*}[cmim CMO 400 $y $cmo COLLECTOR RFOUT]
         lappend lines {*}[rppd RDAMP 600 $y $damping COLLECTOR VCC]
     }
@@ -113,22 +115,44 @@ proc spiral {name x y geometry la lb} {
     return $lines
 }
 
+# the series L and R of every route of the floorplan, from the route model, in a row
+proc routes {sizing x y} {
+    set lines {}
+    set column 0
+    foreach element [models::routes::elements [circuit::stack] [circuit::routes $sizing]] {
+        set words [split $element]
+        lassign $words device plus minus value
+        set value [join [lrange $words 3 end]]
+        set ex [expr {$x + 80 * $column}]
+        incr column
+        set symbol [expr {[string index $device 0] eq "l" ? "ind.sym" : "res.sym"}]
+        lappend lines "C {$symbol} $ex $y 0 0 {name=[string toupper [string index $device 0]][string range $device 1 end]\nvalue=\"$value\"\nm=1}"
+        lappend lines {*}[pins $ex $y [list 0 -30 [string toupper $plus] 0 30 [string toupper $minus]]]
+    }
+    return $lines
+}
+
+# lna_core's ports in the bench: the switch term before the bank, the routes and straps outside
+set test_nets {RFIN CORE_IN BANK BJ BASE QB EMITTER QE COLLECTOR C}
+
 proc test {sizing} {
     set lines [concat [header design/sizing.tcl] [ports $::test_ports]]
     set place 0
     set labels {}
     foreach port $::core_ports {
-        lappend labels -100 [expr {20 * $place}] [expr {$port eq "RFIN" ? "CORE_IN" : $port}]
+        set net [expr {[dict exists $::test_nets $port] ? [dict get $::test_nets $port] : $port}]
+        lappend labels -100 [expr {20 * $place}] $net
         incr place
     }
     lappend lines "C {lna_core.sym} 0 0 0 0 {name=x1}" {*}[pins 0 0 $labels]
     lappend lines "C {res.sym} 300 0 0 0 {name=RSWITCH\nvalue=[dict get $sizing switch_resistance]\nm=1}" \
         {*}[pins 300 0 {0 -30 RFIN 0 30 CORE_IN}]
     set y 300
-    foreach {name la lb} {lm RFIN GND lc BASE NB le EMITTER GND lload VCC COLLECTOR lmo RFOUT GND} {
+    foreach {name la lb} {lm LM_PIN GND lc LC_PIN NB le LE_PIN GND lload VCC LLOAD_PIN lmo LMO_PIN GND} {
         lappend lines {*}[spiral $name 0 $y [dict get $sizing $name] $la $lb]
         incr y 300
     }
+    lappend lines {*}[routes $sizing 600 300]
     return "[join $lines \n]\n"
 }
 

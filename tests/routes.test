@@ -1,0 +1,378 @@
+package require tcltest 2.5
+namespace import -force tcltest::test
+
+source [file join $root tiles tiles.tcl]
+source [file join $root design rf.tcl]
+source [file join $root design spice.tcl]
+source [file join $root design circuit.tcl]
+
+set routes_stack [models::stack::load [models::stack::kit_path]]
+set routes_cases [file join $root tests cases]
+
+proc routes_ratio {a b} {
+    return [format %.3f [expr {double($a) / $b}]]
+}
+
+proc routes_pico {value} {
+    return [format %.2f [expr {$value * 1e12}]]
+}
+
+proc routes_straight {args} {
+    return [models::routes::straight $::routes_stack {*}$args]
+}
+
+proc routes_strap {args} {
+    return [models::routes::strap $::routes_stack {*}$args]
+}
+
+# --- straight bars -------------------------------------------------------------------------------
+
+# 150 um by 10 um on TopMetal2 (3 um thick): 2e-7 x 150e-6 x (ln(300 / 13) + 0.5 + 0.2235 x 13 / 150)
+# = 3e-11 x (3.13883 + 0.5 + 0.01937) = 0.10975 nH, the "about 0.11 nH" of the design review's row 13
+test routes-1 {the straight bar on TopMetal2 has the hand figure's partial inductance} {
+    set bar [routes_straight TopMetal2 150 10]
+    list [routes_ratio [dict get $bar inductance] 1.0975e-10] [expr {abs([dict get $bar inductance] / 0.11e-9 - 1) < 0.01}]
+} {1.000 1}
+
+# the filament formula at the section's mean distance 0.2235 (w + t) is a second form of the bar
+test routes-2 {the filament kernel at the section distance agrees with the bar formula} {
+    set result {}
+    foreach {length width thickness} {150 10 3 20 5 0.49 1000 2 2} {
+        set kernel [models::routes::filament $length $length 0 [models::routes::section_distance $width $thickness]]
+        lappend result [expr {abs($kernel / [models::routes::bar $length $width $thickness] - 1) < 2e-3}]
+    }
+    set result
+} {1 1 1}
+
+# two thin strips touching edge to edge: ln g = ln w + 2 ln 2 - 3/2, so g = 4 exp(-1.5) w = 0.8925 w;
+# far apart g tends to the centre distance
+test routes-3 {the strips' mean distance has the closed-form values} {
+    list [format %.4f [models::routes::strip_distance 1 1 1]] [format %.4f [models::routes::strip_distance 10 10 10]] \
+        [expr {abs([models::routes::strip_distance 2 3 1000] / 1000 - 1) < 1e-6}] \
+        [refused {models::routes::strip_distance 10 10 9.9} {*overlap*}]
+} {0.8925 8.9252 1 refused}
+
+# a 150 um TopMetal2 pair, 10 um wide and 5 um apart: self 109.75 pH each; the strips' mean distance
+# at 15 um centres is 10 exp(0.36447) = 14.397 um, so M = 3e-11 (asinh(10.419) - sqrt(1 + 0.09598^2)
+# + 0.09598) = 63.91 pH and the loop 2 (109.75 - 63.91) = 91.67 pH; R twice 0.1898 ohm
+test routes-4 {a route with its return path has the hand figure's loop inductance and both leads' resistance} {
+    set pair [routes_straight TopMetal2 150 10 {} {spacing 5}]
+    list [routes_ratio [dict get $pair mutual] 63.91e-12] [routes_ratio [dict get $pair inductance] 91.67e-12] \
+        [routes_ratio [dict get $pair resistance] 0.37965]
+} {1.000 1.000 1.000}
+
+# TopMetal2: 0.011 ohm/sq x 3 um = 33 nohm m, skin depth sqrt(3.3e-8 / (pi 5e9 4 pi 1e-7)) = 1.293 um,
+# x = 3 / (2 x 1.293) = 1.160, x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) = 1.1504, so the 150 um by
+# 10 um bar has 0.165 ohm at DC and 0.1898 ohm at 5 GHz; Metal2 (0.49 um, depth 1.478 um) is thinner
+# than its skin depth and keeps its DC figure within 0.1 %
+test routes-5 {the resistance at 5 GHz follows the hand figure of the skin depth} {
+    set bar [routes_straight TopMetal2 150 10]
+    set thin [routes_straight Metal2 100 2]
+    list [format %.3f [models::stack::skin_depth 0.011 3.0 5e9]] [format %.4f [dict get $bar dc]] \
+        [routes_ratio [dict get $bar resistance] 0.18982] [format %.3f [models::stack::skin_depth 0.088 0.49 5e9]] \
+        [expr {abs([dict get $thin resistance] / [dict get $thin dc] - 1) < 1e-3}]
+} {1.293 0.1650 1.000 1.478 1}
+
+# --- straps --------------------------------------------------------------------------------------
+
+# an independent double sum over the bar with the kernel 1e-7 / sqrt(d^2 + g^2) per um^2, g the
+# section's mean distance, for a current profile along 0 to 1
+proc routes_double_sum {length width thickness profile count} {
+    set g [models::routes::section_distance $width $thickness]
+    set step [expr {double($length) / $count}]
+    set currents {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend currents [apply $profile [expr {($i + 0.5) / $count}]]
+    }
+    set total 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set ii [lindex $currents $i]
+        for {set j 0} {$j < $count} {incr j} {
+            set d [expr {($i - $j) * $step}]
+            set total [expr {$total + $ii * [lindex $currents $j] / sqrt($d * $d + $g * $g)}]
+        }
+    }
+    return [expr {1e-7 * 1e-6 * $total * $step * $step}]
+}
+
+# 110 um by 5 um on Metal2 (0.49 um): the bar has 2.2e-11 x (ln(220 / 5.49) + 0.5 + 0.2235 x 5.49 / 110)
+# = 92.44 pH and 0.088 x 22 = 1.936 ohm. Uniform pickup from one end puts one third of each in the
+# path by hand (30.81 pH, 0.6453 ohm); the energy sum gives less inductance, because a bar's partial
+# inductance grows faster than its length and the current fades along it
+test routes-6 {the end-fed strap lies within 10 % of one third of the bar and on the double sum} {
+    set strap [routes_strap Metal2 110 5 end {} 1 0 {} {} 0]
+    set sum [routes_double_sum 110 5 0.49 {{u} {expr {1.0 - $u}}} 300]
+    list [expr {abs([dict get $strap inductance] / 30.81e-12 - 1) < 0.10}] [routes_pico [dict get $strap inductance]] \
+        [expr {abs([dict get $strap inductance] / $sum - 1) < 0.03}] [routes_ratio [dict get $strap dc] [expr {1.936 / 3}]]
+} {1 28.39 1 1.000}
+
+# fed from the centre: each 55 um half (38.72 pH as a bar) carries half the current, so by the third
+# of each half 2 x 38.72 / 3 / 4 = 6.45 pH (the plan's 6 pH); the halves' currents run apart, and
+# their mutual term -2 x 1e-7 x 55e-6 x J / 4 with J the double integral of (1 - x)(1 - y) / (x + y)
+# over the unit square (0.5907) takes 1.62 pH off: 4.83 pH by hand. R is one twelfth of the bar's
+proc routes_unit_integral {count} {
+    set total 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {($i + 0.5) / $count}]
+        for {set j 0} {$j < $count} {incr j} {
+            set y [expr {($j + 0.5) / $count}]
+            set total [expr {$total + (1 - $x) * (1 - $y) / ($x + $y)}]
+        }
+    }
+    return [expr {$total / ($count * $count)}]
+}
+
+test routes-7 {the centre-fed strap lies within 15 % of the hand figure with the halves' mutual term} {
+    set strap [routes_strap Metal2 110 5 centre {} 1 0 {} {} 0]
+    set j [routes_unit_integral 400]
+    set hand [expr {2 * 38.72e-12 / 12 - 2 * 1e-7 * 55e-6 * $j / 4}]
+    list [format %.3f $j] [routes_pico $hand] [expr {abs([dict get $strap inductance] / $hand - 1) < 0.15}] \
+        [routes_pico [dict get $strap inductance]] [routes_ratio [dict get $strap dc] [expr {1.936 / 12}]]
+} {0.590 4.83 1 4.29 1.000}
+
+# fed at both ends the largest currents sit apart, so the halves' mutual term is smaller than from
+# the centre and the inductance larger; the dissipation is the same twelfth
+test routes-8 {a strap fed at both ends has more inductance than from its centre and the same resistance} {
+    set centre [routes_strap Metal2 110 5 centre {} 1 0 {} {} 0]
+    set both [routes_strap Metal2 110 5 both {} 1 0 {} {} 0]
+    set sum [routes_double_sum 110 5 0.49 {{u} {expr {0.5 - $u}}} 300]
+    list [expr {[dict get $both inductance] > [dict get $centre inductance]}] \
+        [expr {abs([dict get $both inductance] / $sum - 1) < 0.03}] [routes_ratio [dict get $both dc] [dict get $centre dc]]
+} {1 1 1.000}
+
+# five rows of 75.6 um by 5 um on Metal2 at 12 um, a TopMetal1 spine 20 um wide across them, taps of
+# 420 Via2, Via3 and Via4 cuts and 115 TopVia1 cuts, 100 TopVia2 cuts at the feed. By hand at DC:
+# rows 0.088 x 15.12 / 12 / 5 = 0.02218 ohm; spine pieces of 0.018 x 12 / 20 = 0.0108 ohm carrying
+# 1/5, 2/5, 2/5 and 1/5 of the current, 0.0108 x 0.4 = 0.00432 ohm; taps (3 x 9 / 420 + 2.2 / 115) / 5
+# = 0.01668 ohm; feed 1.1 / 100 = 0.011 ohm: 0.05418 ohm in all
+test routes-9 {a strap of rows with a spine has the hand figure's resistance} {
+    set strap [routes_strap Metal2 75.6 5 centre {TopVia2 100} 5 12 {layer TopMetal1 width 20} \
+        {Via2 420 Via3 420 Via4 420 TopVia1 115} 0]
+    list [routes_ratio [dict get $strap dc] 0.05418] [routes_ratio [dict get $strap rows_resistance] 0.02218]
+} {1.000 1.000}
+
+test routes-10 {the strap's energy sum has converged at its piece count} {
+    set coarse [routes_strap Metal2 110 5 centre {} 1 0 {} {} 0]
+    set saved $models::routes::pieces
+    set models::routes::pieces 160
+    set fine [routes_strap Metal2 110 5 centre {} 1 0 {} {} 0]
+    set models::routes::pieces $saved
+    expr {abs([dict get $coarse inductance] / [dict get $fine inductance] - 1) < 0.01}
+} 1
+
+# --- the one-turn loop against the PCell's estimate -------------------------------------------------
+
+# inductor2 at its defaults: w 2, s 2.1, d 15.48, one turn; its centreline 17.48 um across, its leads
+# 30 um long at 4.1 um. The PCell shows lEstim 33.303 pH and rEstim 577.7 mohm at these defaults only
+test routes-11 {the one-turn octagon of eight bars with its leads lies within 30 % of the PCell's estimate} {
+    set bars [models::routes::octagon_loop 17.48 4.1 30]
+    set inductance [models::routes::path_inductance $bars 2 3]
+    set resistance [expr {0.011 * [models::routes::path_length $bars] / 2}]
+    list [llength $bars] [routes_ratio $inductance 33.303e-12] [routes_ratio $resistance 0.5777] \
+        [expr {abs($inductance / 33.303e-12 - 1) < 0.3 && abs($resistance / 0.5777 - 1) < 0.3}] \
+        [expr {abs($inductance / 2 / 33.303e-12 - 1) < 0.3 || abs($inductance * 2 / 33.303e-12 - 1) < 0.3}]
+} {11 1.182 1.084 1 0}
+
+# the same octagon closed, without leads, against the circle of equal perimeter that the spiral
+# model uses (25.37 pH by hand in the spiral model's tests) and the Neumann integral of neumann.py
+# (its lower flat is two bars, split where the leads would leave)
+test routes-12 {the closed octagon of bars agrees with the spiral model's coil within 5 %} {
+    set bars [models::routes::octagon_loop 17.48 0 0]
+    set coil [dict get [models::spiral::model $routes_stack inductor2 2 2.1 15.48] coil]
+    list [llength $bars] [expr {abs([models::routes::path_inductance $bars 2 3] / $coil - 1) < 0.05}]
+} {9 1}
+
+# bars at right angles do not couple; antiparallel bars couple negatively
+test routes-13 {the mutual term of two filaments follows their angle} {
+    list [models::routes::segment_mutual {0 0 10 0} {20 0 20 10}] \
+        [expr {[models::routes::segment_mutual {0 0 10 0} {10 5 0 5}] < 0}] \
+        [expr {abs([models::routes::segment_mutual {0 0 10 0} {0 5 10 5}] + [models::routes::segment_mutual {0 0 10 0} {10 5 0 5}]) < 1e-20}] \
+        [expr {[models::routes::segment_mutual {0 0 10 0} {10 0 20 10}] > 0}]
+} {0.0 1 1 1}
+
+# --- vias ----------------------------------------------------------------------------------------
+
+# TopVia2 0.9 um at 1.06 um with 0.5 um enclosure: floor((10 - 1 + 1.06) / 1.96) = 5 a side in a 10 um
+# landing; Via2 0.19 um at 0.29 um with 0.05 um: floor(5.19 / 0.48) = 10 by floor(20.19 / 0.48) = 42
+test routes-14 {a via array takes the kit's count of cuts and no more} {
+    list [models::routes::array_cuts $routes_stack TopVia2 {10 10}] [models::routes::array_cuts $routes_stack Via2 {5 20}] \
+        [routes_ratio [lindex [models::routes::via_figures $routes_stack {Via2 420} {5 20}] 1] [expr {9.0 / 420}]] \
+        [refused {models::routes::via_figures $routes_stack {TopVia2 26} {10 10}} {*26 TopVia2 cuts do not fit*}] \
+        [refused {models::routes::via_figures $routes_stack {Via2 421} {5 20}} {*421 Via2 cuts*}] \
+        [refused {models::routes::via_figures $routes_stack {TopVia2 0} {10 10}} {*not a positive integer*}] \
+        [refused {models::routes::via_figures $routes_stack {TopVia2} {10 10}} {*not name and cut-count pairs*}] \
+        [refused {models::routes::via_figures $routes_stack {Via9 4} {10 10}} {*no via Via9*}]
+} {25 420 1.000 refused refused refused refused refused}
+
+# the rise from the top of TopMetal1 to TopMetal2: the 4.8 um oxide holds the 2 um TopMetal1, so
+# 2.8 um, as a bar 10 um square
+test routes-15 {a via column adds its rise's inductance and its cuts' resistance in series} {
+    set with [routes_straight TopMetal2 50 10 {TopVia2 25}]
+    set without [routes_straight TopMetal2 50 10]
+    list [routes_ratio [expr {[dict get $with inductance] - [dict get $without inductance]}] [models::routes::bar 2.8 10 10]] \
+        [routes_ratio [expr {[dict get $with dc] - [dict get $without dc]}] [expr {1.1 / 25}]]
+} {1.000 1.000}
+
+# --- accepted ranges -----------------------------------------------------------------------------
+
+test routes-16 {a route just past each accepted width and length is refused, one at the limit passes} {
+    list [refused {routes_straight TopMetal2 100 1.99} {*outside 2.0 to 30.0*}] [dict exists [routes_straight TopMetal2 100 2.0] inductance] \
+        [refused {routes_straight Metal1 100 0.159} {*outside 0.16*}] [dict exists [routes_straight Metal1 100 0.16] inductance] \
+        [refused {routes_straight TopMetal2 100 30.01} {*outside*}] [dict exists [routes_straight TopMetal2 100 30.0] inductance] \
+        [refused {routes_straight TopMetal2 9.99 10} {*length 9.99 is outside 10*}] [dict exists [routes_straight TopMetal2 10 10] inductance] \
+        [refused {routes_straight TopMetal2 2000.01 10} {*outside*}] \
+        [refused {routes_straight Metal9 100 10} {*not one of*}] [refused {routes_straight TopMetal2 1OO 10} {*not a number*}]
+} {refused 1 refused 1 refused 1 refused 1 refused refused refused}
+
+# TM2.bR asks 5 um between TopMetal2 lines over 5 um wide that run side by side over 50 um
+test routes-17 {a return path just under the kit's space is refused} {
+    list [refused {routes_straight TopMetal2 60 10 {} {spacing 4.99}} {*under the kit's 5.0 um*}] \
+        [dict exists [routes_straight TopMetal2 60 10 {} {spacing 5.0}] inductance] \
+        [dict exists [routes_straight TopMetal2 50 10 {} {spacing 2.0}] inductance] \
+        [refused {routes_straight TopMetal2 50 10 {} {spacing 1.99}} {*under the kit's 2.0 um*}] \
+        [dict exists [routes_straight TopMetal2 60 5 {} {spacing 2.0}] inductance] \
+        [refused {routes_straight TopMetal2 60 10 {} {width 10}} {*gives no spacing*}] \
+        [refused {routes_straight TopMetal2 60 10 {} {spacing 5 layer TopMetal1}} {*one plane only*}] \
+        [refused {routes_straight TopMetal2 60 10 {} {spacing 5 depth 3}} {*not one of layer, width, spacing*}] \
+        [refused {routes_straight TopMetal2 60 10 {} {spacing}} {*key and value pairs*}]
+} {refused 1 1 refused 1 refused refused refused refused}
+
+test routes-18 {a strap outside its accepted forms is refused} {
+    list [refused {routes_strap Metal2 110 5 middle} {*not one of end, centre, both*}] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 4 12 {layer TopMetal1 width 20}} {*odd count*}] \
+        [refused {routes_strap Metal2 75.6 5 end {} 5 12 {layer TopMetal1 width 20}} {*joined at their centres*}] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 5 5.23 {layer TopMetal1 width 20}} {*row pitch 5.23 is outside*}] \
+        [dict exists [routes_strap Metal2 75.6 5 centre {} 5 5.24 {layer TopMetal1 width 20}] inductance] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 21 12 {layer TopMetal1 width 20}} {*1 to 19*}] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 5 12} {*needs a spine*}] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 1 0 {layer TopMetal1 width 20}} {*several rows*}] \
+        [refused {routes_strap Metal2 75.6 5 centre {} 5 12 {layer TopMetal1}} {*gives no width*}]
+} {refused refused refused refused 1 refused refused refused refused}
+
+# --- descriptions and their elements -------------------------------------------------------------
+
+test routes-19 {a good description is read and gives one L and one R for each route} {
+    set entries [models::routes::read [file join $routes_cases routes_good.routes]]
+    set lines [models::routes::elements $routes_stack $entries]
+    set first [models::routes::figures $routes_stack [lindex $entries 0]]
+    list [llength $entries] [llength $lines] [lindex $lines 0] \
+        [expr {[lindex [lindex $lines 1] 3] == [format %.5e [dict get $first resistance]]}] [lindex [lindex $lines 1] end]
+} {3 6 {lroute_lead_x ef route_lead_x 3.60248e-11} 1 tc1=0.00353}
+
+test routes-20 {a garbled or missing description fails} {
+    set result {}
+    foreach {file pattern} {
+        routes_unknown_key.routes {*unknown key 'height'*} routes_no_width.routes {*gives no width*}
+        routes_twice.routes {*described twice*} routes_unbalanced.routes {*unparsed*}
+        routes_odd.routes {*key without a value*} routes_empty.routes {*describes no route*}
+        no_such.routes {*is missing*}
+    } {
+        lappend result [refused {models::routes::read [file join $routes_cases $file]} $pattern]
+    }
+    foreach {file pattern} {routes_bad_layer.routes {*not one of*} routes_bad_number.routes {*not a number*}} {
+        lappend result [refused {models::routes::elements $routes_stack [models::routes::read [file join $routes_cases $file]]} $pattern]
+    }
+    lappend result [refused {models::routes::parse "cable x from a to b layer TopMetal2 length 5 width 2"} {*kind 'cable'*}] \
+        [refused {models::routes::parse "route x from a to a layer TopMetal2 length 50 width 2"} {*to itself*}] \
+        [refused {models::routes::parse "route 1x from a to b layer TopMetal2 length 50 width 2"} {*not a plain word*}] \
+        [refused {models::routes::parse "route x from a to b layer TopMetal2 length 50 width 2 width 3"} {*gives width twice*}]
+} {refused refused refused refused refused refused refused refused refused refused refused refused refused}
+
+# a second simulation of the elements: ngspice's impedance of a route's L and R at 5 GHz
+test routes-21 {ngspice sees a route's elements as the model's series L and R} {
+    set entries [models::routes::parse "route lead_x from a to b layer TopMetal2 length 70 width 20 return {spacing 5} vias {TopVia2 100}"]
+    set figures [models::routes::figures $routes_stack [lindex $entries 0]]
+    set folder [file join $root build test routes]
+    file mkdir $folder
+    set lines [list "route elements" "iin 0 a dc 0 ac 1" {*}[models::routes::elements $routes_stack $entries] "vb b 0 0" \
+        ".control" "ac lin 1 5e9 5e9" "let z_re = real(v(a))" "let z_im = imag(v(a))" "print z_re z_im" ".endc" ".end"]
+    set deck [file join $folder routes.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    set output [exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1]
+    if {![regexp {z_re = (\S+)} $output -> re] || ![regexp {z_im = (\S+)} $output -> im]} {
+        error "ngspice printed no impedance:\n$output"
+    }
+    list [routes_ratio $re [dict get $figures resistance]] \
+        [routes_ratio [expr {$im / (2 * acos(-1) * 5e9)}] [dict get $figures inductance]]
+} {1.000 1.000}
+
+# --- the floorplan -------------------------------------------------------------------------------
+
+set routes_sizing [dict create units 50 le {inductor2 20 110.08} lc {inductor3 19 170.38} lm {inductor3 6 267.35} \
+    lload {inductor3 20 182.11} lmo {inductor3 17 153.22}]
+
+test routes-22 {the floorplan gives every lead, both straps and the bank route, each lead a chain from its node to its pins} {
+    set entries [floorplan::routes $routes_sizing $routes_stack]
+    set names [lmap entry $entries {dict get $entry name}]
+    set chains {}
+    foreach group {lead_lm lead_lc lead_le lead_lload lead_lmo strap_e strap_b bank_base} {
+        set parts [lmap entry $entries {expr {[regexp "^${group}(_\\d+)?$" [dict get $entry name]] ? $entry : [continue]}}]
+        lappend chains [list [dict get [lindex $parts 0] from] [dict get [lindex $parts end] to]]
+    }
+    set expected [lmap group {lead_lm lead_lc lead_le lead_lload lead_lmo strap_e strap_b bank_base} {floorplan::nodes $group}]
+    list [llength $entries] [expr {$chains eq $expected}] \
+        [lmap entry $entries {expr {[dict get $entry kind] eq "route" ? [dict get $entry length] : [continue]}}]
+} {9 1 {40 147 70 60 146 30 50.0}}
+
+# 50 units and 10 QR units over five rows: 12 sites of 6.3 um, 75.6 um; a lead is as wide as its
+# spiral's turns, at least 10 um; the two-turn pins on TopMetal1 take as many TopVia2 cuts as the
+# lead's square holds
+test routes-23 {the floorplan sizes the straps from the emitter count and the leads from the spirals} {
+    set entries [floorplan::routes $routes_sizing $routes_stack]
+    set byname [dict create]
+    foreach entry $entries {
+        dict set byname [dict get $entry name] $entry
+    }
+    list [dict get $byname strap_e length] [dict get $byname lead_lm width] [dict get $byname lead_le width] \
+        [dict get $byname lead_lc vias] [dict exists $byname lead_le vias] \
+        [refused {floorplan::routes [dict replace $routes_sizing units 52] $routes_stack} {*do not fill 5 rows*}] \
+        [llength [floorplan::routes [dict create le {inductor2 20 110.08}] $routes_stack]]
+} {75.6 10.0 20 {TopVia2 81 TopVia2 81} 0 refused 1}
+
+test routes-24 {the floorplan's check finds the least gap and refuses a marker past the clearance, in either order} {
+    set least [floorplan::check $routes_sizing $routes_stack]
+    set saved $floorplan::spirals
+    # Le's pins moved 4.96 um west: its marker 19.99 um from Lc's
+    dict set floorplan::spirals le pins {105.04 -20}
+    set near [refused {floorplan::check $routes_sizing $routes_stack} {*marker of * is 19.99 um from *}]
+    dict set floorplan::spirals le pins {105.05 -20}
+    set at [lindex [floorplan::check $routes_sizing $routes_stack] 2]
+    set floorplan::spirals $saved
+    list $least $near [format %.2f $at] [floorplan::gap {0 0 10 10} {30 0 40 10}] [floorplan::gap {30 0 40 10} {0 0 10 10}] \
+        [floorplan::gap {0 0 10 10} {5 5 20 20}]
+} {{lc core 20} refused 20.00 20 20 -5}
+
+test routes-25 {a floorplan route group that does not exist fails} {
+    list [refused {floorplan::nodes lead_lx} {*no route group*}] [refused {floorplan::nodes strap_c} {*no route group*}] \
+        [floorplan::nodes lead_le] [floorplan::nodes bank_base]
+} {refused refused {ef le_pin} {bj bf}}
+
+# the benches' netlist: a design sized with routes carries the floorplan's elements, one without
+# them a short in each route's place
+test routes-26 {a design with routes gives the benches the route model's elements, one without gives shorts} {
+    set with [dict merge $routes_sizing [dict create routes floorplan]]
+    list [llength [circuit::route_lines $with lead_lmo]] [lindex [circuit::route_lines $with strap_e] 0] \
+        [circuit::route_lines $routes_sizing lead_lmo] \
+        [refused {circuit::route_lines [dict create routes floorplan units 50] lead_le} {*no route lead_le*}]
+} {4 {lroute_strap_e qe route_strap_e 2.99151e-12} {{vroute_lead_lmo rfout lmo_pin 0}} refused}
+
+# the committed route table is what its generator writes from the committed sizing
+source [file join $root design route_table.tcl]
+
+test routes-27 {the route table in doc/ equals the generator's output on the committed sizing} {
+    set channel [open [file join $root doc route_table.md]]
+    set committed [read $channel]
+    close $channel
+    set written [route_table [circuit::read_sizing [file join $root design sizing.tcl]]]
+    list [expr {$committed eq $written}] [refused {circuit::read_sizing [file join $routes_cases no_such_sizing.tcl]} {*no_such_sizing*}]
+} {1 refused}
+
+test routes-28 {the floorplan's least gap is found in either order, and a gap past the clearance, a garbled gap or no marker fails} {
+    list [floorplan::least {{a b 30} {c d 25}} 20] [floorplan::least {{c d 25} {a b 30}} 20] \
+        [floorplan::least {{a b 20.0} {c d 20.01}} 20] \
+        [refused {floorplan::least {{a b 30} {c d 19.99}} 20} {*marker of c is 19.99 um from d*}] \
+        [refused {floorplan::least {{a b x}} 20} {*not a number*}] [refused {floorplan::least {} 20} {*no spiral marker*}] \
+        [refused {floorplan::check {units 50} $routes_stack} {*no spiral marker*}]
+} {{c d 25} {c d 25} {a b 20.0} refused refused refused refused}

@@ -23,6 +23,10 @@ Sign-off is the command `signoff`, which is installed and tested on the machine 
 
 `make procedure` sizes the LNA by the noise-matched procedure of the reference thesis (Theoretical Analysis and Design Methodologies for Low Noise Amplifiers based on Tunable Matching Networks, section 3.3.2 and section 3.4). It simulates the kit devices and the spiral model with plain ngspice, writes the chosen values to `design/sizing.tcl`, writes the schematics `xschem/lna_core.sch` and `xschem/lna_test.sch` from them with `xschem/lna_schematic.tcl`, and runs its checks again on the xschem netlist of the test schematic. `make test` runs those checks on the committed schematic. The report of the procedure is `doc/procedure.md`.
 
+## Routes
+
+Magic extracts no wire inductance, and `signoff` gives the wires of a cell holding npn13G2 no resistance, so the project computes the series L and R of every RF route and strap itself. `models/routes.tcl` gives a straight bar's partial inductance, its loop inductance with a parallel return path, its resistance with the skin effect and its vias, and the effective L and R of a strap that collects current along its length from its feed point. `design/floorplan.tcl` is the floorplan the sizing is done against (the core's outline, each spiral's pins and side, each lead's path, Q1's rows and straps), and `make procedure` and the test schematic place its routes at `lna_core`'s ports. `make routes` writes the route table `doc/route_table.md`, and `doc/routes.md` describes the model, its description format and its checks.
+
 ## Tiles
 
 | tile | cells | contents |
@@ -44,10 +48,10 @@ The mirror ports are IN (reference collectors on Metal2, and through the diode l
 | `cells/` | one Magic Tcl script per signed-off cell |
 | `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, and `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals) with their generator |
 | `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim and spiral benches and the mirror wiring calculation |
-| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches) and the writer of the spiral cells' own netlists |
+| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the writer of the spiral cells' own netlists and the RF route and strap model |
 | `check/` | the project's own layout checks in KLayout Python: ring closure and centroid symmetry (`check/ring_centroid`, on every tile with a closed ring), and the PDK's LU.b and wide-line spacing rules measured by own algorithms (`check/latchup_tie` and `check/wide_metal_space`, on every tile), all run by `make test` |
-| `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`) and the sizing it wrote (`sizing.tcl`) |
+| `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`), the sizing it wrote (`sizing.tcl`), the floorplan (`floorplan.tcl`) and the route table's generator (`route_table.tcl`) |
 | `design/review/` | shortest runs behind the design review rows (`make review`, outside CI) |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | tcltest suites; `cases/` holds own inputs, `fixtures/` files from elsewhere, `faults/` the planted patches |
-| `doc/` | datasheet, the sizing procedure's report and the design review table |
+| `doc/` | datasheet, the sizing procedure's report, the route model and its route table, and the design review table |
