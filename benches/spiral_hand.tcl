@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] mirror_hand.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] models stack.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] models routes.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] models spiral.tcl]
 
 namespace eval spiral_hand {

@@ -104,10 +104,13 @@ proc circuit::supplies {} {
     return [list "vcc vcc 0 $vcc" [format "vb2 vb2 0 %.4f" [expr {$vcc - $drop}]] "vnb nb 0 0.8"]
 }
 
-# bias search: NB swept, then set where Q1's collector current meets the target
+# bias search: NB swept, then set where Q1's collector current meets the target. The sweep starts
+# at 0.7 V, under every corner's bias (0.73 V at slow_hot), because at 0.6 V the operating point
+# at slow_hot can fail every stepping method and ngspice then falls back to a transient that did
+# not end, and at 1.0 V it can hit a singular matrix
 proc circuit::bias_control {current {probe "-i(vic)"}} {
     return [list \
-        "dc vnb 0.6 1.0 0.0005" \
+        "dc vnb 0.7 1.0 0.0005" \
         "let q1_current = $probe" \
         [format "meas dc vbias when q1_current=%.6e" $current] \
         "alter vnb dc = vbias" \

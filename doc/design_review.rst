@@ -232,7 +232,7 @@ One reviewer who had no part in the sizing read the requirements, the plan, the 
    * - P1
      - The procedure judged the corners at 5.0 GHz only and the other bands at tt with C_m free, and printed -13.35 dB as the chosen input's worst figure. With one C_m per band held over the three corners, as a fixed code holds it, that input (L_c 1.3 nH) reached -10.34 dB at 6.0 GHz (slow_hot) and -11.98 dB at 4.5 GHz (fast_cold), and the other L_c of its table did no better at 6.0 GHz.
      - misses a row on silicon, report misleads
-     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. With the leads, straps and bank-to-base route of the floorplan in the netlist, the chosen input (L_c 1.3 nH, 1.385 nH with its lead, and L_m 2.285 nH) holds every band at -10 dB over at least 26.1 % of C_m, but its worst corners are -11.69 dB at 5.5 GHz and -10.33 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
+     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. With the leads, straps and bank-to-base route of the floorplan in the netlist, the chosen input (L_c 1.2 nH, 1.286 nH with its lead, and L_m 2.093 nH) holds every band at -10 dB over at least 27.0 % of C_m, but its worst corners are -11.70 dB at 5.5 GHz and -10.62 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
      - step 4 and the band table of ``make procedure`` (doc/procedure.md); tests ``procedure-32``, ``procedure-36`` and ``procedure-37``
      - open
    * - P2
@@ -286,7 +286,7 @@ Rows 22 to 26 come from a review of the plan for the repairs, the bank and the b
    * - 25
      - Every inductor is to be sized with its lead from the floorplan, but no floorplan existed before ``lna_core``'s layout, and a 150 um lead is about 0.11 nH, nearly all of Le.
      - misses rows
-     - ``design/floorplan.tcl`` gives the core's outline, each spiral's pins and side, each lead's path, layer and width, and Q1's rows. The route model reads it, ``make procedure`` sizes every inductor with its lead (L_e 205.8 pH with 39.75 pH of lead and strap), and ``floorplan::check`` holds the sized spirals' markers 20 um apart. The ``lna_core`` layout is not drawn yet, so nothing is checked against it.
+     - ``design/floorplan.tcl`` gives the core's outline, each spiral's pins and side, each lead's path, layer and width, and Q1's rows. The route model reads it, ``make procedure`` sizes every inductor with its lead (L_e 189 pH with 40.55 pH of lead and strap), and ``floorplan::check`` holds the sized spirals' markers 20 um apart. The ``lna_core`` layout is not drawn yet, so nothing is checked against it.
      - tests ``routes-22`` to ``routes-27``; the route table (doc/route_table.md); the layout check, not written yet
      - open
    * - 26

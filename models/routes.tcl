@@ -345,6 +345,17 @@ proc models::routes::straight {stack layer length width {vias {}} {back_path {}}
         dict set result return_self $back_self
         dict set result distance $apart
     }
+
+    # the route's own line over the silicon, as the spiral model takes its turns; a return lead
+    # sits at an AC ground
+    set conductor [metal $stack $layer]
+    set oxide [expr {$length * [models::spiral::line_capacitance $width $thickness [dict get $conductor height] \
+        [dict get $conductor permittivity]]}]
+    lassign [models::spiral::silicon $oxide $conductor] area conductance capacitance
+    dict set result oxide $oxide
+    dict set result silicon_conductance $conductance
+    dict set result silicon_capacitance $capacitance
+    dict set result series_capacitance 0.0
     return [totals $result $inductance $dc $ac $via_l $via_r $frequency]
 }
 
@@ -386,7 +397,7 @@ proc models::routes::profile {feed length x} {
     error "strap feed '$feed' is not one of end, centre, both"
 }
 
-# pieces of one row at height y: {x0 length current slope} with the current at the piece's middle
+# pieces of one row at height y, each {x0 y length current} with the current at its middle
 proc models::routes::row_pieces {feed length y scale} {
     variable pieces
     set step [expr {$length / double($pieces)}]
@@ -638,8 +649,8 @@ proc models::routes::figures {stack entry {frequency ""}} {
     return $result
 }
 
-# series L and R elements of a list of descriptions for a bench or an own netlist: R at the
-# frequency, carrying the metal's temperature coefficient
+# series L and R elements of a list of descriptions for a bench or an own netlist, R at the
+# frequency with the metal's temperature coefficient, and a route's shunt to the substrate
 proc models::routes::elements {stack entries {frequency ""}} {
     variable tc1
     set lines {}
@@ -648,6 +659,9 @@ proc models::routes::elements {stack entries {frequency ""}} {
         set result [figures $stack $entry $frequency]
         lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name [dict get $result inductance]] \
             [format "rroute_%s route_%s %s %.5e tc1=%g" $name $name [dict get $entry to] [dict get $result resistance] $tc1]
+        if {[dict exists $result oxide]} {
+            lappend lines {*}[models::spiral::shunt_lines $result route_$name [dict get $entry from] [dict get $entry to] 0]
+        }
     }
     return $lines
 }

@@ -142,9 +142,18 @@ proc models::spiral::line_capacitance {width thickness height permittivity} {
         * (1.15 * $width / $height + 2.80 * pow($thickness / $height, 0.222))}]
 }
 
+# the silicon under an oxide capacitance: the area it stands for under the conductor, and that
+# area's conductance and capacitance through the substrate's effective depth
+proc models::spiral::silicon {oxide conductor} {
+    variable substrate
+    set area [expr {$oxide / ($::models::stack::eps0 * [dict get $conductor permittivity] / ([dict get $conductor height] * 1e-6)) * 1e12}]
+    set depth [expr {[dict get $substrate depth] * 1e-6}]
+    return [list $area [expr {$area * 1e-12 / ([dict get $substrate resistivity] * $depth)}] \
+        [expr {$area * 1e-12 * $::models::stack::eps0 * [dict get $substrate permittivity] / $depth}]]
+}
+
 proc models::spiral::model {stack kind w s d {frequency ""}} {
     variable lead
-    variable substrate
     if {$frequency eq ""} {
         set frequency $models::spiral::frequency
     }
@@ -195,10 +204,7 @@ proc models::spiral::model {stack kind w s d {frequency ""}} {
     set oxide [expr {$per_um * $path}]
     set lead_oxide [expr {2 * $lead_length * [line_capacitance $w $lead_thickness [dict get $lead_layer height] [dict get $lead_layer permittivity]]}]
     set oxide [expr {$oxide + $lead_oxide}]
-    set area [expr {$oxide / ($::models::stack::eps0 * [dict get $top permittivity] / ([dict get $top height] * 1e-6)) * 1e12}]
-    set depth [expr {[dict get $substrate depth] * 1e-6}]
-    set silicon_conductance [expr {$area * 1e-12 / ([dict get $substrate resistivity] * $depth)}]
-    set silicon_capacitance [expr {$area * 1e-12 * $::models::stack::eps0 * [dict get $substrate permittivity] / $depth}]
+    lassign [silicon $oxide $top] area silicon_conductance silicon_capacitance
 
     # overlap of the TopMetal1 leads and bridge under TopMetal2 turns, across the coil
     set series_capacitance 0.0

@@ -251,13 +251,15 @@ test routes-18 {a strap outside its accepted forms is refused} {
 
 # --- descriptions and their elements -------------------------------------------------------------
 
-test routes-19 {a good description is read and gives one L and one R for each route} {
+# a route has its series L and R and its oxide and silicon network at each end, a strap L and R only
+test routes-19 {a good description is read and gives the elements of each route and strap} {
     set entries [models::routes::read [file join $routes_cases routes_good.routes]]
     set lines [models::routes::elements $routes_stack $entries]
     set first [models::routes::figures $routes_stack [lindex $entries 0]]
     list [llength $entries] [llength $lines] [lindex $lines 0] \
-        [expr {[lindex [lindex $lines 1] 3] == [format %.5e [dict get $first resistance]]}] [lindex [lindex $lines 1] end]
-} {3 6 {lroute_lead_x ef route_lead_x 3.60248e-11} 1 tc1=0.00353}
+        [expr {[lindex [lindex $lines 1] 3] == [format %.5e [dict get $first resistance]]}] [lindex [lindex $lines 1] end] \
+        [lmap line [lrange $lines 2 7] {lindex $line 0}] [lrange [lindex $lines end] 0 2]
+} {3 18 {lroute_lead_x ef route_lead_x 3.60248e-11} 1 tc1=0.00353 {croute_lead_xoxa croute_lead_xsia rroute_lead_xsia croute_lead_xoxb croute_lead_xsib rroute_lead_xsib} {rroute_strap_x route_strap_x ef}}
 
 test routes-20 {a garbled or missing description fails} {
     set result {}
@@ -284,8 +286,9 @@ test routes-21 {ngspice sees a route's elements as the model's series L and R} {
     set figures [models::routes::figures $routes_stack [lindex $entries 0]]
     set folder [file join $root build test routes]
     file mkdir $folder
+    # the series branch's current is the one in vb, since b's shunt is shorted and a's is beside the branch
     set lines [list "route elements" "iin 0 a dc 0 ac 1" {*}[models::routes::elements $routes_stack $entries] "vb b 0 0" \
-        ".control" "ac lin 1 5e9 5e9" "let z_re = real(v(a))" "let z_im = imag(v(a))" "print z_re z_im" ".endc" ".end"]
+        ".control" "ac lin 1 5e9 5e9" "let z = v(a) / i(vb)" "let z_re = real(z)" "let z_im = imag(z)" "print z_re z_im" ".endc" ".end"]
     set deck [file join $folder routes.sp]
     set channel [open $deck w]
     puts $channel [join $lines \n]
@@ -314,7 +317,7 @@ test routes-22 {the floorplan gives every lead, both straps and the bank route, 
     set expected [lmap group {lead_lm lead_lc lead_le lead_lload lead_lmo strap_e strap_b bank_base} {floorplan::nodes $group}]
     list [llength $entries] [expr {$chains eq $expected}] \
         [lmap entry $entries {expr {[dict get $entry kind] eq "route" ? [dict get $entry length] : [continue]}}]
-} {9 1 {40 147 70 60 146 30 50.0}}
+} {10 1 {40 147 70 60 20 140 20 50.0}}
 
 # 50 units and 10 QR units over five rows: 12 sites of 6.3 um, 75.6 um; a lead is as wide as its
 # spiral's turns, at least 10 um; the two-turn pins on TopMetal1 take as many TopVia2 cuts as the
@@ -351,12 +354,22 @@ test routes-25 {a floorplan route group that does not exist fails} {
 
 # the benches' netlist: a design sized with routes carries the floorplan's elements, one without
 # them a short in each route's place
+# 147 um by 18 um of TopMetal2 (3 um thick, 11.63 um over the silicon, 4.177 the oxide's mean
+# permittivity): 8.854e-12 x 4.177 x 1e-6 x (1.15 x 18 / 11.63 + 2.80 x (3 / 11.63)^0.222)
+# = 3.6984e-17 x 3.8526 F/um, 20.94 fF over the length, split between the two ends
+test routes-29 {a route's oxide capacitance follows the hand figure of the line-capacitance fit} {
+    set lead [routes_straight TopMetal2 147 18 {} {spacing 5}]
+    set lines [models::routes::elements $routes_stack [models::routes::parse "route x from a to b layer TopMetal2 length 147 width 18 return {spacing 5}"]]
+    list [routes_ratio [dict get $lead oxide] 20.94e-15] [lindex [lsearch -inline $lines croute_xoxa*] 3] \
+        [expr {[dict get $lead silicon_capacitance] > 0 && [dict get $lead silicon_conductance] > 0}]
+} {1.000 1.0472e-14 1}
+
 test routes-26 {a design with routes gives the benches the route model's elements, one without gives shorts} {
     set with [dict merge $routes_sizing [dict create routes floorplan]]
     list [llength [circuit::route_lines $with lead_lmo]] [lindex [circuit::route_lines $with strap_e] 0] \
         [circuit::route_lines $routes_sizing lead_lmo] \
         [refused {circuit::route_lines [dict create routes floorplan units 50] lead_le} {*no route lead_le*}]
-} {4 {lroute_strap_e qe route_strap_e 2.99151e-12} {{vroute_lead_lmo rfout lmo_pin 0}} refused}
+} {24 {lroute_strap_e qe route_strap_e 2.99151e-12} {{vroute_lead_lmo rfout lmo_pin 0}} refused}
 
 # the committed route table is what its generator writes from the committed sizing
 source [file join $root design route_table.tcl]

@@ -115,7 +115,7 @@ proc spiral {name x y geometry la lb} {
     return $lines
 }
 
-# the series L and R of every route of the floorplan, from the route model, in a row
+# the series L and R of every route of the floorplan and each route's shunt, from the route model, in a row
 proc routes {sizing x y} {
     set lines {}
     set column 0
@@ -125,7 +125,7 @@ proc routes {sizing x y} {
         set value [join [lrange $words 3 end]]
         set ex [expr {$x + 80 * $column}]
         incr column
-        set symbol [expr {[string index $device 0] eq "l" ? "ind.sym" : "res.sym"}]
+        set symbol [dict get {l ind.sym r res.sym c capa.sym} [string index $device 0]]
         lappend lines "C {$symbol} $ex $y 0 0 {name=[string toupper [string index $device 0]][string range $device 1 end]\nvalue=\"$value\"\nm=1}"
         lappend lines {*}[pins $ex $y [list 0 -30 [string toupper $plus] 0 30 [string toupper $minus]]]
     }

@@ -12,15 +12,16 @@ The figures of every route and strap of the floorplan are in the route table, [r
 - Series resistance: squares times the sheet resistance at DC, and at 5 GHz times the skin factor of a slab carrying current on both faces, x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) with x = t / 2 delta. TopMetal2 (3 um) has a skin depth of 1.293 um at 5 GHz and a factor of 1.150; Metal2 (0.49 um, depth 1.478 um) keeps its DC figure.
 - Vias: each array in a path adds the cut's resistance over the cut count (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut, from the ITF) and its rise between the two metals as a vertical bar of the landing's section. A count over what the landing holds at the kit's cut space and enclosure (V1.b1 to V4.b1 with V1.c1, TV1.b and TV1.d, TV2.b to TV2.d) is refused.
 - A strap that collects current uniformly along its length, fed from one end, from its centre or from both ends: its effective L is the magnetic energy of that current profile, sum over pieces of I_i I_j M_ij with 40 pieces, and its effective R the dissipation of the profile (exact for the linear profile). Rows of straps at a pitch may be joined at their centres by a spine across them, fed at its own centre (an odd row count); every row carries an equal share and the rows' mutual terms are in the sum. Each row's tap vias carry its share and the feed vias the whole current.
-- Every R element carries the metal's temperature coefficient, tc1 = 3.53e-3 (design review row 18).
+- A route's capacitance to the substrate: the line-capacitance fit of Sakurai and Tamaru over the oxide under its metal, as the spiral model takes its turns, split between the route's two ends, each half in series with the spiral model's silicon network (50 ohm cm through an effective 20 um). A return lead ends at an AC ground, so only the route's own line is counted. A 147 um by 18 um lead on TopMetal2 has 20.94 fF. A strap lies inside `lna_core`, whose extraction gives its capacitance, so the model adds none.
+- Every series R element carries the metal's temperature coefficient, tc1 = 3.53e-3 (design review row 18).
 
 Accepted ranges, each refused just past its edge (tests `routes-16` to `routes-18`): width from the kit's least (M1.a, Mn.a, TM1.a, TM2.a) to 30 um, over which a line needs slits (Slt.c) that the solid bar does not model; length from the width to 2000 um; a return path at no less than the kit's space for the two lines (M1.b, Mn.b, TM1.b, TM2.b, and the wide-line spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR); up to 19 rows.
 
-Left out, and not modelled anywhere: the proximity effect between a lead and its return (current crowding to the facing edges); the capacitance of a route to the substrate (a 147 um by 19 um TopMetal2 lead has some tens of fF); the coupling of one route to another and to the spirals; the inductance of a bend beyond its two straight parts; the straps of Q2 and of the collector node.
+Left out, and not modelled anywhere: the proximity effect between a lead and its return (current crowding to the facing edges); the capacitance of the bank-to-base route to the core's metal under it, which the model takes as silicon; the coupling of one route to another and to the spirals; the inductance of a bend beyond its two straight parts; the straps of Q2 and of the collector node; at schematic level, the straps' capacitance.
 
 ## Route descriptions
 
-A layout procedure will write one line for each RF route it draws, and `models::routes::read` reads a file of them (`models::routes::parse` a text). `models::routes::elements` turns the list into a series L element and a series R element for each, between the route's two nodes through a node of its own.
+A layout procedure will write one line for each RF route it draws, and `models::routes::read` reads a file of them (`models::routes::parse` a text). `models::routes::elements` turns the list into a series L element and a series R element for each, between the route's two nodes through a node of its own, and for a route also the oxide capacitance and silicon network at each end.
 
 ```
 route NAME from NODE to NODE layer LAYER length L width W ?vias {VIA CUTS ...}? ?return {spacing S ?width W? ?layer LAYER?}?
@@ -53,7 +54,8 @@ Each check is a test of `make test`; the figures are those the tests hold.
 | five rows with a spine, taps and feed vias, at DC | 0.05418 ohm | 0.05418 ohm by hand | `routes-9` |
 | one-turn octagon of eight bars with its leads, inductor2 at the PCell's defaults (w 2 um, s 2.1 um, d 15.48 um) | 39.37 pH, 0.6260 ohm at DC | the PCell's lEstim 33.303 pH (ratio 1.182) and rEstim 577.7 mohm (ratio 1.084), within 30 %, and a figure half or twice as large falls outside | `routes-11` |
 | the same octagon closed, without leads | 25.93 pH | the spiral model's coil, 25.37 pH (within 5 %) | `routes-12` |
-| the elements of a route in ngspice | Z at 5 GHz | the model's R and omega L, within 0.1 % | `routes-21` |
+| a route's oxide capacitance, 147 um by 18 um on TopMetal2 | 20.94 fF | 20.94 fF by the line-capacitance fit by hand | `routes-29` |
+| the elements of a route in ngspice | series Z at 5 GHz | the model's R and omega L, within 0.1 % | `routes-21` |
 
 The hand figures for the straps assume uniform pickup. One third and one twelfth of the bar's inductance (30.8 pH and 7.7 pH, the figures of design review row 19 and of the plan) take the inductance per length as constant. The energy sum gives less from one end (28.39 pH), because a bar's partial inductance grows faster than its length, and much less from the centre (4.29 pH), because the two halves carry current away from the feed in opposite senses and their mutual term subtracts. By hand, each 55 um half fed from its end has a third of 38.72 pH at half the current, 6.45 pH for the two, and the mutual term -2 x 1e-7 x 55e-6 x 0.5907 / 4 = -1.62 pH takes it to 4.83 pH; the one-third rule over-states each half as it did the whole bar. The plan's 6 pH from the centre is therefore about 1.7 pH too high (design review row R1).
 
