@@ -663,5 +663,36 @@ proc models::routes::elements {stack entries {frequency ""}} {
             lappend lines {*}[models::spiral::shunt_lines $result route_$name [dict get $entry from] [dict get $entry to] 0]
         }
     }
+    distinct $entries $lines
     return $lines
+}
+
+# names made from route names can meet (a route x_a beside a route x, or a node called route_x),
+# so every element and every route's own node must be its alone
+proc models::routes::distinct {entries lines} {
+    set outside {}
+    set inner {}
+    foreach entry $entries {
+        lappend outside [dict get $entry from] [dict get $entry to]
+        set name [dict get $entry name]
+        lappend inner route_$name
+        if {[dict get $entry kind] eq "route"} {
+            lappend inner route_${name}_a route_${name}_b
+        }
+    }
+    set seen {}
+    foreach node $inner {
+        if {$node in $seen || $node in $outside} {
+            error "route elements: node $node stands for two things"
+        }
+        lappend seen $node
+    }
+    set seen {}
+    foreach line $lines {
+        set element [lindex $line 0]
+        if {$element in $seen} {
+            error "route elements: $element is written twice"
+        }
+        lappend seen $element
+    }
 }

@@ -389,3 +389,12 @@ test routes-28 {the floorplan's least gap is found in either order, and a gap pa
         [refused {floorplan::least {{a b x}} 20} {*not a number*}] [refused {floorplan::least {} 20} {*no spiral marker*}] \
         [refused {floorplan::check {units 50} $routes_stack} {*no spiral marker*}]
 } {{c d 25} {c d 25} {a b 20.0} refused refused refused refused}
+
+# names the elements make from route names must not meet
+test routes-30 {routes whose element or node names would meet are refused} {
+    set route {layer TopMetal2 length 50 width 10}
+    list [refused {models::routes::elements $routes_stack [models::routes::parse "route x from a to b $route\nroute x_a from c to d $route"]} {*node route_x_a stands for two things*}] \
+        [refused {models::routes::elements $routes_stack [models::routes::parse "route x from a to b $route\nroute xsia from c to d $route"]} {*rroute_xsia is written twice*}] \
+        [refused {models::routes::elements $routes_stack [models::routes::parse "route x from a to route_y $route\nroute y from c to d $route"]} {*node route_y stands for two things*}] \
+        [llength [models::routes::elements $routes_stack [models::routes::parse "route x from a to b $route\nroute y from b to c $route"]]]
+} {refused refused refused 16}
