@@ -14,9 +14,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-LNA_SCHEMATICS := lna_core lna_test
+LNA_SCHEMATICS := lna_core lna_test bias
 
-.PHONY: all views layouts netlists own signoff test procedure routes review lock clean
+.PHONY: all views layouts netlists own signoff test procedure routes bias crossings review lock clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -47,6 +47,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
 
 $(BUILD)/netlist/lna_test.spice: xschem/lna_core.sch xschem/lna_core.sym
+$(BUILD)/netlist/bias.spice: xschem/iref.sch xschem/iref.sym
 
 signoff: views
 	signoff run signoff/tiles.toml
@@ -78,6 +79,9 @@ test: views
 	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair
 	tclsh benches/spiral_hand.tcl
 	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
+	signoff sim signoff/lna.toml bias --schematic --at vdd=1.5 --at temp=27 > $(BUILD)/log/bias_hand.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/bias_hand.log; exit 1; }
+	tclsh benches/bias_hand.tcl $(BUILD)/signoff/lna.sim.bias/spec/bias
 	$(MAKE) signoff
 
 # the sizing procedure, then the schematics written from its sizing and its checks on their netlist
@@ -86,6 +90,8 @@ procedure:
 	tclsh design/procedure.tcl > $(BUILD)/procedure/report.txt 2>&1 || { cat $(BUILD)/procedure/report.txt; exit 1; }
 	cat $(BUILD)/procedure/report.txt
 	tclsh xschem/lna_schematic.tcl design/sizing.tcl
+	tclsh xschem/bias_schematic.tcl design/sizing.tcl
+	tclsh benches/bias_bench.tcl design/sizing.tcl benches/bias.sp
 	$(MAKE) $(LNA_SCHEMATICS:%=$(BUILD)/netlist/%.spice)
 	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
 	$(MAKE) routes
@@ -93,6 +99,18 @@ procedure:
 # the route table of the floorplan at the sizing, from the route model
 routes:
 	tclsh design/route_table.tcl design/sizing.tcl doc/route_table.md
+
+# the bias network's start-up ramps and its mismatch run, outside CI
+bias: $(BUILD)/netlist/bias.spice
+	@mkdir -p $(BUILD)/log
+	tclsh benches/startup.tcl $(BUILD)/netlist/bias.spice $(BUILD)/startup
+	signoff sim signoff/lna.toml bias --schematic --samples 40 --at vdd=1.5 --at temp=27 > $(BUILD)/log/bias_mismatch.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/bias_mismatch.log; exit 1; }
+	grep 'mismatch' $(BUILD)/log/bias_mismatch.log
+
+# the crossings that the specification's ranges allow, outside CI
+crossings: views
+	signoff run signoff/crossings.toml
 
 # shortest runs behind the design review rows, outside CI
 review:

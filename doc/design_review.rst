@@ -31,13 +31,13 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - A self-biased sg13_lv beta multiplier with an rppd resistor moves Q1's current by -27 % to +48 % over the row's grid, because its current goes as 1/(mu R^2). Even an ideal zero-TC voltage across rppd gives +11.6 % at fast_cold and -10.1 % at slow_hot.
      - misses a row
      - The reference is a temperature-compensated current in rppd with cascoded outputs, budgeted term by term (its voltage terms were changed to npn13G2 junction terms by row 17). The row stays binding and is recorded out of reach after three attempts if it stays just outside its limit.
-     - ``bias`` bench over the 27-point grid at three corners, printing reference, mirror and feed terms
+     - ``bias`` bench over the 27-point grid at three corners (``signoff run signoff/lna.toml`` on the bias schematic: -9.89 % to +9.88 %, met on the schematic); the budget and its three attempts in the bias network datasheet; ``make crossings`` (+10.86 % at ss with bcs and -10.82 % at ff with wcs, misses)
      - open
    * - 4
      - Le's series resistance sits in Q1's emitter with nothing matching it under QR. 0.5 ohm costs about 3 % on a 1:10 mirror.
      - misses a row
-     - QR's emitter carries N times Le's series resistance in rppd, and its base lead N times Rfeed.
-     - ``bias`` bench, mirror term
+     - QR's emitter carries N times Q1's whole emitter path (L_e, its lead with the return conductor, the strap) in rsil, whose +3100 ppm/K follows the metal, and its base lead N times Rfeed in rppd.
+     - ``bias`` bench, ``emitter_term`` and ``feed_term`` (-0.03 % and -0.19 % at tt, 27 C, 1.5 V), and their hand check in ``make test`` (``benches/bias_hand.tcl``)
      - open
    * - 5
      - With one code per band for every part, a 10 % cap_cmim shift at the few-ohm middle node of the pi network detunes S11 to about -8.8 dB at the best Cm, and to -7.5 dB to -9.8 dB at a capacitor corner in at least one band.
@@ -67,7 +67,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - Bank gates driven at VCC and a reference across the whole supply put 1.65 V on sg13_lv devices whose models carry 1.6 V limits, and ``signoff`` does not check device voltages.
      - degrades reliability
      - Bank gates are driven at 1.2 V, the reference is cascoded, and the binding row ``soa`` counts safe-operating warnings at 1.65 V (see row 16 for what that count cannot see).
-     - ``soa`` bench at three corners
+     - ``soa`` bench at three corners (``signoff run signoff/lna.toml`` on the bias schematic: no warning, worst 1.558 V at fast_cold on the VB2 cascode's drain to bulk); it covers ``bias`` alone
      - open
    * - 10
      - Scanning Cm with real sg13_lv_nmos switches (about 0.68 fF/um of junction capacitance on RFIN, and an off branch acting as a shunt), only 4 of 54 bank designs cover all four bands at all three corners, the best at -11.1 dB.
@@ -96,8 +96,8 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
    * - 14
      - The locked corners pair ff with bcs and ss with wcs only, but the MOS threshold and the rppd sheet resistance vary independently. A reference whose MOS term moves it by 8 % gives about +2 % and -2 % at the locked corners but -16 % at ff with wcs and +20 % at ss with bcs.
      - misses a row on silicon
-     - Reference candidates are judged at ss with bcs and at ff with wcs as well as at the locked corners, and the reference's MOS-process sensitivity is made small instead of being used to cancel rppd. Not checked by a run yet, because the reference is not built.
-     - ``bias`` bench at the two crossed corners, as rows of the project's own configuration
+     - Reference candidates are judged at ss with bcs and at ff with wcs as well as at the locked corners, and the reference's MOS-process sensitivity is made small instead of being used to cancel rppd. The reference's MOS term is -0.09 % at mos_ff and +0.08 % at mos_ss (bias network datasheet, single-corner runs).
+     - ``bias`` bench in ``signoff/crossings.toml`` (``make crossings``): +10.86 % at ss with bcs and -10.82 % at ff with wcs, listed on ``signoff/pending``
      - open
    * - 15
      - ngspice gives the source resistor its noise at the circuit temperature, not at 290 K. At 85 C a noise factor of 2.40 (3.80 dB) would read 1 + 1.40 x 290 / 358 = 2.13 (3.29 dB) and pass the 3.5 dB row. ``make review`` (deck ``source_noise_temperature``) shows the source noise of a 50 ohm divider rising from 6.437e-10 to 7.032e-10 V/sqrt(Hz) between 27 C and 85 C, as the square root of the absolute temperatures.
@@ -109,19 +109,19 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - ngspice makes safe-operating checks only in its built-in models. The sg13_lv devices are PSP103 through OSDI and print no warning. ``make review`` (deck ``soa_osdi``) shows an sg13_lv_nmos at Vds 2.5 V and Vgs 2.0 V with no warning, while an npn13G2 at Vce 1.9 V gets one, so the ``soa`` count would read 0 for an sg13_lv device across the whole 1.65 V supply.
      - degrades reliability
      - The ``soa`` bench also measures every sg13_lv terminal-pair voltage and counts each one above 1.6 V, and it is tested with one sg13_lv device placed across 1.65 V on purpose.
-     - ``soa`` bench and its planted case
-     - open
+     - ``soa`` bench (``benches/soa.tcl``) and its tests soa-16 to soa-18, which place an sg13_lv_nmos and an npn13G2 across 1.65 V, 1.59 V and 1.61 V
+     - closed
    * - 17
      - A Vgs/R reference cannot keep its MOS term at 2 %. An sg13_lv_nmos at 5 uA has a Vgs of 0.254 V that moves by +15.2 % at ss and -14.4 % at ff, so at the share that zero temperature coefficient needs the MOS term is 8.6 %, which gives +20.7 % at ss with bcs and -16.5 % at ff with wcs while the locked corners read -1.3 % and +2.0 %.
      - misses a row on silicon
      - The reference's voltage terms come from npn13G2 junctions (Vbe/R and delta-Vbe/R). sg13_lv serves only the loop, the mirrors, the cascodes and the start-up circuit. Headroom is shown at ss, hbt_wcs, 0 C and 1.35 V.
-     - ``bias`` bench at the locked corners and in ``signoff/crossings.toml``
-     - open
+     - ``bias`` bench at the locked corners and in ``signoff/crossings.toml``; the MOS term is under 0.1 % (bias network datasheet)
+     - closed
    * - 18
      - The collector-current budget does not close with an ideal reference. The kit mirror (QR Nx 5, Q1 five Nx 10 units) gives Ic / (10 Iref) from 0.959 to 0.992 over the grid, so with rppd the row reads -11.0 % to +12.4 %. A bench that holds Q1's collector at one voltage hides the output-conductance term, 0.5 ohm in the emitter costs 5.5 % at 3.5 mA, an rppd copy cannot follow the metal's +3530 ppm/K, and a bias-only ``supply.idd`` would read 0.2 mA and pass.
      - misses a row, and sign-off would flatter it
      - The bias bench drives Q1's collector through an npn13G2 of Q2's size from VB2 and returns its emitter through Le, route, strap and ground return drawn as metal resistors with tc1 = 3.53e-3. QR's emitter copy is sized against all of them, the avoidable mirror terms are removed where they fit under 1.35 V, and ``supply.idd`` stays pending until ``lna_core`` carries it.
-     - ``bias`` bench with its printed terms, and the term budget's hand check
+     - ``bias`` bench with its printed terms (reference, mirror, feed, emitter), the term budget of the bias network datasheet and its hand check (``benches/bias_hand.tcl`` in ``make test``)
      - open
    * - 19
      - No netlist models the inductance of the straps inside ``lna_core``. Q1's emitter strap across 50 emitters (about 110 um) has about 31 pH fed from one end and 6 pH from the centre, each pH adds about 1 ohm to R_in, and a 50 um route from the bank to Q1's base has about 35 pH (1.1 ohm at 5 GHz) at the few-ohm middle node.
@@ -139,8 +139,8 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - ngspice prints safe-operating warnings only with ``.option warn=1``, which the PDK's .spiceinit leaves commented out, so an npn13G2 at Vce 1.65 V prints nothing and the ``soa`` count cannot see it.
      - sign-off would flatter a row
      - ``[spice] options`` sets ``warn=1``, and the ``soa`` bench measures every npn13G2 Vce, Vbe and Vbc beside the sg13_lv pairs. Its test places one npn13G2 and one sg13_lv device across 1.65 V.
-     - ``soa`` bench and its test cases
-     - open
+     - ``soa`` bench and its tests soa-16 to soa-18; ``[spice] options`` in ``signoff/blocks.toml`` sets ``warn=1``
+     - closed
    * - T0
      - Parallel builds raced in the PDK's PCell library. A fresh clone's ``.ci/run`` with a bare environment failed in ``make -j4`` in 3 of 8 builds, because klayout for ``mirror_s`` found its preprocessed module deleted by another klayout run. A ``make -j4 views`` here failed the same way at its first try.
      - CI fails at random
@@ -181,8 +181,8 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - The PDK's npn13G2 mismatch model draws one area factor per instance with a 10 % sigma whatever the emitter count. The same 40-sample run gives 10.4 % for ``mirror_nx5`` and 12.0 % for ``mirror_nx10``, no better than 8.46 % for ``mirror_s``. A QR made larger in emitters, as the plan's bias network intends, therefore does not lower the simulated sigma of Q1's current. The pair bench's 30-sample run shows the same (``pair_l`` at Nx 4 reads 3.21 mV of offset sigma against 2.48 mV for ``pair_s`` at Nx 1, both with two instances per side).
      - misses a row in simulation
      - The datasheet states it. The bias network must meet its 4 % sigma by the number of QR and Q1 instances, not by their emitter count.
-     - ``bias`` bench's mismatch run
-     - open
+     - ``bias`` bench's mismatch run (``make bias``): 3.17 % with ten QR and fifty Q1 instances
+     - closed
    * - T7
      - The PCell writer stopped its KLayout script with ``sys.exit(message)`` on a refused PCell, a missing library or an unlabelled pin box. KLayout then ends with status 0 and prints nothing, so the build failed only as "klayout wrote no GDS" without the reason, and the rppd PCell, whose pin boxes carry no labels, could not be placed.
      - a fault was reported without its cause
@@ -275,8 +275,8 @@ Rows 22 to 26 come from a review of the plan for the repairs, the bank and the b
      - With one area factor per npn13G2 instance (sigma 10 %), Q1's current sigma is about 10 % times the root of 1/Nr + 1/No. Five Nx 10 units for Q1 and one for QR give 11 %, so the Monte Carlo row fails.
      - misses a row
      - Instance counts are set by the formula at one Nx. The procedure sizes Q1 as 50 units of Nx 1 with QR at one unit for each five (``make procedure``, step 1).
-     - the bias bench's 40-sample mismatch run, not built yet
-     - open
+     - the bias bench's 40-sample mismatch run (``make bias``): Q1's current sigma 3.17 % at tt, 27 C, 1.5 V
+     - closed
    * - 24
      - The bank search could fix the band codes on the spiral model before its repair and without the cmim unit's substrate capacitance, and nothing would rerun it.
      - misses rows on silicon
@@ -292,9 +292,9 @@ Rows 22 to 26 come from a review of the plan for the repairs, the bank and the b
    * - 26
      - Start-up was to be ramped only at slow_hot and fast_cold, never at slow devices and 0 C with 1.35 V, and never where a start-up circuit may fail to let go (ff, 85 C).
      - fails in the field
-     - Ramps also at ss with wcs at 0 C and at ff with bcs at 85 C, both at 1.35 V. Not built yet.
-     - the start-up transient of the bias bench
-     - open
+     - Ramps also at ss with wcs at 0 C and at ff with bcs at 85 C, both at 1.35 V.
+     - ``make bias`` (``benches/startup.tcl``): the reference reaches its operating point within 1 % in each of the eight ramps
+     - closed
 
 Review of the route model
 -------------------------

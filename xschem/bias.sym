@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 160 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 -60 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VCC dir=inout}
+L 4 -100 0 -80 0 {}
+T {VCC} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=GND dir=inout}
+L 4 -100 20 -80 20 {}
+T {GND} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=inout}
+L 4 -100 40 -80 40 {}
+T {NB} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=QB dir=inout}
+L 4 -100 60 -80 60 {}
+T {QB} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=QC dir=inout}
+L 4 -100 80 -80 80 {}
+T {QC} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=QE dir=inout}
+L 4 -100 100 -80 100 {}
+T {QE} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VB2 dir=inout}
+L 4 -100 120 -80 120 {}
+T {VB2} -75 114 0 0 0.15 0.15 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 -60 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VCC dir=inout}
+L 4 -100 0 -80 0 {}
+T {VCC} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=GND dir=inout}
+L 4 -100 20 -80 20 {}
+T {GND} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=IQR dir=inout}
+L 4 -100 40 -80 40 {}
+T {IQR} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=IVB dir=inout}
+L 4 -100 60 -80 60 {}
+T {IVB} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=IHELP dir=inout}
+L 4 -100 80 -80 80 {}
+T {IHELP} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VA dir=inout}
+L 4 -100 100 -80 100 {}
+T {VA} -75 94 0 0 0.15 0.15 {}

@@ -17,7 +17,7 @@ The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`). The tools it ca
 
 ## Sign-off
 
-Sign-off is the command `signoff`, which is installed and tested on the machine (`signoff help`). The project needs it and never wraps or reimplements what it checks. `signoff run signoff/tiles.toml` judges the tiles and `signoff run signoff/lna.toml` the LNA. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`, which CI prints. The corners and limits are the locked copies `signoff/tiles.limits.toml` and `signoff/lna.limits.toml`, refreshed by `make lock`.
+Sign-off is the command `signoff`, which is installed and tested on the machine (`signoff help`). The project needs it and never wraps or reimplements what it checks. `signoff run signoff/tiles.toml` judges the tiles and `signoff run signoff/lna.toml` the LNA. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`, which CI prints. The corners and limits are the locked copies `signoff/tiles.limits.toml`, `signoff/lna.limits.toml` and `signoff/crossings.limits.toml`, refreshed by `make lock`. `signoff/lna.toml` and `signoff/crossings.toml` share their cells and benches through `signoff/blocks.toml`.
 
 ## Sizing
 
@@ -26,6 +26,10 @@ Sign-off is the command `signoff`, which is installed and tested on the machine 
 ## Routes
 
 Magic extracts no wire inductance, and `signoff` gives the wires of a cell holding npn13G2 no resistance, so the project computes the series L and R of every RF route and strap itself. `models/routes.tcl` gives a straight bar's partial inductance, its loop inductance with a parallel return path, its resistance with the skin effect and its vias, and the effective L and R of a strap that collects current along its length from its feed point. `design/floorplan.tcl` is the floorplan the sizing is done against (the core's outline, each spiral's pins and side, each lead's path, Q1's rows and straps), and `make procedure` and the test schematic place its routes at `lna_core`'s ports. `make routes` writes the route table `doc/route_table.md`, and `doc/routes.md` describes the model, its description format and its checks.
+
+## Bias network
+
+The bias network is the cell `bias`, drawn at schematic level for now. An sg13_lv reference (`iref`) forces a current in rppd whose voltage is summed from npn13G2 junction terms (Vbe/R and delta-Vbe/R), so that the current follows neither temperature nor the MOS corner. Its outputs feed QR, whose ten Nx 1 units sit among Q1's fifty as one mirror of ratio 5, and the VB2 network that holds Q2's base 0.10 V under VCC. `xschem/bias_schematic.tcl` writes `xschem/iref.sch` and `xschem/bias.sch` from `design/bias.tcl` and the sizing, and `benches/bias_bench.tcl` writes the `bias` bench deck with Q1's emitter path from the route model. `signoff/lna.toml` holds the cell with its `bias` and `soa` benches. `make bias` runs the start-up ramps and the 40-sample mismatch run, and `make crossings` runs `signoff/crossings.toml` at the crossings that the specification's ranges allow. Both are outside CI. The datasheet and the collector-current budget are in `doc/bias.md`.
 
 ## Tiles
 
@@ -46,8 +50,8 @@ The mirror ports are IN (reference collectors on Metal2, and through the diode l
 |---|---|
 | `tiles/` | Tcl library, loaded by `tiles/tiles.tcl` |
 | `cells/` | one Magic Tcl script per signed-off cell |
-| `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, and `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals) with their generator |
-| `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim and spiral benches and the mirror wiring calculation |
+| `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals), `iref` and `bias`, with their generators and the parts they share (`xschem/parts.tcl`) |
+| `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim, spiral and bias benches, the mirror wiring calculation, the `soa` count (`benches/soa.tcl`) and the bias network's start-up ramps |
 | `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the writer of the spiral cells' own netlists and the RF route and strap model |
 | `check/` | the project's own layout checks in KLayout Python: ring closure and centroid symmetry (`check/ring_centroid`, on every tile with a closed ring), and the PDK's LU.b and wide-line spacing rules measured by own algorithms (`check/latchup_tie` and `check/wide_metal_space`, on every tile), all run by `make test` |
 | `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`), the sizing it wrote (`sizing.tcl`), the floorplan (`floorplan.tcl`) and the route table's generator (`route_table.tcl`) |
