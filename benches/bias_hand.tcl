@@ -1,8 +1,5 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root tiles tiles.tcl]
-source [file join $root design rf.tcl]
-source [file join $root design spice.tcl]
 source [file join $root design bias.tcl]
 
 namespace eval bias_hand {

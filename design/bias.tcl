@@ -1,4 +1,9 @@
-source [file join [file dirname [file normalize [info script]]] circuit.tcl]
+apply {{} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    foreach file {tiles/tiles.tcl design/rf.tcl design/spice.tcl design/circuit.tcl} {
+        uplevel #0 [list source [file join $root $file]]
+    }
+}}
 
 namespace eval bias {
     # QR's units among Q1's: Q1's emitter count over this ratio
