@@ -43,7 +43,7 @@ proc bias_bench::deck {sizing} {
     set reference [dict get $design reference_units]
     # the figures are taken at the end of a supply sweep from zero, because an operating point solved from
     # zero fails to converge at some corners of the grid
-    set saved {i(vic) i(vbias) i(vsupply) v(qb) v(qc) v(qe) v(xdut.qrb) v(xdut.qre) v(xdut.vbr) v(xdut.vcr) v(xdut.xref.st)}
+    set saved {i(vic) i(vbias) i(vsupply) v(vcc) v(vb2) v(qb) v(qc) v(qe) v(xdut.qrb) v(xdut.qre) v(xdut.vbr) v(xdut.vcr) v(xdut.xref.st)}
     for {set unit 0} {$unit < $reference} {incr unit} {
         lappend saved "@q.xdut.xqr$unit.qnpn13g2\[ic\]"
     }
@@ -77,8 +77,9 @@ proc bias_bench::deck {sizing} {
         "let ib_qr_ua = 1e6 * @q.xdut.xqr0.qnpn13g2\[ib\]$last" \
         "let ib_q2_ua = 1e6 * @q.xq2_0.qnpn13g2\[ib\]$last" \
         "let startup_v = v(xdut.xref.st)$last" \
+        "let vb2_drop_mv = 1e3 * (v(vcc)$last - v(vb2)$last)" \
         "print ic_error reference_ua reference_term mirror_term feed_term emitter_term idd_bias_ma vce_q1 vce_qr" \
-        "print drop_q1_mv drop_qr_mv feed_q1_mv feed_qr_mv ib_q1_ua ib_qr_ua ib_q2_ua startup_v" \
+        "print drop_q1_mv drop_qr_mv feed_q1_mv feed_qr_mv ib_q1_ua ib_qr_ua ib_q2_ua startup_v vb2_drop_mv" \
         ".endc" ".end"
     return "[join $lines \n]\n"
 }

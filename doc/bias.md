@@ -28,7 +28,7 @@ QR's ten npn13G2 units sit among Q1's fifty in one row, placed so that both grou
 
 The base currents come from MHELP, an sg13_lv_pmos source follower (w 40 um, l 0.5 um, its well on its own source) whose gate is QR's collector and whose source is VBR. QR's collector therefore sits one PMOS Vgs under VBR, about 0.39 V, and the PMOS feed MPH supplies the base currents. A second Vbe above QR's collector does not fit under 1.35 V, so QR cannot be run at Q1's Vce, and that term stays in the budget.
 
-The VB2 network mirrors 2.5 core units into an sg13_lv_nmos sink, cascoded with its gate on VA, which draws 49 uA through RVB2 (rppd w 2 um, l 18.2 um) from VCC. Two 5 pF cap_cmim bypass VB2. The drop follows the reference's voltage and not the rppd corner, and Q2's base current adds to it (0.10 V to 0.12 V).
+The VB2 network mirrors 2.5 core units into an sg13_lv_nmos sink, cascoded with its gate on VA, which draws its current through RVB2 (rppd w 2 um, l 18.2 um, 2.39 kohm) from VCC. Two 5 pF cap_cmim bypass VB2. The drop follows the reference's voltage rather than the rppd corner, and Q2's base current adds to it. The `bias` bench prints it as `vb2_drop_mv`, from 91.7 mV (fast_cold, 0 C, 1.5 V) to 112.5 mV (slow_hot, 85 C, 1.65 V) over the locked corners (`signoff sim signoff/lna.toml bias --schematic`).
 
 | port | description |
 |---|---|
@@ -48,8 +48,9 @@ The bench `bias` (`benches/bias.sp`, written by `benches/bias_bench.tcl`) drives
 | `soa.warnings` at 1.65 V | 0 | 0 | 0 | `signoff sim signoff/lna.toml soa --schematic` |
 | worst device voltage at 1.65 V | 1.553 V | 1.538 V | 1.558 V | the same, drain to bulk of MVC |
 | bias supply current (`idd_bias_ma`) | 0.90 mA | 0.82 mA | 1.00 mA | the `bias` runs above |
+| Q1's least Vce over the grid (`vce_q1`) | 0.448 V | 0.438 V | 0.454 V | the `bias` runs above, each at 0 C and 1.35 V |
 
-The worst `ic_error` is -9.89 % at slow_hot, 85 C and 1.35 V, and +9.88 % at fast_cold, 27 C and 1.65 V, so the row is met on the schematic with 0.11 points to spare. The row is held on the schematic until `bias` is laid out. `supply.idd` belongs to the whole block and stays pending.
+Q1's Vce stays above the 0.35 V that the plan's headroom budget asks at 1.35 V and 0 C. The worst `ic_error` is -9.89 % at slow_hot, 85 C and 1.35 V, and +9.88 % at fast_cold, 27 C and 1.65 V, so the row is met on the schematic with 0.11 points to spare. The row is held on the schematic until `bias` is laid out. `supply.idd` belongs to the whole block and stays pending.
 
 Q1's current sigma from mismatch is 3.17 % (40 samples, fixed seed, tt, 27 C, 1.5 V, `make bias`), against 4 % allowed. The bench's terms split it into 1.43 % from the reference and 2.92 % from the mirror, and the formula 10 % times the root of 1/10 + 1/50 gives 3.46 % for the mirror.
 
