@@ -90,7 +90,7 @@ if {[info script] eq $argv0} {
         exit 1
     }
     if {[catch {
-        set text [bias_bench::deck [bias::sizing [lindex $argv 0]]]
+        set text [bias_bench::deck [circuit::read_sizing [lindex $argv 0]]]
         set channel [open [lindex $argv 1] w]
         puts -nonewline $channel $text
         close $channel

@@ -12,20 +12,16 @@ namespace eval bias_hand {
 
 proc bias_hand::figures {folder corner} {
     variable names
-    set log [file join $folder ${corner}_temp_27.0_vdd_1.5 run.log]
-    if {![file isfile $log]} {
-        error "no bias run at $corner, 27 C and 1.5 V in $folder"
+    # signoff names the folder 27 or 27.0, as the run's grid wrote the temperature
+    set logs [glob -nocomplain -directory $folder -- ${corner}_temp_27_vdd_1.5/run.log ${corner}_temp_27.0_vdd_1.5/run.log]
+    if {[llength $logs] != 1} {
+        error "no bias run at $corner, 27 C and 1.5 V in $folder, or more than one"
     }
+    set log [lindex $logs 0]
     set channel [open $log]
     set text [read $channel]
     close $channel
     return [spice::figures $text $names]
-}
-
-# rppd at 27 C: 260 ohm/sq on the widened w, 35 ohm um at each end
-proc bias_hand::rppd {size} {
-    lassign $size w l
-    return [expr {260.0 * $l / ($w + 0.006) + 2 * 35.0 / $w}]
 }
 
 # each figure beside its hand value, at tt, 27 C and 1.5 V
@@ -54,8 +50,8 @@ proc bias_hand::compare {design path tt fast_cold slow_hot} {
         [dict get $tt drop_qr_mv] 0.02]
 
     # base feed and QR's lead
-    lappend rows [list "Q1's feed drop (mV)" [expr {1e3 * $ib_q1 * [rppd [dict get $design feed]]}] [dict get $tt feed_q1_mv] 0.02]
-    lappend rows [list "QR's lead drop (mV)" [expr {1e3 * $ib_qr * [rppd [dict get $design lead]]}] [dict get $tt feed_qr_mv] 0.02]
+    lappend rows [list "Q1's feed drop (mV)" [expr {1e3 * $ib_q1 * [circuit::rppd_resistance [dict get $design feed]]}] [dict get $tt feed_q1_mv] 0.02]
+    lappend rows [list "QR's lead drop (mV)" [expr {1e3 * $ib_qr * [circuit::rppd_resistance [dict get $design lead]]}] [dict get $tt feed_qr_mv] 0.02]
 
     # supply: every branch in units of one core branch (five in the core, the VB2 network's output twice
     # because its sink mirrors it from VCC), the start-up's resistor and Q2's base
@@ -91,7 +87,7 @@ if {[info script] eq $argv0} {
         exit 1
     }
     if {[catch {
-        set sizing [bias::sizing [file join $root design sizing.tcl]]
+        set sizing [circuit::read_sizing [file join $root design sizing.tcl]]
         set folder [lindex $argv 0]
         set rows [bias_hand::compare [bias::design $sizing] [bias::emitter_resistance $sizing] \
             [bias_hand::figures $folder tt] [bias_hand::figures $folder fast_cold] [bias_hand::figures $folder slow_hot]]

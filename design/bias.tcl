@@ -19,7 +19,7 @@ namespace eval bias {
         startup_pullup {0.5 110} startup_sense 8 startup_switch {0.5 2}
     }
 
-    # outputs in units of one core branch (w 20 um), QR's 36 takes 0.711 mA at tt
+    # outputs in units of one core branch (w 20 um); QR's 36 carry Q1's current over the ratio
     variable outputs {qr 36 vb2 {2 25} helper 1}
 
     # the helper's well is its own source, to avoid the body effect that would push QR into saturation
@@ -27,10 +27,6 @@ namespace eval bias {
     variable vb2_sink {diode {8 4} sink {8 4} cascode {20 1} resistor {2.0 18.2}}
     variable feed 2000.0
     variable bypass {nb {4 5e-12} vb2 {2 5e-12}}
-}
-
-proc bias::sizing {file} {
-    return [circuit::read_sizing $file]
 }
 
 proc bias::reference_units {sizing} {

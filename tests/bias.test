@@ -5,7 +5,7 @@ source [file join $root benches bias_hand.tcl]
 source [file join $root benches bias_bench.tcl]
 source [file join $root benches startup.tcl]
 
-set bias_sizing [bias::sizing [file join $root design sizing.tcl]]
+set bias_sizing [circuit::read_sizing [file join $root design sizing.tcl]]
 set bias_folder [file join $root build test bias]
 file mkdir $bias_folder
 
@@ -72,11 +72,18 @@ test bias-8 {a figure just past its tolerance disagrees, above and below, in eit
         [bias_hand::disagreements {{a 1.0 1.0 0.02} {b 2.0 1.958 0.02}}]
 } {a b}
 
-test bias-9 {garbled or missing figures fail} {
+test bias-9 {garbled or missing figures fail, and so does a run found twice} {
     list [refused {bias_hand::disagreements {{a 1.0 x 0.02}}} "a: *not figures"] \
         [refused {bias_hand::disagreements {{a 0 1.0 0.02}}} "a: *not figures"] \
-        [refused {bias_hand::figures [file join $bias_folder none] tt} "no bias run at tt*"]
-} {refused refused refused}
+        [refused {bias_hand::figures [file join $bias_folder none] tt} "no bias run at tt*"] \
+        [apply {{folder} {
+            foreach name {tt_temp_27_vdd_1.5 tt_temp_27.0_vdd_1.5} {
+                file mkdir [file join $folder twice $name]
+                close [open [file join $folder twice $name run.log] w]
+            }
+            refused {bias_hand::figures [file join $folder twice] tt} "*or more than one"
+        }} $bias_folder]
+} {refused refused refused refused}
 
 test bias-10 {the deck's resistors and design value come from the sizing and the route model} {
     set deck [split [bias_bench::deck $bias_sizing] \n]

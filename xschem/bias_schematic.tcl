@@ -135,7 +135,7 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
 }
 set folder [expr {[llength $argv] == 2 ? [lindex $argv 1] : $here}]
 if {[catch {
-    set design [bias::design [bias::sizing [lindex $argv 0]]]
+    set design [bias::design [circuit::read_sizing [lindex $argv 0]]]
     parts::write $folder [list iref.sch [iref] iref.sym [parts::symbol $iref_ports] \
         bias.sch [bias $design] bias.sym [parts::symbol $bias_ports]]
 } message]} {
