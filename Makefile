@@ -3,7 +3,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 BUILD := build
-TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10
+TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10 mirror_q1
 TILE_CELLS += pair_s pair_l pair_nx10 pair_long
 TILE_CELLS += rppd_s rppd_l rppd_min rppd_max
 TILE_CELLS += cmim_s cmim_l cmim_min cmim_max cmim_big

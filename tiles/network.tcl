@@ -184,3 +184,153 @@ proc tiles::network::solve {resistors currents reference} {
     }
     return $result
 }
+
+proc tiles::network::lef_path {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+}
+
+# DCCURRENTDENSITY AVERAGE of each layer in the kit's tech LEF, in A: per um of width on a metal and
+# per cut on a via, because a reading per um2 of cut would make a Via1 cut carry 14 uA, a sixth of
+# what the Metal1 that it joins may carry over the same width
+proc tiles::network::current_limits {path} {
+    variable itf_names
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        set line [lindex [split $line #] 0]
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "LAYER" && [llength $words] == 2} {
+            set layer [lindex $words 1]
+        } elseif {[lindex $words 0] eq "END" && [lindex $words 1] eq $layer} {
+            set layer ""
+        } elseif {[lindex $words 0] eq "DCCURRENTDENSITY"} {
+            if {$layer eq "" || [llength $words] != 4 || [lindex $words 1] ne "AVERAGE" || [lindex $words 3] ne ";"
+                    || ![string is double -strict [lindex $words 2]] || [lindex $words 2] <= 0} {
+                error "$path: unparsed current density line '[string trim $line]'"
+            }
+            if {[dict exists $found $layer]} {
+                error "$path gives $layer a second current density"
+            }
+            dict set found $layer [expr {[lindex $words 2] * 1e-3}]
+        }
+    }
+    set result [dict create]
+    dict for {name layer} $itf_names {
+        if {![dict exists $found $name]} {
+            error "$path gives no current density for $name"
+        }
+        dict set result $layer [dict get $found $name]
+    }
+    return $result
+}
+
+# the kit's limits, read once
+proc tiles::network::kit_limits {} {
+    variable kit_limits
+    if {![info exists kit_limits]} {
+        set kit_limits [current_limits [lef_path]]
+    }
+    return $kit_limits
+}
+
+# resistors grouped by the port that their piece of network holds; a piece without a port, or
+# with two, fails
+proc tiles::network::nets {resistors ports} {
+    set parent [dict create]
+    foreach resistor $resistors {
+        lassign $resistor a b
+        foreach node [list $a $b] {
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+        }
+        set root_a [root $parent $a]
+        set root_b [root $parent $b]
+        if {$root_a ne $root_b} {
+            dict set parent $root_a $root_b
+        }
+    }
+    set owner [dict create]
+    dict for {port node} $ports {
+        if {![dict exists $parent $node]} {
+            error "port $port names node $node, which no element reaches"
+        }
+        set root [root $parent $node]
+        if {[dict exists $owner $root]} {
+            error "ports [dict get $owner $root] and $port are joined by the wiring"
+        }
+        dict set owner $root $port
+    }
+    set result [dict create]
+    dict for {port node} $ports {
+        dict set result $port {}
+    }
+    foreach resistor $resistors {
+        set root [root $parent [lindex $resistor 0]]
+        if {![dict exists $owner $root]} {
+            error "node [lindex $resistor 0] reaches no port"
+        }
+        dict lappend result [dict get $owner $root] $resistor
+    }
+    return $result
+}
+
+proc tiles::network::root {parent node} {
+    while {[dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+# node voltages of every net, each solved with its own port at 0 V
+proc tiles::network::solve_nets {nets currents ports} {
+    set voltages [dict create]
+    set placed [dict create]
+    dict for {port resistors} $nets {
+        set nodes [dict create]
+        foreach resistor $resistors {
+            dict set nodes [lindex $resistor 0] 1
+            dict set nodes [lindex $resistor 1] 1
+        }
+        set own [dict create]
+        dict for {node current} $currents {
+            if {[dict exists $nodes $node]} {
+                dict set own $node $current
+                dict set placed $node 1
+            }
+        }
+        set voltages [dict merge $voltages [solve $resistors $own [dict get $ports $port]]]
+    }
+    dict for {node current} $currents {
+        if {![dict exists $placed $node]} {
+            error "current into node $node, which no resistor reaches"
+        }
+    }
+    return $voltages
+}
+
+# every element's current against the kit's limit for its layer: rows of element, current in A,
+# density (A per um of width, or per cut) and the ratio to the limit, the worst first
+proc tiles::network::densities {elements sheet limits currents ports} {
+    set resistors [resistors $elements $sheet]
+    set voltages [solve_nets [nets $resistors $ports] $currents $ports]
+    set rows {}
+    foreach element $elements resistor $resistors {
+        lassign $resistor a b value
+        set layer [lindex $element 3]
+        if {![dict exists $limits $layer]} {
+            error "no current limit for layer '$layer' in element '$element'"
+        }
+        set current [expr {abs([dict get $voltages $a] - [dict get $voltages $b]) / max($value, 1e-6)}]
+        set across [lindex $element [expr {[lindex $element 0] eq "wire" ? 5 : 4}]]
+        set density [expr {$current / $across}]
+        lappend rows [list $element $current $density [expr {$density / [dict get $limits $layer]}]]
+    }
+    return [lsort -real -decreasing -index 3 $rows]
+}

@@ -83,17 +83,14 @@ proc bias {design} {
     # QR among Q1; the layout's end dummies have every terminal on GND, which LVS drops, and are left out
     # here because the kit's self-heating model meets a NaN on an npn13G2 with no terminal apart
     set reference [dict get $design reference_units]
-    set units [expr {$reference * $bias::ratio}]
-    set step [expr {($units + $reference) / $reference}]
+    set order [string range [tiles::mirror::interleave $reference [expr {$reference * $bias::ratio}]] 1 end-1]
     set column 0
     set q1 0
     set qr 0
-    for {set slot 0} {$slot < $units + $reference} {incr slot} {
+    foreach role [split $order {}] {
         incr column
         set x [place [expr {$column % 20}] [expr {7 + $column / 20}]]
-        # mirrored about the row's centre, so the two groups share a centroid
-        set from_end [expr {$slot < ($units + $reference) / 2 ? $slot : $units + $reference - 1 - $slot}]
-        if {$from_end % $step == $step / 2} {
+        if {$role eq "A"} {
             lappend lines {*}[npn QR$qr {*}$x 1 VCR QRB QRE]
             incr qr
         } else {
