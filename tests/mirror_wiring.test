@@ -77,29 +77,34 @@ test network-8 {a floating node, a current into an unknown node and garbled valu
 # mirror wiring
 
 test wiring-1 {the reference current enters the A collectors apart from the base bus} {
-    # only the collector currents flow: the bases must all sit at one potential
-    set resistors {}
-    foreach resistor [tiles::network::resistors [dict get $small_wiring elements] $sheet] {
-        if {![string match e:* [lindex $resistor 0]]} {
-            lappend resistors $resistor
-        }
-    }
-    set voltages [tiles::network::solve $resistors {c:1 -1e-4 c:4 -1e-4} in_bus:in]
+    # only the collector currents flow in the IN net: the bases must all sit at one potential
+    set nets [tiles::network::nets [tiles::network::resistors [dict get $small_wiring elements] $sheet] \
+        [dict get $small_wiring ports]]
+    set voltages [tiles::network::solve [dict get $nets IN] {c:1 -1e-4 c:4 -1e-4} in_bus:in]
     set bases [lmap node {b:1 b:2 b:3 b:4} {dict get $voltages $node}]
     list [expr {[tcl::mathfunc::max {*}$bases] - [tcl::mathfunc::min {*}$bases] < 1e-12}] \
-        [expr {[dict get $voltages c:1] < -1e-6}]
-} {1 1}
+        [expr {[dict get $voltages c:1] < -1e-6}] [dict exists $voltages c:2] [lsort [dict keys $nets]]
+} {1 1 0 {E IN OUT}}
 
-test wiring-2 {the emitter elements span the strap and plate as painted} {
-    set strap [lindex [painted [dict get $small_wiring shapes] metal2] 0]
+test wiring-2 {the emitter elements span the strap and plate as painted, stitched by Via2} {
+    # the strap is the lowest Metal2 shape, the plate the only Metal3 one
+    set strap {}
+    foreach box [painted [dict get $small_wiring shapes] metal2] {
+        if {![llength $strap] || [lindex $box 1] < [lindex $strap 1]} {
+            set strap $box
+        }
+    }
     set plate [lindex [painted [dict get $small_wiring shapes] metal3] 0]
     set lengths {metal2 0.0 metal3 0.0}
     set widths {}
+    set stitches 0
     foreach element [dict get $small_wiring elements] {
         lassign $element kind a b layer length width
-        if {[string match e:* $a]} {
+        if {$kind eq "wire" && [string match e:* $a]} {
             dict set lengths $layer [expr {[dict get $lengths $layer] + $length}]
             dict set widths $layer $width
+        } elseif {$kind eq "via" && $layer eq "via2" && [string match e:* $a] && [string match e:plate:* $b]} {
+            incr stitches
         }
     }
     lassign [tiles::size $strap] strap_length strap_width
@@ -108,12 +113,14 @@ test wiring-2 {the emitter elements span the strap and plate as painted} {
     list [format %.3f [dict get $lengths metal2]] [format %.3f [dict get $lengths metal3]] \
         [format %.3f [expr {$strap_length - 6.7}]] \
         [format %.3f [dict get $widths metal2]] [format %.3f $strap_width] \
-        [format %.3f [dict get $widths metal3]] [format %.3f $plate_width]
-} {31.500 31.500 31.500 3.600 3.600 6.110 6.110}
+        [format %.3f [dict get $widths metal3]] [format %.3f $plate_width] $stitches
+} {31.500 31.500 31.500 3.600 3.600 6.110 6.110 7}
 
-test wiring-3 {mirror_s emitter term against a hand calculation} {
-    # strap and plate in parallel: 0.088 ohm/sq over 3.6 um and 6.11 um; E fed between the two B units;
-    # B units 3.15 um from the feed carry both units of their side, A units 6.3 um further carry one
+test wiring-3 {mirror_s emitter term against a hand calculation with the stitch made perfect} {
+    # Via2 of next to no resistance: strap and plate in parallel, 0.088 ohm/sq over 3.6 um and
+    # 6.11 um; E fed between the two B units; B units 3.15 um from the feed carry both units of
+    # their side, A units 6.3 um further carry one
+    set stitched [dict replace $sheet via2 1e-6]
     set per_um [expr {0.088 / (3.6 + 6.11)}]
     set emitter [expr {1e-4 * (1 + 1.0 / 800)}]
     set v_b [expr {3.15 * $per_um * 2 * $emitter}]
@@ -121,12 +128,27 @@ test wiring-3 {mirror_s emitter term against a hand calculation} {
     set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
     set hand [expr {100 * ($v_a - $v_b) / $thermal}]
     set result [tiles::mirror::wiring_error [dict get $small_plan units] [dict get $small_wiring elements] \
-        $sheet 1e-4 800 27]
+        $stitched 1e-4 800 27]
     set emitter_term [dict get $result emitter]
     list [format %.4f $hand] [expr {abs($emitter_term - $hand) < 0.02 * abs($hand)}] \
         [expr {abs(2 * $emitter_term - $hand) < 0.02 * abs($hand)}] \
         [expr {abs(-$emitter_term - $hand) < 0.02 * abs($hand)}]
 } {0.0221 1 0 0}
+
+test wiring-3b {with the stitch cut the strap alone carries E, and the kit's Via2 lies between the two} {
+    # Via2 of a gigaohm a cut: the 3.6 um Metal2 strap alone, 0.088 ohm/sq
+    set cut [dict replace $sheet via2 1e9]
+    set per_um [expr {0.088 / 3.6}]
+    set emitter [expr {1e-4 * (1 + 1.0 / 800)}]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set hand [expr {100 * 6.3 * $per_um * $emitter / $thermal}]
+    set units [dict get $small_plan units]
+    set elements [dict get $small_wiring elements]
+    set alone [dict get [tiles::mirror::wiring_error $units $elements $cut 1e-4 800 27] emitter]
+    set kit [dict get [tiles::mirror::wiring_error $units $elements $sheet 1e-4 800 27] emitter]
+    list [format %.4f $hand] [expr {abs($alone - $hand) < 0.02 * $hand}] \
+        [expr {$kit > 0.0221 * 1.02 && $kit < $hand * 0.98}]
+} {0.0596 1 1}
 
 test wiring-4 {the terms add up and the base term is only base current} {
     set result [tiles::mirror::wiring_error [dict get $small_plan units] [dict get $small_wiring elements] \
@@ -190,7 +212,7 @@ test wiring-8 {a description without its base network fails} {
             lappend elements $element
         }
     }
-    refused {tiles::mirror::wiring_error [dict get $small_plan units] $elements $sheet 1e-4 800 27} "current into node *, which no resistor reaches"
+    refused {tiles::mirror::wiring_error [dict get $small_plan units] $elements $sheet 1e-4 800 27} "port IN names node in_bus:in, which no element reaches"
 } refused
 
 test wiring-9 {a strap so resistive that the solution swings fails instead of giving a figure} {
@@ -198,7 +220,7 @@ test wiring-9 {a strap so resistive that the solution swings fails instead of gi
     set units {D A B D}
     set elements {{wire e:1 e:e metal1 1 1} {wire e:2 e:e metal1 50000 1}
         {wire b:1 in_bus:in metal1 1 1} {wire b:2 in_bus:in metal1 1 1} {wire c:1 in_bus:in metal1 1 1}}
-    refused {tiles::mirror::wiring_error $units $elements {metal1 0.1} 1e-3 800 27} "*did not settle in 20 passes"
+    refused {tiles::mirror::wiring_error $units $elements {metal1 0.1} 1e-3 800 27 {IN in_bus:in E e:e}} "*did not settle in 20 passes"
 } refused
 
 # klayout runs at once

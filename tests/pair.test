@@ -41,9 +41,15 @@ test pair-2 {orders without end dummies, with other letters or unequal sides are
     list [refused {tiles::pair::plan {-order ABBA}} "*must start and end with a dummy"] \
         [refused {tiles::pair::plan {-order DABCAD}} "*other than D, A and B"] \
         [refused {tiles::pair::plan {-order DABBD}} "*as many A units as B units*"] \
-        [refused {tiles::pair::plan {-order DDD}} "*as many A units as B units*"] \
+        [refused {tiles::pair::plan {-order DDD}} "*holds a dummy inside the row*"] \
         [refused {tiles::pair::plan {-order dabbad}} "*other than D, A and B"]
 } {refused refused refused refused refused}
+
+test pair-2b {an order with an inner dummy is refused, since the schematic generator cannot place one} {
+    list [refused {tiles::pair::plan {-order DABDBAD}} "pair order 'DABDBAD' holds a dummy inside the row, which the schematic cannot place"] \
+        [refused {tiles::mirror::plan {-order DABDBAD}} "*holds a dummy inside the row*"] \
+        [dict get [tiles::pair::plan {-order DABBAD}] units]
+} {refused refused {D A B B A D}}
 
 test pair-3 {an order whose sides do not share a centroid is refused in both orders} {
     list [refused {tiles::pair::plan {-order DAABBD}} "*side A's centroid at 9.450 um and side B's at 22.050 um"] \
@@ -98,16 +104,26 @@ test pair-7 {a side B strap crosses the side A bus on Metal2 only} {
     list $crossing $vias
 } {0 4}
 
-test pair-8 {emitter strap offset against a hand calculation, and against a factor of 2 and a flipped sign} {
-    # strap and plate in parallel, 0.088 ohm/sq over 3.6 um and 6.11 um, tail between the two B units;
-    # each A unit's current crosses 6.3 um more than a B unit's
+test pair-8 {emitter strap offset against a hand calculation with the stitch made perfect, and against a factor of 2 and a flipped sign} {
+    # Via2 of next to no resistance: strap and plate in parallel, 0.088 ohm/sq over 3.6 um and
+    # 6.11 um, tail between the two B units; each A unit's current crosses 6.3 um more than a B unit's
+    set stitched [dict replace $pair_sheet via2 1e-6]
     set per_um [expr {0.088 / (3.6 + 6.11)}]
     set hand [expr {6.3 * $per_um * 1e-4}]
     set offset [tiles::pair::wiring_offset [dict get $pair_plan units] [dict get $pair_wiring elements] \
-        $pair_sheet 1e-4]
+        $stitched 1e-4]
     list [format %.3e $hand] [expr {abs($offset - $hand) < 0.02 * $hand}] \
         [expr {abs(2 * $offset - $hand) < 0.02 * $hand}] [expr {abs(-$offset - $hand) < 0.02 * $hand}]
 } {5.710e-06 1 0 0}
+
+test pair-8b {with the stitch cut the strap alone gives the offset, and the kit's Via2 lies between the two} {
+    set per_um [expr {0.088 / 3.6}]
+    set hand [expr {6.3 * $per_um * 1e-4}]
+    set alone [tiles::pair::wiring_offset [dict get $pair_plan units] [dict get $pair_wiring elements] \
+        [dict replace $pair_sheet via2 1e9] 1e-4]
+    set kit [tiles::pair::wiring_offset [dict get $pair_plan units] [dict get $pair_wiring elements] $pair_sheet 1e-4]
+    list [format %.3e $hand] [expr {abs($alone - $hand) < 0.02 * $hand}] [expr {$kit > 5.71e-6 * 1.02 && $kit < $hand * 0.98}]
+} {1.540e-05 1 1}
 
 test pair-9 {emitter strap offset refuses a current out of range} {
     list [refused {tiles::pair::wiring_offset {D A B D} {} $pair_sheet 0} "unit current 0 is outside*"] \

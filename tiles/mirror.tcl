@@ -242,7 +242,7 @@ proc tiles::mirror::wiring {plan pins} {
 
     # the IN bus also carries every base current through the diode links
     set in_current [expr {$current + ($split ? 0.0 : $base_current * $active / $count_a)}]
-    set width [strap_width $current $first_collector [dict get $limits metal1] [dict get $plan nx]]
+    set width [strap_width $in_current $first_collector [dict get $limits metal1] [dict get $plan nx]]
     set half [expr {$width / 2.0}]
     set rows [via_rows $width [expr {int(floor($in_current / [dict get $limits via1])) + 1}]]
     set via_height [via_height $rows]
@@ -624,7 +624,7 @@ proc tiles::mirror::default_taps {units} {
 # ratio error in percentage points that the drawn wiring adds, with every unit at the given
 # collector current and every port at 0 V; terms: total, emitter (emitter nets alone) and base
 # (the other nets alone)
-proc tiles::mirror::wiring_error {units elements sheet current beta temperature {ports {IN in_bus:in E e:e}} {taps {}}} {
+proc tiles::mirror::wiring_error {units elements sheet current beta temperature {ports {IN in_bus:in OUT out_bus:out E e:e}} {taps {}}} {
     tiles::number "unit current" $current 1e-9 1
     tiles::number "beta" $beta 1 1e5
     tiles::number "temperature" $temperature -55 175

@@ -327,7 +327,7 @@ proc tiles::network::densities {elements sheet limits currents ports} {
         if {![dict exists $limits $layer]} {
             error "no current limit for layer '$layer' in element '$element'"
         }
-        set current [expr {abs([dict get $voltages $a] - [dict get $voltages $b]) / max($value, 1e-6)}]
+        set current [expr {abs([dict get $voltages $a] - [dict get $voltages $b]) / $value}]
         set across [lindex $element [expr {[lindex $element 0] eq "wire" ? 5 : 4}]]
         set density [expr {$current / $across}]
         lappend rows [list $element $current $density [expr {$density / [dict get $limits $layer]}]]

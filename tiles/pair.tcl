@@ -197,7 +197,7 @@ proc tiles::pair::draw {cell plan folder {ring_width 1.0}} {
 
 # input offset in volts that the emitter strap adds, with every active unit at the given emitter
 # current and the tail taken at the centroid; positive when side A needs the higher base voltage
-proc tiles::pair::wiring_offset {units elements sheet current {ports {E e:e}}} {
+proc tiles::pair::wiring_offset {units elements sheet current {ports {C1 c1_bus:c1 C2 c2_bus:c2 B1 b1_bus:b1 B2 b2_bus:b2 E e:e}}} {
     tiles::number "unit current" $current 1e-9 1
     set currents [dict create]
     foreach unit $units index [tiles::mirror::indices $units] {
