@@ -76,7 +76,7 @@ test: views
 	signoff sim signoff/tiles.toml pair --samples 30 > $(BUILD)/log/pair_mismatch.log 2>&1 \
 		|| { tail -20 $(BUILD)/log/pair_mismatch.log; exit 1; }
 	grep 'tt mismatch' $(BUILD)/log/pair_mismatch.log
-	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair
+	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair $(PAIR_CELLS)
 	tclsh benches/spiral_hand.tcl
 	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
 	signoff sim signoff/lna.toml bias --schematic --at vdd=1.5 --at temp=27 > $(BUILD)/log/bias_hand.log 2>&1 \

@@ -7,22 +7,17 @@ namespace eval mirror_wiring {
 }
 
 proc mirror_wiring::read_description {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {dict size $text}] || [llength $text] != 6} {
-        error "$path is not a wiring description"
-    }
-    foreach key {units nx elements} {
-        if {![dict exists $text $key]} {
-            error "$path has no $key"
-        }
-    }
-    if {[catch {tiles::mirror::parse_order [join [dict get $text units] {}]} message]} {
-        error "$path: $message"
-    }
-    tiles::integer "npn13G2 Nx in $path" [dict get $text nx] 1 10
-    return $text
+    return [tiles::mirror::read_description $path]
+}
+
+# the worst element of a mirror or pair cell at its rated current, against the kit's limit
+proc mirror_wiring::density_line {cell description} {
+    lassign [lindex [tiles::mirror::rated_densities $description] 0] element current density ratio
+    lassign $element kind a b layer
+    set unit [expr {$kind eq "wire" ? "mA/um" : "mA per cut"}]
+    return [format "%s current: rated %.3f mA per emitter, worst %s %s %s-%s at %.3f %s, %.1f %% of the kit's limit" \
+        $cell [expr {[dict get $description rating] * 1e3}] $layer $kind $a $b [expr {$density * 1e3}] $unit \
+        [expr {100 * $ratio}]]
 }
 
 # one line per cell; the unit current is the bench's 0.1 mA per emitter
@@ -36,9 +31,10 @@ proc mirror_wiring::report {folder itf cells} {
         set description [read_description [file join $folder $cell.wiring]]
         set current [expr {$emitter_current * [dict get $description nx]}]
         set error [tiles::mirror::wiring_error [dict get $description units] [dict get $description elements] \
-            $sheet $current $beta $temperature]
+            $sheet $current $beta $temperature [dict get $description ports] [dict get $description taps]]
         lappend lines [format "%s wiring: emitter %+.3f %%, base and feed %+.3f %%, total %+.3f %% at %.1f mA per unit" \
             $cell [dict get $error emitter] [dict get $error base] [dict get $error total] [expr {$current * 1e3}]]
+        lappend lines [density_line $cell $description]
     }
     return $lines
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. tiles tiles.tcl]
+source [file join [file dirname [file normalize [info script]]] mirror_wiring.tcl]
 
 namespace eval pair_hand {
     # the pair bench's operating point: 0.1 mA per emitter, both sides of every size
@@ -105,7 +106,7 @@ proc pair_hand::worst {rows} {
     return $result
 }
 
-proc pair_hand::main {folder} {
+proc pair_hand::main {folder strap_cells} {
     set rows [rows $folder]
     set failed {}
     foreach row $rows {
@@ -118,21 +119,17 @@ proc pair_hand::main {folder} {
     puts [format "pair offset over %d samples: worst %s %s, hand %+.4f mV, bench %+.4f mV" \
         [llength $rows] $cell $sample $hand $bench]
 
-    # systematic offset of the drawn emitter strap, which extraction leaves out
+    # systematic offset of the drawn emitter strap, which extraction leaves out, and the worst
+    # density at the rated current, for every pair cell named
     set sheet [tiles::network::sheet [models::stack::kit_path]]
-    variable cells
     variable emitter_current
-    dict for {cell row} $cells {
-        set path [file join build pcell $cell.wiring]
-        if {![file readable $path]} {
-            error "no wiring description $path"
-        }
-        set channel [open $path]
-        set description [read $channel]
-        close $channel
+    foreach cell $strap_cells {
+        set description [tiles::mirror::read_description [file join build pcell $cell.wiring]]
         set offset [tiles::pair::wiring_offset [dict get $description units] [dict get $description elements] \
-            $sheet [expr {$emitter_current * [dict get $row nx]}]]
-        puts [format "%s emitter strap offset: %+.2f uV" $cell [expr {$offset * 1e6}]]
+            $sheet [expr {$emitter_current * [dict get $description nx]}] [dict get $description ports]]
+        puts [format "%s emitter strap offset: %+.2f uV at %.1f mA per emitter" $cell [expr {$offset * 1e6}] \
+            [expr {$emitter_current * 1e3}]]
+        puts [mirror_wiring::density_line $cell $description]
     }
 
     if {[llength $failed]} {
@@ -143,11 +140,11 @@ proc pair_hand::main {folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh benches/pair_hand.tcl FOLDER_OF_THE_PAIR_MISMATCH_RUN"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh benches/pair_hand.tcl FOLDER_OF_THE_PAIR_MISMATCH_RUN PAIR_CELL..."
         exit 1
     }
-    if {[catch {pair_hand::main [lindex $argv 0]} message]} {
+    if {[catch {pair_hand::main [lindex $argv 0] [lrange $argv 1 end]} message]} {
         puts stderr "pair hand check failed: $message"
         exit 1
     }

@@ -719,3 +719,41 @@ proc tiles::mirror::wiring_error {units elements sheet current beta temperature 
     }
     return $result
 }
+
+# the description that draw_row writes for a mirror or a pair, read back with every key checked
+proc tiles::mirror::read_description {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set keys {units nx rating ports taps elements}
+    if {[catch {dict size $text}] || [llength $text] != 2 * [llength $keys]} {
+        error "$path is not a wiring description"
+    }
+    foreach key $keys {
+        if {![dict exists $text $key]} {
+            error "$path has no $key"
+        }
+    }
+    if {[catch {row_units wiring [join [dict get $text units] {}]} message]} {
+        error "$path: $message"
+    }
+    tiles::integer "npn13G2 Nx in $path" [dict get $text nx] 1 10
+    # the rating is kept in A
+    variable rating_range
+    lassign $rating_range least most
+    tiles::number "rated current per emitter in $path" [dict get $text rating] [expr {$least * 1e-3}] [expr {$most * 1e-3}]
+    if {[catch {dict size [dict get $text ports]}] || ![dict size [dict get $text ports]]} {
+        error "$path: ports '[dict get $text ports]' are not pairs of a name and a node"
+    }
+    if {![llength [dict get $text elements]]} {
+        error "$path has no elements"
+    }
+    return $text
+}
+
+# every element at the cell's rated current per emitter, the worst first
+proc tiles::mirror::rated_densities {description} {
+    variable beta_floor
+    set current [expr {[dict get $description nx] * [dict get $description rating]}]
+    return [check_current [dict get $description units] $description $current $beta_floor]
+}
