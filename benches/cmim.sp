@@ -1,12 +1,13 @@
 cmim tile capacitance bench
 
 * PLUS is driven and MINUS is held at 0 V by the source whose current is read, so capacitance
-* from either plate to the substrate stays out of the figure
-xsmall plus_s minus_s cmim_s
+* from either plate to the substrate stays out of the figure; DUM, the dummies and frame, is grounded
+* as the level above grounds it
+xsmall plus_s minus_s 0 cmim_s
 vplus_s plus_s 0 dc 0 ac 1
 vminus_s minus_s 0 0
 
-xlarge plus_l minus_l cmim_l
+xlarge plus_l minus_l 0 cmim_l
 vplus_l plus_l 0 dc 0 ac 1
 vminus_l minus_l 0 0
 

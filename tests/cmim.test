@@ -29,9 +29,9 @@ proc topmetal1_nets {plan {shapes {}}} {
     if {![llength $shapes]} {
         set shapes [dict get [tiles::cmim::shapes $plan] shapes]
     }
-    set nets [dict create PLUS {} MINUS {}]
+    set nets [dict create PLUS {} DUM {}]
     foreach unit [dict get $plan units] {
-        dict lappend nets [expr {[dict get $unit active] ? "PLUS" : "MINUS"}] [tiles::cmim::plate_box $plan $unit]
+        dict lappend nets [expr {[dict get $unit active] ? "PLUS" : "DUM"}] [tiles::cmim::plate_box $plan $unit]
     }
     foreach shape $shapes {
         lassign $shape layer box
@@ -39,7 +39,7 @@ proc topmetal1_nets {plan {shapes {}}} {
             continue
         }
         set owners {}
-        foreach net {PLUS MINUS} {
+        foreach net {PLUS DUM} {
             foreach other [dict get $nets $net] {
                 if {[box_distance $box $other] == 0} {
                     lappend owners $net
@@ -59,8 +59,8 @@ proc least_spacing {plan {shapes {}}} {
     set nets [topmetal1_nets $plan $shapes]
     set least 1e9
     foreach plus [dict get $nets PLUS] {
-        foreach minus [dict get $nets MINUS] {
-            set least [expr {min($least, [box_distance $plus $minus])}]
+        foreach dummy [dict get $nets DUM] {
+            set least [expr {min($least, [box_distance $plus $dummy])}]
         }
     }
     return [format %.3f $least]
@@ -215,7 +215,7 @@ test cmim-11 {no side on the grid from 2.4 um to 80 um puts a plate more than 0.
     format %.3f $worst
 } 0.060
 
-test cmim-12 {PLUS and MINUS TopMetal1 keep 1.64 um apart at the least spacing and the narrowest unit} {
+test cmim-12 {PLUS and DUM TopMetal1 keep 1.64 um apart at the least spacing and the narrowest unit} {
     list [least_spacing [tiles::cmim::plan {-rows 1 -columns 1 -w 2.4 -l 2.4 -spacing 1.76}]] \
         [least_spacing [tiles::cmim::plan {-rows 3 -columns 2 -w 2.4 -l 40 -spacing 1.76}]] \
         [least_spacing [tiles::cmim::plan {-rows 2 -columns 2 -w 20 -l 20 -spacing 3}]]
@@ -236,9 +236,9 @@ test cmim-14 {straps join every pair of neighbouring active units, and each dumm
         set nets [topmetal1_nets $plan]
         set units [expr {$rows * $columns}]
         set dummies [expr {2 * ($rows + $columns) + 4}]
-        # plates, straps and the label pad on PLUS; plates and tabs on MINUS
+        # plates, straps and the label pad on PLUS; plates and tabs on DUM
         lappend result [expr {[llength [dict get $nets PLUS]] - $units - 1 == $rows * ($columns - 1) + $columns * ($rows - 1)}] \
-            [expr {[llength [dict get $nets MINUS]] == 2 * $dummies}] \
+            [expr {[llength [dict get $nets DUM]] == 2 * $dummies}] \
             [expr {[llength [layer_boxes $plan via5]] == $dummies}]
     }
     set result
@@ -273,46 +273,129 @@ test cmim-15 {every TopVia1 area lies 0.3 um clear of every MIM and 0.45 um insi
     set result
 } {1 1 1 1}
 
-test cmim-16 {the Metal5 squares sit in the crossings of the gaps, off every MIM and every strap} {
-    set plan [tiles::cmim::plan {-rows 2 -columns 2 -w 20 -l 20 -spacing 3}]
-    set squares {}
-    foreach box [layer_boxes $plan metal5] {
-        lassign [tiles::size $box] width height
-        if {abs($width - 3) < 1e-6 && abs($height - 3) < 1e-6} {
-            lappend squares $box
-        }
+# Metal5 of each net: the PCells' bottom plates as the plan predicts them, and the drawn frame and
+# bars by contact; a bar or frame piece that touches both nets fails
+proc metal5_nets {plan {shapes {}}} {
+    set margin $tiles::cmim::metal5_margin
+    if {![llength $shapes]} {
+        set shapes [dict get [tiles::cmim::shapes $plan] shapes]
     }
-    set clear 1
-    foreach square $squares {
-        foreach unit [dict get $plan units] {
-            if {[overlaps $square [tiles::cmim::mim_box $plan $unit]]} {
-                set clear 0
+    set nets [dict create MINUS {} DUM {}]
+    foreach unit [dict get $plan units] {
+        dict lappend nets [expr {[dict get $unit active] ? "MINUS" : "DUM"}] \
+            [tiles::grow [tiles::cmim::mim_box $plan $unit] $margin]
+    }
+    set drawn [lmap shape $shapes {expr {[lindex $shape 0] eq "metal5" ? [lindex $shape 1] : [continue]}}]
+    # frame pieces meet each other before they meet a plate, so repeat until nothing more is placed
+    set left $drawn
+    while {[llength $left]} {
+        set next {}
+        foreach box $left {
+            set owners {}
+            foreach net {MINUS DUM} {
+                foreach other [dict get $nets $net] {
+                    if {[box_distance $box $other] == 0} {
+                        lappend owners $net
+                        break
+                    }
+                }
+            }
+            switch [llength $owners] {
+                0 {lappend next $box}
+                1 {dict lappend nets [lindex $owners 0] $box}
+                default {error "Metal5 box $box touches MINUS and DUM"}
             }
         }
-        foreach strap [dict get [topmetal1_nets $plan] PLUS] {
-            if {[box_distance $square $strap] == 0} {
-                set clear 0
-            }
+        if {[llength $next] == [llength $left]} {
+            error "Metal5 boxes $next touch no plate"
         }
+        set left $next
     }
-    list [llength $squares] $clear
-} {9 1}
+    return $nets
+}
 
-test cmim-17 {labels: PLUS on an active plate, MINUS on the frame clear of every MIM} {
+test cmim-16 {the active bottom plates are joined among themselves by bars in their margins, off every MIM, and apart from DUM} {
+    set result {}
+    foreach arguments {{-rows 2 -columns 2 -w 20 -l 20 -spacing 3} {-rows 1 -columns 1 -w 5.8 -l 5.8 -spacing 1.8}
+            {-rows 3 -columns 4 -w 2.4 -l 2.4 -spacing 1.76}} {
+        set plan [tiles::cmim::plan $arguments]
+        set nets [metal5_nets $plan]
+        set units [expr {[dict get $plan rows] * [dict get $plan columns]}]
+        set bars [lrange [dict get $nets MINUS] $units end]
+        set clear 1
+        foreach bar $bars {
+            foreach unit [dict get $plan units] {
+                if {[overlaps $bar [tiles::cmim::mim_box $plan $unit]]} {
+                    set clear 0
+                }
+            }
+        }
+        set rows [dict get $plan rows]
+        set columns [dict get $plan columns]
+        lappend result [expr {[llength $bars] == $rows * ($columns - 1) + $columns * ($rows - 1)}] $clear
+    }
+    set result
+} {1 1 1 1 1 1}
+
+test cmim-16b {a Metal5 bar that reaches a dummy plate is found} {
+    set plan [tiles::cmim::plan {-rows 1 -columns 1 -w 20 -l 20 -spacing 3}]
+    set shapes [dict get [tiles::cmim::shapes $plan] shapes]
+    lassign [tiles::cmim::mim_box $plan [tiles::cmim::unit_at $plan 1 1]] left bottom right top
+    lappend shapes [tiles::rect metal5 $right [expr {$bottom - 0.6}] [expr {$right + 3}] $bottom]
+    refused {metal5_nets $plan $shapes} "Metal5 box * touches MINUS and DUM"
+} refused
+
+test cmim-16c {MINUS leaves on a Metal4 lead from a ring in the first active plate's margin, with Via4 clear of the MIM} {
+    set result {}
+    foreach arguments {{-rows 2 -columns 2 -w 20 -l 20 -spacing 3} {-rows 1 -columns 1 -w 73 -l 73 -spacing 3}
+            {-rows 1 -columns 1 -w 2.4 -l 2.4 -spacing 1.76 -lead 0.5} {-rows 1 -columns 1 -w 5.8 -l 5.8 -spacing 1.8 -lead 7}} {
+        set plan [tiles::cmim::plan $arguments]
+        set drawn [tiles::cmim::shapes $plan]
+        set mim [tiles::cmim::mim_box $plan [tiles::cmim::unit_at $plan 1 1]]
+        set plate [tiles::grow $mim $tiles::cmim::metal5_margin]
+        set widest 0.0
+        foreach box [layer_boxes $plan metal4] {
+            lassign [tiles::size $box] width height
+            set widest [expr {max($widest, min($width, $height))}]
+        }
+        set held 1
+        foreach via [layer_boxes $plan via4] {
+            if {![inside $via $plate 0.05] || [box_distance $via $mim] < 0.05 - 1e-9 || [overlaps $via $mim]} {
+                set held 0
+            }
+        }
+        # the lead ends beyond the frame, where the level above reaches it
+        lassign [dict get $drawn lead] - lead_bottom
+        lappend result [expr {$widest < 30}] $held [expr {$lead_bottom < [lindex [dict get $drawn frame] 1]}]
+    }
+    set result
+} {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test cmim-16d {a lead outside its range, off the grid or wider than the plate is refused} {
+    list [refused {tiles::cmim::plan {-lead 0.495}} "cmim lead 0.495 is outside*"] \
+        [refused {tiles::cmim::plan {-lead 10.005}} "cmim lead 10.005 is outside*"] \
+        [refused {tiles::cmim::plan {-lead 1.002}} "*1.002*grid*"] \
+        [refused {tiles::cmim::plan {-rows 1 -columns 1 -w 2.4 -l 2.4 -spacing 1.76 -lead 3.65}} "cmim lead 3.650 is wider than the 3.600 um bottom plate"] \
+        [dict get [tiles::cmim::plan {-rows 1 -columns 1 -w 2.4 -l 2.4 -spacing 1.76 -lead 3.6}] lead]
+} {refused refused refused refused 3.600}
+
+test cmim-17 {labels: PLUS on an active plate, MINUS at the lead's end beyond the frame, DUM on the frame clear of every MIM} {
     set plan [tiles::cmim::plan {-rows 2 -columns 2 -w 20 -l 20 -spacing 3}]
     set drawn [tiles::cmim::shapes $plan]
-    lassign [dict get $drawn labels] plus plus_layer plus_point minus minus_layer minus_point
+    lassign [dict get $drawn labels] plus plus_layer plus_point minus minus_layer minus_point dummy dummy_layer dummy_point
     set plus_box [list {*}$plus_point {*}$plus_point]
     set minus_box [list {*}$minus_point {*}$minus_point]
+    set dummy_box [list {*}$dummy_point {*}$dummy_point]
     set clear 1
     foreach unit [dict get $plan units] {
-        if {[box_distance $minus_box [tiles::cmim::mim_box $plan $unit]] < 0.6} {
+        if {[box_distance $dummy_box [tiles::cmim::mim_box $plan $unit]] < 0.6} {
             set clear 0
         }
     }
     list $plus $plus_layer [inside $plus_box [tiles::cmim::plate_box $plan [tiles::cmim::unit_at $plan 1 1]] 0.5] \
-        $minus $minus_layer [inside $minus_box [dict get $drawn frame] 0.5] $clear
-} {PLUS metal6 1 MINUS metal5 1 1}
+        $minus $minus_layer [inside $minus_box [dict get $drawn lead] 0.2] [expr {[box_distance $minus_box [dict get $drawn frame]] > 0.5}] \
+        $dummy $dummy_layer [inside $dummy_box [dict get $drawn frame] 0.5] $clear
+} {PLUS metal6 1 MINUS metal4 1 1 DUM metal5 1 1}
 
 # the greatest MIM area cannot stand beside the other cells in one sign-off run (MIM.gR counts
 # their sum), so it is drawn here and checked in DRC on its own

@@ -26,6 +26,12 @@ namespace eval tiles::cmim {
     variable tie_margin 0.35
     variable frame_beyond 0.15
     variable label_pad 1.64
+
+    # Metal4 lead of MINUS, with Via4 in a band of the bottom plate's margin, 0.05 um clear of
+    # the MIM and of the plate's edge
+    variable lead_range {0.5 10.0}
+    variable via_clear 0.05
+    variable lead_reach 2.0
 }
 
 # TopMetal1 plate of the PCell along one side, from the MIM's lower edge
@@ -50,7 +56,9 @@ proc tiles::cmim::plan {arguments} {
     variable count_range
     variable spacing_range
     variable total_area
-    set options [tiles::options cmim $arguments {rows 2 columns 2 w 20 l 20 spacing 3}]
+    variable lead_range
+    variable metal5_margin
+    set options [tiles::options cmim $arguments {rows 2 columns 2 w 20 l 20 spacing 3 lead 2}]
     set rows [tiles::integer "cmim rows" [dict get $options rows] {*}$count_range]
     set columns [tiles::integer "cmim columns" [dict get $options columns] {*}$count_range]
     set w [tiles::on_grid [tiles::grid_number "cmim w" [dict get $options w] {*}$side_range]]
@@ -65,10 +73,14 @@ proc tiles::cmim::plan {arguments} {
     }
     set spacing [tiles::on_grid [tiles::grid_number "cmim spacing" [dict get $options spacing] {*}$spacing_range]]
     # Metal5 plates over 10 um wide facing each other over 10 um need 0.6 um between them (Mn.f)
-    variable metal5_margin
     set narrow [expr {min($w, $l) + 2 * $metal5_margin}]
     if {$narrow > 10.0 + 1e-6 && $spacing - 2 * $metal5_margin < 0.6 - 1e-6} {
         error "cmim spacing $spacing leaves [format %.3f [expr {$spacing - 2 * $metal5_margin}]] um between Metal5 plates [format %.3f $narrow] um wide, under the 0.6 um of Mn.f"
+    }
+    set lead [tiles::on_grid [tiles::grid_number "cmim lead" [dict get $options lead] {*}$lead_range]]
+    set plate_width [expr {$w + 2 * $metal5_margin}]
+    if {$lead > $plate_width + 1e-6} {
+        error "cmim lead $lead is wider than the [format %.3f $plate_width] um bottom plate"
     }
 
     set pitch_x [expr {$w + $spacing}]
@@ -86,7 +98,7 @@ proc tiles::cmim::plan {arguments} {
     }
     lassign [plate $w] plate_left plate_right
     lassign [plate $l] plate_bottom plate_top
-    return [dict create rows $rows columns $columns w $w l $l spacing $spacing \
+    return [dict create rows $rows columns $columns w $w l $l spacing $spacing lead $lead \
         plate [list $plate_left $plate_bottom $plate_right $plate_top] pitch [list $pitch_x $pitch_y] \
         units $units devices $devices nominal [expr {$rows * $columns * $unit}]]
 }
@@ -153,6 +165,9 @@ proc tiles::cmim::shapes {plan} {
     variable tie_margin
     variable frame_beyond
     variable label_pad
+    variable metal5_margin
+    variable via_clear
+    variable lead_reach
     set rows [dict get $plan rows]
     set columns [dict get $plan columns]
     set shapes {}
@@ -199,8 +214,7 @@ proc tiles::cmim::shapes {plan} {
         }
     }
 
-    # bottom plates joined by a Metal5 frame around the array and a square in every crossing of
-    # the gaps, away from the straps, because Metal5 beside a top plate's edge adds to the capacitance
+    # dummy bottom plates and the frame around the array form DUM
     set beyond [expr {$tie_gap + $tie_via + $tie_margin + $frame_beyond}]
     set inner [outline $plan]
     set frame [tiles::grow $inner $beyond]
@@ -210,25 +224,64 @@ proc tiles::cmim::shapes {plan} {
         [tiles::rect metal5 $frame_left $inner_top $frame_right $frame_top] \
         [tiles::rect metal5 $frame_left $inner_bottom $inner_left $inner_top] \
         [tiles::rect metal5 $inner_right $inner_bottom $frame_right $inner_top]
-    lassign [dict get $plan pitch] pitch_x pitch_y
-    set spacing [dict get $plan spacing]
-    for {set row 1} {$row <= $rows + 1} {incr row} {
-        for {set column 1} {$column <= $columns + 1} {incr column} {
-            set x [expr {$column * $pitch_x - $spacing}]
-            set y [expr {$row * $pitch_y - $spacing}]
-            lappend shapes [tiles::rect metal5 $x $y [expr {$x + $spacing}] [expr {$y + $spacing}]]
+
+    # active bottom plates joined in their margins only: a bar across each gap below a row's MIMs
+    # and left of a column's, clear of the straps, because Metal5 beside a top plate's edge adds
+    # to the capacitance
+    foreach unit [dict get $plan units] {
+        if {![dict get $unit active]} {
+            continue
+        }
+        set row [dict get $unit row]
+        set column [dict get $unit column]
+        lassign [mim_box $plan $unit] left bottom right top
+        if {$column < $columns} {
+            set next [lindex [mim_box $plan [unit_at $plan $row [expr {$column + 1}]]] 0]
+            lappend shapes [tiles::rect metal5 $right [expr {$bottom - $metal5_margin}] $next $bottom]
+        }
+        if {$row < $rows} {
+            set next [lindex [mim_box $plan [unit_at $plan [expr {$row + 1}] $column]] 1]
+            lappend shapes [tiles::rect metal5 [expr {$left - $metal5_margin}] $top $left $next]
         }
     }
 
-    # labels: PLUS on a pad in the first active plate, MINUS in a corner of the frame
-    lassign [tiles::centre [plate_box $plan [unit_at $plan 1 1]]] plus_x plus_y
+    # MINUS leaves under the lower dummy row and the frame on Metal4, from a ring under the first
+    # active plate's margin with Via4 all round it; a ring, because Metal4 over 30 um wide needs slits
+    # (Slt.c.M4)
+    set first [unit_at $plan 1 1]
+    set mim [mim_box $plan $first]
+    set plate [tiles::grow $mim $metal5_margin]
+    lassign $plate plate_left plate_bottom plate_right plate_top
+    set lead [dict get $plan lead]
+    set middle [lindex [tiles::centre $mim] 0]
+    set lead_left [expr {$middle - $lead / 2.0}]
+    set lead_right [expr {$middle + $lead / 2.0}]
+    set lead_end [expr {$frame_bottom - $lead_reach}]
+    lassign $mim mim_left mim_bottom mim_right mim_top
+    lappend shapes [tiles::rect metal4 $plate_left $plate_bottom $plate_right $mim_bottom] \
+        [tiles::rect metal4 $plate_left $mim_top $plate_right $plate_top] \
+        [tiles::rect metal4 $plate_left $mim_bottom $mim_left $mim_top] \
+        [tiles::rect metal4 $mim_right $mim_bottom $plate_right $mim_top] \
+        [tiles::rect metal4 $lead_left $lead_end $lead_right $plate_bottom]
+    lassign [tiles::grow $mim [expr {$metal5_margin - $via_clear}]] outer_left outer_bottom outer_right outer_top
+    lassign [tiles::grow $mim $via_clear] band_left band_bottom band_right band_top
+    lappend shapes [tiles::rect via4 $outer_left $outer_bottom $outer_right $band_bottom] \
+        [tiles::rect via4 $outer_left $band_top $outer_right $outer_top] \
+        [tiles::rect via4 $outer_left $band_bottom $band_left $band_top] \
+        [tiles::rect via4 $band_right $band_bottom $outer_right $band_top]
+
+    # labels: PLUS on a pad in the first active plate, MINUS at the lead's end, DUM in a corner of
+    # the frame
+    lassign [tiles::centre [plate_box $plan $first]] plus_x plus_y
     set pad [expr {$label_pad / 2.0}]
     lappend shapes [tiles::rect metal6 [expr {$plus_x - $pad}] [expr {$plus_y - $pad}] \
         [expr {$plus_x + $pad}] [expr {$plus_y + $pad}]]
     set corner [expr {$beyond / 2.0}]
     set labels [list PLUS metal6 [list $plus_x $plus_y] \
-        MINUS metal5 [list [expr {$frame_left + $corner}] [expr {$frame_bottom + $corner}]]]
-    return [dict create shapes $shapes labels $labels frame $frame]
+        MINUS metal4 [list $middle [expr {$lead_end + $lead_reach / 2.0}]] \
+        DUM metal5 [list [expr {$frame_left + $corner}] [expr {$frame_bottom + $corner}]]]
+    set lead_box [list [tiles::on_grid $lead_left] [tiles::on_grid $lead_end] [tiles::on_grid $lead_right] $plate_bottom]
+    return [dict create shapes $shapes labels $labels frame $frame lead $lead_box]
 }
 
 proc tiles::cmim::draw {cell plan folder} {
