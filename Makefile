@@ -78,6 +78,9 @@ test: views
 	grep 'tt mismatch' $(BUILD)/log/pair_mismatch.log
 	tclsh benches/pair_hand.tcl $(BUILD)/signoff/tiles.sim.pair/spec/pair $(PAIR_CELLS)
 	tclsh benches/spiral_hand.tcl
+	signoff extract signoff/tiles.toml cmim_unit_s cmim_unit_l > $(BUILD)/log/cmim_extract.log 2>&1 \
+		|| { tail -20 $(BUILD)/log/cmim_extract.log; exit 1; }
+	tclsh benches/cmim_substrate.tcl cmim_unit_s cmim_unit_l
 	tclsh design/verify.tcl design/sizing.tcl $(BUILD)/netlist/lna_test.spice
 	signoff sim signoff/lna.toml bias --schematic --at vdd=1.5 --at temp=27 > $(BUILD)/log/bias_hand.log 2>&1 \
 		|| { tail -20 $(BUILD)/log/bias_hand.log; exit 1; }
