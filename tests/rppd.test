@@ -279,3 +279,9 @@ for item in sorted(placed - written):
     }
     set result
 } {1 1 0 1 1 0}
+
+test rppd-20 {rated current: the kit's 1 mA/um of Metal1 over the 0.3 um heads and straps, at the narrowest and widest segments} {
+    list [format %.2e [dict get [tiles::rppd::plan {-segments 1 -w 0.5 -l 0.5}] rating]] \
+        [format %.2e [dict get [tiles::rppd::plan {-segments 32 -w 10 -l 100}] rating]] \
+        [expr {abs([dict get [tiles::rppd::plan {}] rating] - 2 * 1.5e-4) < 1e-12}]
+} {3.00e-04 3.00e-04 1}

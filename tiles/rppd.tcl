@@ -88,8 +88,12 @@ proc tiles::rppd::plan {arguments} {
     set last [dict get [lindex $segments $count] [expr {$count % 2 ? "high" : "low"}]]
     set labels [list A metal1 [tiles::centre $first] B metal1 [tiles::centre $last] \
         SUB metal1 [tiles::ring::label_point $inner $ring_width]]
+    # rated current in A: the heads and straps are Metal1 as tall as the head rows, and the current
+    # runs along them, so the kit's Metal1 limit per um of width times that height bounds it
+    lassign $tiles::rppd::head_rows near far
+    set rating [expr {[dict get [tiles::network::kit_limits] metal1] * ($far - $near)}]
     return [dict create segments $count w $w l $l spacing $spacing ring_width $ring_width pitch $pitch \
-        roles $roles devices $devices outlines $outlines inner $inner shapes $shapes labels $labels]
+        roles $roles devices $devices outlines $outlines inner $inner shapes $shapes labels $labels rating $rating]
 }
 
 proc tiles::rppd::draw {cell plan folder} {
