@@ -3,7 +3,7 @@ Design review
 
 Each row below is a fault found in the LNA plan before any design work, shown with a failing case, together with the fix taken into the plan and the test or run that covers it. A row is open while that test or run belongs to a part that is not built yet, and its part stands on ``signoff/pending``. No limit was eased by any fix.
 
-Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row. Rows 17 to 21 come from a third review of the revised plan, whose figures are that review's own runs and are not repeated here. Rows T0 to T6 are faults of the landed tiles, found by rendering, rebuilding and simulating them, and row T7 was found while the rppd tile was placed. Rows T8 to T11 were found by the project's own rule checks and by the spiral tile's extreme cells. The figures of T0 to T5 before the repair are that review's, and every figure after the repair names the run that made it.
+Rows 1 to 12 come from the first review of the plan, whose failing cases were shown by ngspice runs on the PDK models, by reading ``signoff help`` and by calculation. Those runs are not part of this project. Rows 13 to 16 come from a second review, and each was checked here by the shortest run or calculation named in its row. Rows 17 to 21 come from a third review of the revised plan, whose figures are that review's own runs and are not repeated here. Rows T0 to T6 are faults of the landed tiles, found by rendering, rebuilding and simulating them, and row T7 was found while the rppd tile was placed. Rows T8 to T11 were found by the project's own rule checks and by the spiral tile's extreme cells. Rows T12, T13 and T15 come from a layout review of the pair, cmim and rppd tiles, whose figures before the repair are that review's. The figures of T0 to T5 before the repair are that review's, and every figure after the repair names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,24 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - a tile would be drawn wrong
      - The spiral procedure refuses a diameter under the PCell's least, a width over 20 um and a marker over 400 um, and ``spiral_max`` and ``spiral_tap_max`` hold the greatest sizes at 400 um.
      - tests ``spiral-model-8`` and ``spiral-model-9``; DRC and LVS of the four extreme spiral cells in ``signoff run signoff/tiles.toml``
+     - closed
+   * - T12
+     - The npn13G2 straps, buses and vias did not grow with Nx: one 0.6 um Metal1 strap per collector, 0.8 um Metal1 buses and two Via1 cuts in each side B lead, whatever Nx. At 0.1 mA per emitter ``pair_nx10`` put 1.67 mA/um in a strap, 1.25 mA/um in the C1 bus and 0.5 mA through each Via1 cut, against the kit's 1 mA/um and 0.4 mA. ``signoff`` checks no current density.
+     - fails in the field
+     - Each npn13G2 tile takes a rated collector current per emitter (default 0.1 mA, which covers Q1's 71.1 uA), sizes its straps, buses and via arrays from Nx times it with the base current at beta 100, solves its wiring network at that current and refuses a rating that puts an element over the kit's limit or needs a strap wider than the collector pin. The limits are read from the kit's tech LEF, the via figures per cut. The worst density of every mirror and pair cell is printed: at most 99.9 % (``pair_nx10``), and 17.0 % in ``mirror_s``, which the hand check gives. ``mirror_q1`` holds Q1 and QR at the bias network's counts (10 and 50 units of Nx 1) with split base and emitter ports. The temperature at which the kit's figures hold was not found in the kit's text files, and its process specification could not be read here.
+     - tests ``current-1`` to ``current-12`` (the kit's limits and garbled LEF cases, nets, densities in both orders, a density just past the limit, the ``mirror_s`` hand check, rating refusals, interleave and split ports); the density lines of ``benches/mirror_wiring.tcl`` and ``benches/pair_hand.tcl`` in ``make test``; ``mirror_q1``, ``mirror_nx10`` and ``pair_nx10`` in ``signoff run signoff/tiles.toml``
+     - closed, but ``mirror_q1``'s single row of 62 units does not match the floorplan's five rows of twelve, and with both emitter ports at 0 V its wiring error is -7.25 % (``part:mirror_q1_rows`` on ``signoff/pending``)
+   * - T13
+     - Every cmim dummy had both plates on MINUS, so the dummies and frame made up about 90 % of MINUS's Metal5. Extraction of one active unit in its ring gave MINUS to substrate 10.1 fF at 5.8 um (20 %) and 23.5 fF at 11.55 um (11.7 %), on the node of the bank's switch.
+     - misses rows
+     - The dummies and frame form a port of their own, DUM, which the level above grounds. The active bottom plates are joined among themselves by Metal5 bars in their margins, and MINUS leaves on a Metal4 lead. ``cmim_unit_s`` and ``cmim_unit_l`` are signed off at 3 um spacing, and extraction gives MINUS to substrate 2.60 fF and 5.64 fF and MINUS to DUM 3.12 fF and 5.31 fF, 11.3 % and 5.5 % of the units to ground in all.
+     - tests ``cmim-16`` to ``cmim-17`` (Metal5 nets apart, the lead, its range and the labels) and ``cmim-substrate-1`` to ``-5``; ``benches/cmim_substrate.tcl`` after ``signoff extract`` in ``make test``, with a hand figure from the ITF stack (2.32 fF against 2.60 fF); the cmim cells in ``signoff run signoff/tiles.toml``
+     - closed for the tile; the bank search that takes the figures is not built yet (``part:bank``)
+   * - T15
+     - Lesser findings: the strap offset was printed for two of the four pair cells; the pair's sides differ in parasitics and the datasheet did not say so; the offset sweep's stated resolution was its interpolation; the rppd wiring was explained by the wrong mechanism; the rppd straps carried no stated rating; the pair's plan accepted an inner dummy that its schematic generator refused.
+     - the datasheet misled; an accepted size could not be signed off
+     - ``benches/pair_hand.tcl`` prints the strap offset of all four pair cells (``pair_nx10`` +208.39 uV, ``pair_long`` -8.18 uV). The datasheet gives the sides' parasitics from ``signoff extract`` of ``pair_s`` (B1 and C1 to SUB 2.79 fF and 2.98 fF, B2 and C2 1.54 fF and 1.63 fF, 4.5 ohm of Via1 in each side B lead), the sweep's 50 uV step as its resolution, the rppd end terms that ``postsim=1`` removes against the extracted wiring, and the rppd rating (0.3 mA). The plan of the mirror and the pair refuses an inner dummy.
+     - tests ``pair-2`` and ``pair-2b`` (DABDBAD refused by both plans), ``rppd-20`` (the rating at both extreme sizes); the pair lines of ``make test``
      - closed
 
 Review of the sizing procedure

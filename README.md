@@ -36,13 +36,13 @@ The bias network is the cell `bias`, drawn at schematic level for now. An sg13_l
 | tile | cells | contents |
 |---|---|---|
 | ring | `ring_s`, `ring_l`, `ring_nx10`, `ring_min`, `ring_max` | closed ptap guard ring, contacted along its whole length, centred on one npn13G2: Nx 1 at 20 um and 40 um inner span, Nx 10 at its least span (25.35 um), and the range's extremes (Nx 1 at 9.11 um with a 0.5 um ring, Nx 10 at 40 um with a 10 um ring) |
-| mirror | `mirror_s`, `mirror_l`, `mirror_nx5`, `mirror_nx10` | npn13G2 reference (A) and output (B) units in common centroid with a dummy (D) at each end inside a guard ring: DABBAD (1:1) at Nx 1, 5 and 10, and DBBABBBBABBD (1:4) at Nx 1 |
+| mirror | `mirror_s`, `mirror_l`, `mirror_nx5`, `mirror_nx10`, `mirror_q1` | npn13G2 reference (A) and output (B) units in common centroid with a dummy (D) at each end inside a guard ring: DABBAD (1:1) at Nx 1, 5 and 10, DBBABBBBABBD (1:4) at Nx 1, and the bias network's Q1 and QR (ten reference and fifty output units of Nx 1) with split base and emitter ports |
 | pair | `pair_s`, `pair_l`, `pair_nx10`, `pair_long` | npn13G2 differential pair with a shared emitter node, the two sides (A and B) in common centroid with a dummy at each end inside a guard ring: DABBAD at Nx 1, 4 and 10, and DABBAABBAD at Nx 1 |
 | rppd array | `rppd_s`, `rppd_l` | straight rppd segments (w 2 um, l 4 um) joined in series, with a dummy at each end tied to the guard ring: 2 and 8 segments |
-| cmim array | `cmim_s`, `cmim_l` | cap_cmim units of 20 um x 20 um with common plates and an outer ring of dummy units with both plates on MINUS: 2 x 2 (2.4 pF) and 4 x 4 (9.6 pF) |
+| cmim array | `cmim_s`, `cmim_l`, `cmim_unit_s`, `cmim_unit_l` | cap_cmim units with common plates and an outer ring of dummy units with both plates on a port of their own (DUM): 2 x 2 and 4 x 4 units of 20 um (2.4 pF and 9.6 pF), and single units of 5.8 um and 11.55 um, the two ends of the tuning bank's unit sizes |
 | spiral | `spiral_s`, `spiral_l` | SG13_dev inductor PCell inside a ptap tie ring cut open at its top, with the project's own pi model: `inductor2` (1 turn, w 8 um, d 44 um, 0.10 nH) and `inductor3` (2 turns with centre tap, w 10 um, d 150 um, 1.30 nH) |
 
-The mirror ports are IN (reference collectors on Metal2, and through the diode links every base), OUT (output collectors), E (emitters and dummies, Metal2 strap and Metal3 plate) and SUB (guard ring). The pair ports are C1 and B1 (side A, Metal1), C2 and B2 (side B, Metal2), E and SUB. The rppd ports are A and B (the ends of the chain) and SUB, and the cmim ports are PLUS (top plates, TopMetal1) and MINUS (bottom plates, Metal5). The spiral ports are LA, LB, LC (`inductor3` only) and SUB. Magic extracts no inductance, so the spiral cells are signed off on own netlists that `models/spiral_netlist.tcl` writes from the pi model, and `signoff` takes the model's series branches from `models/spiral.lib`. The extreme sizes of the ring, rppd, cmim and spiral procedures are signed off as cells of their own (`*_min`, `*_max` and the like, listed in `signoff/tiles.toml`). The ring ports are C, B and E of the enclosed device and SUB. Every port is labelled on metal in the top cell. `signoff` gives the wires of npn13G2 cells no resistance, so `benches/mirror_wiring.tcl` computes the mirror's wiring error from the resistor description that the tile writes beside its layout. The datasheet is in `doc/tiles.md`.
+The mirror ports are IN (reference collectors on Metal2, and through the diode links every base), OUT (output collectors), E (emitters and dummies, Metal2 strap and Metal3 plate) and SUB (guard ring); with split ports (`mirror_q1`) IN and OUT carry the collectors only, and BR, BO, ER and EO are the reference and output bases and emitters. Every npn13G2 tile takes a rated collector current per emitter (default 0.1 mA), sizes its straps, buses and via arrays from it against the kit's DC current limits, and refuses a rating that it cannot carry; `signoff` checks no current density, so `benches/mirror_wiring.tcl` and `benches/pair_hand.tcl` print each cell's worst density. The pair ports are C1 and B1 (side A, Metal1), C2 and B2 (side B, Metal2), E and SUB. The rppd ports are A and B (the ends of the chain) and SUB, and the cmim ports are PLUS (top plates, TopMetal1), MINUS (bottom plates of the active units, on a Metal4 lead) and DUM (the dummies and frame, Metal5, which the level above grounds). The spiral ports are LA, LB, LC (`inductor3` only) and SUB. Magic extracts no inductance, so the spiral cells are signed off on own netlists that `models/spiral_netlist.tcl` writes from the pi model, and `signoff` takes the model's series branches from `models/spiral.lib`. The extreme sizes of the ring, rppd, cmim and spiral procedures are signed off as cells of their own (`*_min`, `*_max` and the like, listed in `signoff/tiles.toml`). The ring ports are C, B and E of the enclosed device and SUB. Every port is labelled on metal in the top cell. `signoff` gives the wires of npn13G2 cells no resistance, so `benches/mirror_wiring.tcl` computes the mirror's wiring error from the resistor description that the tile writes beside its layout. The datasheet is in `doc/tiles.md`.
 
 ## Layout of the project
 

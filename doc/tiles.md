@@ -35,16 +35,21 @@ The ring cells enclose one npn13G2 because a cell with no device cannot be compa
 
 The mirror is a row of npn13G2 units given by an order string of reference (A), output (B) and dummy (D) units. The string must begin and end with a dummy, and the reference and output centroids must agree within one 5 nm grid step, so only common-centroid orders are drawn. The units sit at a pitch of 6.3 um (plus 1.85 um per extra emitter), where the PCells' own substrate rings overlap.
 
-The reference current enters each A collector from the IN bus, which runs on Metal2 above the row, through a Metal2 drop and two Via1 cuts onto a Metal1 strap above the collector pin. Each A unit is diode-connected by a Metal1 link beside it, and every base joins a Metal1 base bus below the row. The link and the base bus therefore carry base current only, so the B bases sit at the A bases' potential. The output collectors join the OUT bus on Metal1 between the row and the IN bus. The emitters share a Metal2 strap from the emitter pins down to 0.5 um inside the row's outline, and a Metal3 plate over the whole row, stitched to the strap by Via2, carries the emitter current in parallel. The dummies have collector, base and emitter shorted to that strap. The row sits inside a 1 um guard ring 1 um clear of the buses.
+The reference current enters each A collector from the IN bus, which runs on Metal2 above the row, through a Metal2 drop and a Via1 array onto a Metal1 strap above the collector pin. The straps, buses and via arrays are sized from the tile's rated current (see Current rating below). Each A unit is diode-connected by a Metal1 link beside it, and every base joins a Metal1 base bus below the row. The link and the base bus therefore carry base current only, so the B bases sit at the A bases' potential. The output collectors join the OUT bus on Metal1 between the row and the IN bus. The emitters share a Metal2 strap from the emitter pins down to 0.5 um inside the row's outline, and a Metal3 plate over the whole row, stitched to the strap by Via2, carries the emitter current in parallel. The dummies have collector, base and emitter shorted to that strap. The row sits inside a 1 um guard ring 1 um clear of the buses.
 
 The IN, OUT and E labels sit at the common centroid, and the wiring figures below assume that IN and E are fed there. A feed at one end of the emitter strap moves the ratio by the amount given in the last paragraph of the wiring section.
+
+With `-split 1` the output group gets its own base and emitter ports, as the bias network's mirror needs: QR's base is fed apart from Q1's, and QR's emitter returns through its own copy resistor while Q1's goes to L_e. The reference bases join a Metal2 bus BR below the row, the output bases a Metal1 bus BO between it and the row, and no diode link is drawn, so the level above makes the diode connection. The output emitters share a Metal3 plate EO, cut into three bands with a hole 0.6 um around each reference unit. Each reference emitter rises through Via2 to a Metal3 island in its hole and through Via3 to a Metal4 strap ER. The dummies are tied to the guard ring on Metal1. `tiles::mirror::interleave` writes the order of such a mirror: the reference units spread through the output units and mirrored about the row's centre, with a dummy at each end; it refuses counts that do not spread evenly. The bias schematic takes its order from the same procedure.
 
 | cell | order | Nx | ratio | cell size |
 |---|---|---|---|---|
 | `mirror_s` | DABBAD | 1 | 1:1 | 42.26 um x 16.57 um |
 | `mirror_l` | DBBABBBBABBD | 1 | 1:4 | 80.06 um x 16.57 um |
 | `mirror_nx5` | DABBAD | 5 | 1:1 | 86.66 um x 16.57 um |
-| `mirror_nx10` | DABBAD | 10 (greatest) | 1:1 | 142.16 um x 16.57 um |
+| `mirror_nx10` | DABBAD | 10 (greatest) | 1:1 | 142.16 um x 16.78 um |
+| `mirror_q1` | `interleave 10 50` (DBBBABBBBBA...ABBBD), split ports | 1 | 10:50 | 395.06 um x 20.68 um |
+
+`mirror_q1` is Q1 and QR of the bias network at the counts that its schematic chose: ten reference and fifty output units of Nx 1, one instance each, so that the sigma of Q1's current from the kit's mismatch model is about 10 % times sqrt(1/10 + 1/50), or 3.5 %. The cell sizes are the bounding boxes of the GDS that `make views` wrote in the commit that added `mirror_q1`.
 
 | port | layer | net |
 |---|---|---|
@@ -53,9 +58,45 @@ The IN, OUT and E labels sit at the common centroid, and the wiring figures belo
 | E | Metal2 and Metal3 | emitters and dummies |
 | SUB | Metal1 | guard ring and substrate |
 
+With split ports (`mirror_q1`):
+
+| port | layer | net |
+|---|---|---|
+| IN | Metal2 | reference collectors |
+| OUT | Metal1 | output collectors |
+| BR | Metal2 | reference bases |
+| BO | Metal1 | output bases |
+| ER | Metal4 | reference emitters |
+| EO | Metal3 | output emitters |
+| SUB | Metal1 | guard ring, substrate and dummies |
+
+### Current rating
+
+`signoff` checks no current density, so each npn13G2 tile (mirror and pair) takes a rated collector current per emitter (`-rating`, in mA, from 0.001 to 2, default 0.1). The default covers Q1, whose fifty units carry 71.1 uA each at the procedure's 3.554 mA. The tile sizes every collector strap, bus and via array from Nx times that current, with the base current at beta 100, under the kit's least (320). Then it solves the same resistor network that gives the wiring error, with every unit at its rated current and every port at 0 V, and takes each element's current against the kit's limit for its layer. It refuses a rating that puts any element over its limit, and one that needs a collector strap wider than the PCell's collector pin. Widths are rounded up to the next 0.01 um strictly above what the current needs, so no element sits exactly at its limit. The collector strap carries its unit's current and the pin's own Metal1 carries the current of the emitters beside the strap, and the strap is made wide enough for both.
+
+The limits are the kit's DCCURRENTDENSITY AVERAGE figures from its tech LEF (`sg13g2_tech.lef` of the standard-cell library): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um and TopMetal2 16 mA/um of width, and 0.4 mA for Via1 to Via4, 1.4 mA for TopVia1 and 10 mA for TopVia2. The LEF form gives a cut layer's figure per um2 of cut, but the project reads the via figures per cut. Read per um2, a 0.19 um Via1 cut would carry 14 uA, a sixth of what the 1 mA/um Metal1 over it may carry across the same width, while read per cut the three via sizes all come to 8 to 12 mA/um2. `tiles::network::current_limits` reads the file and fails on an unparsed density line, a layer given twice, a missing layer or a missing file. Neither the LEF nor any other text file of the kit on this machine gives the temperature at which these figures hold. The kit's process specification is a PDF, whose text could not be read here (no PDF text tool is installed and its text is set in encoded glyphs), so that temperature is not known to the project.
+
+The worst element of each cell at its rated current, printed by `benches/mirror_wiring.tcl` (mirror cells) and `benches/pair_hand.tcl` (pair cells) in `make test`:
+
+| cell | rating per emitter | current per unit | worst element | density | share of the limit |
+|---|---|---|---|---|---|
+| `mirror_s` | 0.1 mA | 0.1 mA | reference collector strap, Metal1 0.6 um | 0.170 mA/um | 17.0 % |
+| `mirror_l` | 0.1 mA | 0.1 mA | OUT bus, Metal1 0.8 um | 0.500 mA/um | 50.0 % |
+| `mirror_nx5` | 0.1 mA | 0.5 mA | reference collector strap, Metal1 0.6 um | 0.850 mA/um | 85.0 % |
+| `mirror_nx10` | 0.1 mA | 1.0 mA | OUT bus, Metal1 | 0.990 mA/um | 99.0 % |
+| `mirror_q1` | 0.1 mA | 0.1 mA | OUT bus next to the port, Metal1 | 0.996 mA/um | 99.6 % |
+| `pair_s` | 0.1 mA | 0.1 mA | side B collector strap, Metal1 | 0.167 mA/um | 16.7 % |
+| `pair_l` | 0.1 mA | 0.4 mA | side A collector strap to the C1 bus, Metal1 | 0.667 mA/um | 66.7 % |
+| `pair_nx10` | 0.1 mA | 1.0 mA | collector pin's Metal1 beside the strap | 0.999 mA/um | 99.9 % |
+| `pair_long` | 0.1 mA | 0.1 mA | C1 bus, Metal1 | 0.250 mA/um | 25.0 % |
+
+At Q1's 71.1 uA per emitter `mirror_q1` runs at 71 % of the limit in its worst element. Before the rating, `pair_nx10` put 1.67 mA/um in a collector strap, 1.25 mA/um in the C1 bus and 0.5 mA through each Via1 cut at the same 0.1 mA per emitter (design review row T12); `mirror_nx10` and `pair_nx10` are now drawn with wider straps, buses and via arrays, 0.21 um taller than before.
+
+The widths reach nearly their limit by design, since each is the least 0.01 um step above what its current needs. The hand check is test `current-7`: in `mirror_s` the worst element is a reference collector strap of Metal1 0.6 um wide, which carries its unit's 0.1 mA and half of the four units' base currents at beta 100, (0.1 + 0.002) / 0.6 = 0.170 mA/um, and the network gives the same within 2 %. Tests `current-5` and `current-6` hold densities of two unequal paths in both orders and a density just past the limit (1.01 mA/um, refused) and just inside it (0.99 mA/um). Test `current-8` refuses 1.82 mA per emitter at Nx 1, whose 1.85 um collector pin takes a strap for 1.81 mA and its share of base current but no more.
+
 ### Current ratio
 
-The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners. `mirror_nx5` and `mirror_nx10` have no row, and their figures are given for the datasheet. `make test` prints them at tt through the hand check, and their slow_hot and fast_cold figures come from `signoff sim signoff/tiles.toml mirror --corner slow_hot` and `--corner fast_cold` on the same build.
+The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, holds OUT at 1.0 V and prints the output current against the unit ratio times the reference current. It runs on the extracted netlists at the three corners. `mirror_nx5`, `mirror_nx10` and `mirror_q1` have no row, and their figures are given for the datasheet; `mirror_q1` is held by the bias network's `ic_error` row once the bias layout places it. The bench ties BR and BO to IN and ER and EO to ground, so `mirror_q1` is measured as a plain 1:5 mirror at Q1's current. Its figures at the three corners are from the `signoff sim signoff/tiles.toml mirror --samples 40` run of `make test` in the commit that added it, which prints the corners without mismatch first. In `mirror_q1` each reference unit supplies the base current of six units, so the base term (about -0.75 % at tt) nearly cancels the self-heating term; at slow_hot, where beta is least, the base term wins. `make test` prints them at tt through the hand check, and their slow_hot and fast_cold figures come from `signoff sim signoff/tiles.toml mirror --corner slow_hot` and `--corner fast_cold` on the same build.
 
 | cell | row | limit | current per unit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -63,6 +104,7 @@ The `mirror` bench forces 0.1 mA per emitter of the reference units into IN, hol
 | `mirror_l` | `mirror_l_ratio` | within 3 % | 0.1 mA | +0.250 % | -0.665 % | +0.626 % |
 | `mirror_nx5` | none | | 0.5 mA | +0.776 % | +0.424 % | +0.944 % |
 | `mirror_nx10` | none | | 1.0 mA | +0.848 % | +0.495 % | +1.019 % |
+| `mirror_q1` | none | | 71.1 uA | -0.035 % | -1.126 % | +0.400 % |
 
 The output units sit 0.21 V higher in Vce than the diode-connected reference. The PDK's npn13G2 model has self-heating switched on (selft 1), so the higher Vce raises an output unit's dissipation and temperature, and its collector current rises at the same Vbe. This electrothermal term sets most of the error. The true Early voltage is large, so the Early term proper is under 0.1 %. The base currents that the reference supplies to every unit pull the other way. In the 1:4 mirror five base currents load each reference unit, so the base term wins at slow_hot, where beta is least. Because the heating follows the dissipation, the output term grows with the current per unit.
 
@@ -85,18 +127,23 @@ These terms and the unit figures above were printed by the hand check in the `ma
 
 ### Wiring resistance
 
-`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until no unit current moves by more than one part in 10^9. The calculation fails where that takes more than 20 passes. The Via2 array is not counted, because it stitches strap and plate along the whole row, and neither is the wiring inside the PCell, which is the same in every unit. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with IN and E fed at the centroid.
+`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until no unit current moves by more than one part in 10^9. The calculation fails where that takes more than 20 passes. The Via2 array that stitches strap and plate is counted, shared along the row among the emitter taps and the port, with 9 ohm per Via2 cut from the same file. The wiring inside the PCell is not, since it is the same in every unit. Each port is its own net, solved with its port at 0 V. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with every port fed at the centroid; they were printed by `benches/mirror_wiring.tcl` in the `make test` run of the commit that added the current rating.
 
 | cell | emitter strap and plate | collector feed and base bus | total | bench at tt | bench and wiring |
 |---|---|---|---|---|---|
-| `mirror_s` | +0.022 % | -0.001 % | +0.021 % | +0.630 % | +0.651 % |
-| `mirror_l` | +0.028 % | -0.003 % | +0.025 % | +0.250 % | +0.275 % |
-| `mirror_nx5` | +0.241 % | -0.008 % | +0.233 % | +0.776 % | +1.009 % |
-| `mirror_nx10` | +0.808 % | -0.022 % | +0.786 % | +0.848 % | +1.634 % |
+| `mirror_s` | +0.030 % | -0.001 % | +0.029 % | +0.630 % | +0.659 % |
+| `mirror_l` | +0.036 % | -0.003 % | +0.033 % | +0.250 % | +0.283 % |
+| `mirror_nx5` | +0.251 % | -0.008 % | +0.243 % | +0.776 % | +1.019 % |
+| `mirror_nx10` | +0.810 % | -0.022 % | +0.788 % | +0.848 % | +1.636 % |
+| `mirror_q1` | -7.194 % | -0.087 % | -7.252 % | -0.035 % | -7.287 % |
+
+The figures grew by about a tenth over those without the Via2 array (`mirror_s` +0.021 % before).
+
+`mirror_q1` reads -7.25 % with its split ports each at 0 V. Its row is 395 um long, and the fifty output emitters return 3.5 mA through the EO plate to one port at the centre, so the output units far from the centre sit higher than the reference units, whose Metal4 strap carries a fifth of that current. In the bias network ER and EO do not meet at one node: QR returns through its copy resistor and Q1 through its strap, lead and L_e, and the copy is sized for the strap that the floorplan draws, five rows of twelve with a spine (`doc/routes.md`). A single row of 62 units does not match that floorplan, so the bias layout must draw Q1 in rows or size the copy for this row; this stays on `signoff/pending` (`part:mirror_q1_rows`).
 
 The emitter term is positive because the A units of DABBAD lie further from the centroid than the B units, so their emitters sit higher on the strap. It grows with the current per unit and with the pitch, which is why it matters only for the wide units. The base term is the drop of base current alone and stays under 0.03 %.
 
-The calculation is checked against a hand sum of the strap drops for `mirror_s` (tests `wiring-3` and `wiring-7`). Strap and plate together give 0.0091 ohm per um of row. Fed at the centroid, the B units sit 5.72 uV and the A units 11.43 uV above E, which gives +0.0221 %. Fed 2.85 um inside the row's left end, the four active units sit 33.2, 50.4, 61.8 and 67.5 uV above E, which gives -0.0221 %. The calculation agrees with both within 2 %.
+The calculation is checked against hand sums of the strap drops for `mirror_s` (tests `wiring-3`, `wiring-3b` and `wiring-7`). With Via2 of next to no resistance, strap and plate together give 0.0091 ohm per um of row. Fed at the centroid, the B units sit 5.72 uV and the A units 11.43 uV above E, which gives +0.0221 %. Fed 2.85 um inside the row's left end, the four active units sit 33.2, 50.4, 61.8 and 67.5 uV above E, which gives -0.0221 %. With Via2 cut, the Metal2 strap alone gives 0.0244 ohm per um and +0.0596 %. The calculation agrees with each within 2 %, and with the kit's Via2 it lies between the two (+0.030 %).
 
 ### Mismatch
 
@@ -108,8 +155,9 @@ The rows hold the systematic ratio only. `make test` also runs `signoff sim sign
 | `mirror_l` | 7.07 % | -15.7 % | +13.7 % |
 | `mirror_nx5` | 10.4 % | -22.0 % | +35.9 % |
 | `mirror_nx10` | 12.0 % | -15.6 % | +32.1 % |
+| `mirror_q1` | 3.77 % | -6.64 % | +9.28 % |
 
-The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigma of 10 % whatever the emitter count (`agauss(1, 0.1, 1)` in the model library), so in simulation the ratio sigma falls only with the number of instances on each side, roughly as 10 % times sqrt(1/Na + 1/Nb), and not with emitter area. The wide units read no better than the narrow ones for that reason. A mirror that must meet a mismatch budget in simulation is therefore sized by its instance count.
+The PDK's npn13G2 mismatch model draws one area factor per instance, with a sigma of 10 % whatever the emitter count (`agauss(1, 0.1, 1)` in the model library), so in simulation the ratio sigma falls only with the number of instances on each side, roughly as 10 % times sqrt(1/Na + 1/Nb), and not with emitter area. The wide units read no better than the narrow ones for that reason. A mirror that must meet a mismatch budget in simulation is therefore sized by its instance count. `mirror_q1`, with ten and fifty instances, reads 3.77 % against 10 % times sqrt(1/10 + 1/50) = 3.46 % (the figures of the `make test` run of the commit that added it).
 
 ### Planted faults
 
@@ -139,7 +187,7 @@ The emitters of both sides share the mirror's Metal2 strap and Metal3 plate, whi
 
 ### Offset
 
-The `pair` bench holds both collectors at the supply and both bases at 0.9 V, and draws 0.1 mA per emitter from E with a current source (0.4 mA for `pair_s`, 1.6 mA for `pair_l`). It prints each collector current and the split 200 (Ic1 - Ic2) / (Ic1 + Ic2) at zero input, then sweeps side A's base in 0.05 mV steps and prints as the offset the input (in mV) at which the two collector currents are equal. No row is locked for the pair, so the figures are given for the datasheet only. Without mismatch the split is zero and the offset is under 1 uV at all three corners (`signoff sim signoff/tiles.toml pair`), which is the sweep's resolution.
+The `pair` bench holds both collectors at the supply and both bases at 0.9 V, and draws 0.1 mA per emitter from E with a current source (0.4 mA for `pair_s`, 1.6 mA for `pair_l`). It prints each collector current and the split 200 (Ic1 - Ic2) / (Ic1 + Ic2) at zero input, then sweeps side A's base in 0.05 mV steps and prints as the offset the input (in mV) at which the two collector currents are equal. ngspice's `meas ... when` interpolates linearly between the two sweep points around the crossing, so the resolution of the sweep is its 50 uV step, and a figure finer than that is the interpolation's. No row is locked for the pair, so the figures are given for the datasheet only. Without mismatch the split is zero and the offset reads under 1 uV at all three corners (`signoff sim signoff/tiles.toml pair`), which says only that the crossing lies within the step around zero.
 
 `make test` runs `signoff sim signoff/tiles.toml pair --samples 30` on the extracted netlists, which applies the PDK's mismatch models with fixed seeds at tt.
 
@@ -152,7 +200,20 @@ Both cells have two instances per side, and the PDK draws one area factor per in
 
 `benches/pair_hand.tcl` compares every sample's offset with a hand value from the same sample's split at zero input. A difference in area moves the split at zero input by the area ratio, and balancing it takes nf VT plus the ohmic drop Ic re of a unit times the same logarithm, so the hand offset is -(nf VT + Ic re) ln(Ic1 / Ic2). With the model's nf of 1.018 and re of 7.13 ohm x 4 / Nx at 0.1 mA per emitter, the factor is 29.2 mV for both sizes. The check fails where a sample differs from its hand value by more than 5 % plus 0.02 mV. In the `make test` run the largest difference was in sample 15 of `pair_l`, with a hand value of +6.236 mV and a bench offset of +6.121 mV.
 
-The emitter strap adds a systematic offset that extraction leaves out, because the A units of ABBA lie further from the tail than the B units. `tiles::pair::wiring` describes the strap and plate as resistors in the mirror's form, and the hand check solves them with every unit at the bench's current and the tail at the centroid. Side A needs +5.71 uV more at its base in `pair_s` and +42.96 uV in `pair_l`, small against the mismatch. Test `pair-8` compares the `pair_s` figure with a hand sum (6.3 um of strap and plate at 0.0091 ohm per um carrying 0.1 mA).
+The emitter strap adds a systematic offset that extraction leaves out, because the A units of ABBA lie further from the tail than the B units. `tiles::pair::wiring` describes the strap, plate and Via2 array as resistors in the mirror's form, and the hand check solves them with every unit at 0.1 mA per emitter and the tail at the centroid. `benches/pair_hand.tcl` printed in the `make test` run of the commit that added the current rating:
+
+| cell | strap offset |
+|---|---|
+| `pair_s` | +7.77 uV |
+| `pair_l` | +46.07 uV |
+| `pair_nx10` | +208.39 uV |
+| `pair_long` | -8.18 uV |
+
+`pair_long` (DABBAABBAD) comes out slightly negative. All four are small against the mismatch below, and against a 50 uV step of the sweep only `pair_nx10` is larger. Before Via2 was counted `pair_s` read +5.71 uV.
+
+Test `pair-8` compares the `pair_s` figure with Via2 of next to no resistance with a hand sum (6.3 um of strap and plate at 0.0091 ohm per um carrying 0.1 mA, 5.71 uV), and test `pair-8b` with the strap alone (15.4 uV); the kit's Via2 lies between.
+
+The two sides do not see the same parasitics. Side A's collector and base run on Metal1 next to the row, and side B's on Metal2 outside them, so side A's buses lie nearer the ring and the substrate. In `pair_s`, `signoff extract signoff/tiles.toml pair_s` gave B1 and C1 to SUB 2.79 fF and 2.98 fF, against 1.54 fF and 1.63 fF for B2 and C2. Each side B strap also drops to Metal2 through its Via1 array, 4.5 ohm for the two cuts of a strap at 0.1 mA per emitter, a resistance that side A has not. These matter for a pair driven at RF or switched fast, and not for its DC offset.
 
 ## rppd array
 
@@ -200,7 +261,9 @@ These figures were printed by `signoff sim signoff/tiles.toml rppd --corner tt`,
 
 In the PDK's model the body resistance is the sheet resistance (234, 260 and 286 ohm/sq at res_bcs, typ and wcs) times l over w plus 12 nm, because the rppd subcircuit widens w by 6 nm and its r3_cmc model card adds another 6 nm (xw). The sheet resistance carries +170 ppm/K and 0.4 ppm/K2 about 27 C. The end terms carry -950 ppm/K and do not move with the resistor corner. The body's share of a segment is 260 l / (260 l + 70) with l in um, so it depends on l alone (0.937 at 4 um). The error at a corner is therefore that share times the body factor (w / (w + 0.012 um) times the sheet and temperature terms) plus the rest times the end factor, less one. With the body alone the corners would read +11.2 % and -10.4 %, and the 12 nm widening moves every corner down by 0.6 % at w 2 um but by 2.3 % at w 0.5 um. The end terms pull both extreme corners towards the nominal, so a shorter segment narrows the spread. w 2 um and l 4 um keep fast_cold, the tighter corner, about 2 points inside its limit at a practical 555 ohm per segment.
 
-Both cells are extracted with parasitics "rc", so the rows count the resistance of the Metal1 straps and head connections, which adds 2.1 ohm to `rppd_s` and 11.7 ohm to `rppd_l` at tt (+0.19 and +0.26 points against the schematic). `signoff sim` of the same bench on a trial configuration with the corners of the crossings limits, run before the wiring was counted, gave the same figure in both cells at each crossing: +8.48 % at slow_cold, -9.28 % at fast_hot_low, -9.87 % with slow devices and fast passives, and +8.75 % with fast devices and slow passives.
+Both cells are extracted with parasitics "rc", and two terms of opposite sign meet in the rows. `signoff` sets `postsim=1` on every extracted rppd, and the kit's model then takes rqrc / w (4.5e-6 / w ohm, 2.25 ohm at w 2 um) off the end term at each end, the share of the head that the extracted wiring is meant to replace: -9 ohm for the four ends of `rppd_s` and -36 ohm for the sixteen of `rppd_l`. The extracted Metal1 straps and head connections add +11.1 ohm (three resistors, 2.50, 2.50 and 6.10 ohm) and +47.7 ohm (nine resistors). Together they add 2.1 ohm to `rppd_s` and 11.7 ohm to `rppd_l` at tt (+0.19 and +0.26 points against the schematic). The resistors and the `postsim=1` flags were read from `build/signoff/tiles/netlists/rppd_s.spice` and `rppd_l.spice` of the `signoff run signoff/tiles.toml` in the `make test` run of the commit that added this paragraph, and the end terms from the kit's `resistors_mod.lib`.
+
+The heads and straps are Metal1 as tall as the head rows, 0.3 um, and the current runs along them, so at the kit's 1 mA/um the tile's rated current is 0.3 mA at every size (the plan's `rating`, test `rppd-20`). The kit's tech LEF gives no current limit for Cont, so none is applied to the head contacts. `signoff sim` of the same bench on a trial configuration with the corners of the crossings limits, run before the wiring was counted, gave the same figure in both cells at each crossing: +8.48 % at slow_cold, -9.28 % at fast_hot_low, -9.87 % with slow devices and fast passives, and +8.75 % with fast devices and slow passives.
 
 `signoff sim signoff/tiles.toml rppd --samples 40`, run before the wiring was counted, applies the PDK's mismatch models with fixed seeds at tt. The error sigma is 0.391 points for `rppd_s` (-0.960 % to +0.581 %) and 0.205 points for `rppd_l` (-0.487 % to +0.287 %).
 
@@ -212,9 +275,11 @@ Test `rppd-hand-11` runs `signoff sim signoff/tiles.toml rppd --corner tt --sche
 
 The array is a grid of cap_cmim units placed as SG13_dev `cmim` PCells, with the active units in the middle and a ring of dummy units, one unit wide, around them. Every unit has the same size and the same spacing to its neighbours, so each active unit sees the same surroundings. The PCell draws the MIM, its Metal5 bottom plate 0.6 um larger on every side, and a TopMetal1 top plate over an array of Vmim cuts. It places no pin shapes.
 
-The top plates of neighbouring active units are joined by 2 um TopMetal1 straps across each gap, and together they form PLUS. Every bottom plate belongs to MINUS. The Metal5 plates are joined by a frame around the array and by a square in every crossing of the gaps, away from the straps. Metal5 beside a top plate's edge adds to the extracted capacitance between the plates, and a full Metal5 sheet under the gaps gave 14.2 fF against 11.2 fF in a trial 2 x 2 array of 11.55 um units at 2 um spacing. Each dummy has both plates on MINUS. Its top plate reaches the frame through a 2.2 um TopMetal1 tab across its outer edge and a TopVia1 array 0.3 um beyond the MIM. The schematics hold every unit, the dummies with both plates on MINUS, so LVS compares the dummies too and they add nothing between the ports.
+The top plates of neighbouring active units are joined by 2 um TopMetal1 straps across each gap, and together they form PLUS. The bottom plates of the active units form MINUS. They are joined among themselves only, by a Metal5 bar across each gap in the plates' margins (below a row's MIMs and left of a column's), away from the straps, because Metal5 beside a top plate's edge adds to the extracted capacitance between the plates; a full Metal5 sheet under the gaps gave 14.2 fF against 11.2 fF in a trial 2 x 2 array of 11.55 um units at 2 um spacing. MINUS leaves the array on a Metal4 lead (2 um wide by default, `-lead`, 0.5 um to 10 um and no wider than the bottom plate), which runs from a Metal4 ring under the first active unit's plate margin, joined to it by Via4 all round 0.05 um clear of the MIM, under the lower dummy row and the frame to 2 um beyond the frame. A ring and not a full square, because Metal4 over 30 um wide needs slits (Slt.c.M4), which `cmim_big` failed in a trial build with a square.
 
-The tile has no substrate tie and no SUB port. cap_cmim has two terminals and nothing of the array lies in the substrate, so a tie would hold no device and only add area. The plates still see the substrate through the layers below them. The extracted netlists carry that capacitance to an untied substrate node, which `signoff` ties to ground in simulation, and the level above must count it on the nets it connects to the ports. Most of it is on MINUS (see the table under Capacitance).
+The dummies and the frame form a port of their own, DUM, which the level above grounds. Each dummy has both plates on DUM. Its bottom plate meets the Metal5 frame around the array, and its top plate reaches the frame through a 2.2 um TopMetal1 tab across its outer edge and a TopVia1 array 0.3 um beyond the MIM. Before this port the dummies and frame were on MINUS and made up about 90 % of its Metal5, and extraction of one 5.8 um unit in its ring gave MINUS to substrate 10.1 fF (20 % of the unit). The schematics hold every unit, the dummies with both plates on DUM, so LVS compares the dummies too and they add nothing between PLUS and MINUS.
+
+The tile has no substrate tie and no SUB port. cap_cmim has two terminals and nothing of the array lies in the substrate, so a tie would hold no device and only add area. The plates still see the substrate through the layers below them. The extracted netlists carry that capacitance to an untied substrate node, which `signoff` ties to ground in simulation, and the level above must count it on the nets it connects to the ports. Most of it is on DUM, and of the rest most on MINUS (see the tables under Capacitance).
 
 | parameter | range |
 |---|---|
@@ -227,7 +292,9 @@ A side under 2.4 um holds one column of Vmim cuts, and the PCell's top plate is 
 
 | cell | active units | unit | spacing | drawn nominal | cell size |
 |---|---|---|---|---|---|
-| `cmim_s` | 2 x 2 | 20 um x 20 um | 3 um | 2.4 pF | 93.6 um x 93.6 um |
+| `cmim_unit_s` | 1 x 1 | 5.8 um x 5.8 um | 3 um | 50.5 fF | 28.0 um x 30.0 um |
+| `cmim_unit_l` | 1 x 1 | 11.55 um x 11.55 um | 3 um | 200.1 fF | 45.25 um x 47.25 um |
+| `cmim_s` | 2 x 2 | 20 um x 20 um | 3 um | 2.4 pF | 93.6 um x 95.6 um |
 | `cmim_l` | 4 x 4 | 20 um x 20 um | 3 um | 9.6 pF | 139.6 um x 139.6 um |
 | `cmim_min` | 1 x 1 (least) | 2.4 um x 2.4 um (least) | 1.76 um (least) | 8.64 fF | 15.32 um x 15.32 um |
 | `cmim_max` | 10 x 10 (greatest) | 2.4 um x 2.4 um | 20 um (greatest) | 864 fF | 253.4 um x 253.4 um |
@@ -238,31 +305,47 @@ A side under 2.4 um holds one column of Vmim cuts, and the PCell's top plate is 
 | port | layer | net |
 |---|---|---|
 | PLUS | TopMetal1 | top plates of the active units, labelled on the first active plate |
-| MINUS | Metal5 | bottom plates of every unit and both plates of the dummies, labelled on the frame |
+| MINUS | Metal4 | bottom plates of the active units, labelled at the lead's end beyond the frame |
+| DUM | Metal5 | both plates of every dummy and the frame, labelled on the frame; the level above grounds it |
 
-The dummy ring closes PLUS in on TopMetal1, so the level above reaches PLUS from TopMetal2 through TopVia2 onto any active plate. A trial copy of `cmim_s` with a TopVia2 array and a TopMetal2 pad on one active plate passed DRC and LVS. MINUS can be reached on Metal5 anywhere on the frame.
+The dummy ring closes PLUS in on TopMetal1, so the level above reaches PLUS from TopMetal2 through TopVia2 onto any active plate. A trial copy of `cmim_s` with a TopVia2 array and a TopMetal2 pad on one active plate passed DRC and LVS (before DUM was split from MINUS; not repeated since). MINUS is reached at the end of its Metal4 lead, and DUM on Metal5 anywhere on the frame. The cell sizes above are the bounding boxes of the GDS, lead included.
 
 ### Unit size
 
 The unit is 20 um x 20 um (600 fF drawn). The bypass capacitors that give Lc and VB2 an AC ground at 5 GHz need a few pF, and `cmim_s` gives 2.4 pF (13 ohm at 5 GHz) and `cmim_l` 9.6 pF (3.3 ohm). The kit's model adds a fixed 40 aF/um of perimeter to the area term, and the extraction adds the fringe and coupling of the plate edges, so both shares fall as the unit grows. They must stay under about 2 % at slow_hot, where the area term alone reads +10 %. At 20 um they add about 1 %. Trial layouts of 11.55 um units (200 fF, the size of the bank's C0) in 2 x 2 and 4 x 4 arrays at 4 um spacing carried 8.2 fF and 28.9 fF between the plates and read +11.98 % and +11.85 % at slow_hot with the same bench, at the edge of the row. These trial cells were built and simulated outside the project's cell list and are not signed off.
 
-The tuning bank's fixed C0 (near 200 fF) and its three branches (very roughly 50 fF to 120 fF) are set by the bank search to the centres of the band windows, so they are not multiples of one unit. Each is drawn as one active unit of its own w and l (one row and one column) in its own dummy ring. For sides of about 5.8 um to 11.5 um the model's perimeter term alone is 1.8 % to 0.9 %, and the bank's bench measures the result.
+The tuning bank's fixed C0 (near 200 fF) and its three branches (very roughly 50 fF to 120 fF) are set by the bank search to the centres of the band windows, so they are not multiples of one unit. Each is drawn as one active unit of its own w and l (one row and one column) in its own dummy ring. For sides of about 5.8 um to 11.5 um the model's perimeter term alone is 1.8 % to 0.9 %, and the bank's bench measures the result. `cmim_unit_s` and `cmim_unit_l` are signed off at the two ends of that range, and their capacitance to the substrate and to DUM is given under Capacitance for the bank search to take.
 
 ### Capacitance
 
-The `cmim` bench drives PLUS of each cell with 1 V of AC at 1 MHz and holds MINUS at 0 V through a source whose current it reads, so the capacitance of either plate to the substrate stays out of the figure and the 55 mohm series term of the model does not matter. It prints the capacitance and its error against the drawn area times 1.5 fF/um2 (2.4 pF and 9.6 pF), on the extracted netlists at the three corners. The figures are from `signoff sim signoff/tiles.toml cmim --corner tt`, `--corner slow_hot` and `--corner fast_cold`, and `signoff run signoff/tiles.toml` gave the same values.
+The `cmim` bench drives PLUS of each cell with 1 V of AC at 1 MHz and holds MINUS at 0 V through a source whose current it reads, so the capacitance of either plate to the substrate stays out of the figure and the 55 mohm series term of the model does not matter. It prints the capacitance and its error against the drawn area times 1.5 fF/um2 (2.4 pF and 9.6 pF), on the extracted netlists at the three corners. DUM is grounded in the bench, as the level above grounds it. The figures are from `build/signoff/tiles/spec/values.csv` of `signoff run signoff/tiles.toml` in the `make test` run of the commit that split DUM from MINUS, and the capacitances are the drawn nominal times one plus the error.
 
 | cell | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| `cmim_s` | `cmim_s_cap` | within 12 % | +1.018 % (2.4244 pF) | +11.042 % (2.6650 pF) | -8.991 % (2.1842 pF) |
-| `cmim_l` | `cmim_l_cap` | within 12 % | +0.926 % (9.6889 pF) | +10.950 % (10.651 pF) | -9.083 % (8.7280 pF) |
+| `cmim_s` | `cmim_s_cap` | within 12 % | +0.775 % (2.4186 pF) | +10.799 % (2.6592 pF) | -9.233 % (2.1784 pF) |
+| `cmim_l` | `cmim_l_cap` | within 12 % | +0.804 % (9.6771 pF) | +10.827 % (10.639 pF) | -9.205 % (8.7163 pF) |
 
-Each figure is the sum of the area corner (0 %, +10 % and -10 %), the model's perimeter term (+0.533 % for a 20 um unit at every corner) and the extracted capacitance between the plates, plus a few hundredths of a percent from the model's temperature coefficient at 85 C and 0 C. The extracted capacitances below are from the pex netlists of `signoff run signoff/tiles.toml`. The difference between the bench on the extracted and on the schematic netlists at tt equals the plate-to-plate term within the printed digits, so the substrate terms are left out.
+Before DUM, with the dummies on MINUS, the same rows read +1.018 % and +0.926 % at tt and +11.042 % and +10.950 % at slow_hot: the Metal5 of the dummies and of the squares in the gaps' crossings added about 6 fF and 12 fF between the plates.
 
-| cell | PLUS to MINUS | MINUS to substrate | PLUS to substrate |
-|---|---|---|---|
-| `cmim_s` | 11.6 fF (0.485 %) | 86.6 fF | 3.2 fF |
-| `cmim_l` | 37.7 fF (0.392 %) | 176.5 fF | 15.0 fF |
+Each figure is the sum of the area corner (0 %, +10 % and -10 %), the model's perimeter term (+0.533 % for a 20 um unit at every corner) and the extracted capacitance between the plates, plus a few hundredths of a percent from the model's temperature coefficient at 85 C and 0 C. The extracted capacitances are in the first table below. The difference between the bench on the extracted and on the schematic netlists at tt equals the plate-to-plate term within the printed digits, so the substrate terms are left out.
+
+| cell | PLUS to MINUS | MINUS to substrate | PLUS to substrate | MINUS to DUM | PLUS to DUM | DUM to substrate |
+|---|---|---|---|---|---|---|
+| `cmim_s` | 5.8 fF (0.242 %) | 21.6 fF | 3.2 fF | 10.8 fF | 5.9 fF | 70.0 fF |
+| `cmim_l` | 25.9 fF (0.270 %) | 66.6 fF | 15.0 fF | 16.1 fF | 11.8 fF | 113.4 fF |
+
+These are from `signoff extract signoff/tiles.toml cmim_s cmim_l` on the commit that split DUM from MINUS. Before it, with the dummies and frame on MINUS, the pex netlists of `signoff run signoff/tiles.toml` gave PLUS to MINUS 11.6 fF and 37.7 fF and MINUS to substrate 86.6 fF and 176.5 fF.
+
+At the bank's unit sizes, `signoff extract signoff/tiles.toml cmim_unit_s cmim_unit_l` and `benches/cmim_substrate.tcl` in `make test` gave (DUM grounded by the level above, so MINUS to DUM is capacitance to ground as well):
+
+| cell | between the plates (drawn) | PLUS to substrate | MINUS to substrate | PLUS to DUM | MINUS to DUM | MINUS to ground in all |
+|---|---|---|---|---|---|---|
+| `cmim_unit_s` | 50.5 fF | 0.12 fF | 2.60 fF (hand 2.32 fF) | 0.85 fF | 3.12 fF | 5.72 fF (11.3 %) |
+| `cmim_unit_l` | 200.1 fF | 0.23 fF | 5.64 fF (hand 4.42 fF) | 2.22 fF | 5.31 fF | 10.95 fF (5.5 %) |
+
+Before DUM, MINUS to substrate was 10.1 fF and 23.5 fF at these sizes in one unit's ring at 1.8 um spacing. With DUM split off, the same units at 1.8 um spacing gave MINUS to substrate 2.44 fF and 5.41 fF but MINUS to DUM 5.09 fF and 9.01 fF, because the active and dummy bottom plates face each other across 0.6 um of gap; at 3 um spacing MINUS to DUM fell to 3.12 fF and 5.31 fF, and at 5 um to 2.53 fF and 4.21 fF (trial builds of the two cells at each spacing, extracted the same way). The cells are drawn at 3 um, the tile's default, where MINUS to ground in all is 57 % and 47 % of what MINUS carried before. The rest is the Metal5 plate's own area and fringe and the Metal4 lead. PLUS faces the substrate only through the plates and reads under 0.3 fF. The bottom plate, MINUS, is the plate to put on the switch's node only if these figures fit that node's window; the bank search takes them.
+
+The hand figure for MINUS to substrate (`benches/cmim_substrate.tcl`, tests `cmim-substrate-1` to `-5`) takes the Metal5 plate and the Metal4 lead as conductors over the silicon, with their heights (5.49 um and 4.46 um), thicknesses (0.49 um) and the mean permittivity of the oxide beneath (4.27 and 4.31) from the kit's ITF stack, and Sakurai's formula for a line over a plane: area 1.15 w / h and fringe 2.80 (t / h)^0.222 per unit length, times the permittivity. For `cmim_unit_s` the 7.0 um plate gives 0.39 fF of area and 0.87 fF of fringe and the 2 um by 12.5 um lead 1.06 fF, 2.32 fF in all against 2.60 fF extracted. It leaves out the shielding of the neighbouring dummies and the Metal4 ring under the margin, so the check holds it to 35 %, which a factor of 2 either way fails.
 
 The test `cmim-hand-12` runs `signoff sim signoff/tiles.toml cmim --schematic --corner tt` and compares each cell's figure with the hand figure N (w l 1.5 fF/um2 + 2 (w + l) 40 aF/um) against N w l 1.5 fF/um2, which is +0.5333 % for both cells. The bench reads +0.5333 % for both. The test fails beyond 0.01 percentage points, far inside a doubled capacitance (+101 %), a current read with the wrong sign (-201 %) and active units shorted to MINUS (-100 %).
 
