@@ -3,8 +3,8 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 BUILD := build
-TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10 mirror_q1
-TILE_CELLS += pair_s pair_l pair_nx10 pair_long
+TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror_nx5 mirror_nx10 mirror_q1 mirror_rmax mirror_split_rmax
+TILE_CELLS += pair_s pair_l pair_nx10 pair_long pair_rmax
 TILE_CELLS += rppd_s rppd_l rppd_min rppd_max
 TILE_CELLS += cmim_s cmim_l cmim_min cmim_max cmim_big cmim_unit_s cmim_unit_l
 TILE_CELLS += spiral_s spiral_l spiral_min spiral_max spiral_tap_min spiral_tap_max

@@ -160,3 +160,18 @@ test current-12 {split wiring error: the reference units' emitters pass two via 
     # the reference units' emitters sit higher, so the output carries more: a positive emitter term
     list [expr {[dict get $result emitter] > 0.1}] [expr {abs([dict get $result total] - [dict get $result emitter] - [dict get $result base]) < 1e-3}]
 } {1 1}
+
+test current-13 {at Nx 10 the fixed emitter strap sets the greatest rating, and a rating past it is refused} {
+    # the PCell's pins of mirror_nx10; the collector straps would take 1.81 mA per emitter, but the
+    # 3.6 um Metal2 emitter strap beside the port carries two units' emitter currents
+    set pins [tiles::pcell::read_pins [file join $root tests fixtures mirror_nx10_devices.pins] 6]
+    set result {}
+    foreach kind {mirror pair} {
+        set fits [tiles::${kind}::plan {-order DABBAD -nx 10 -rating 0.1}]
+        set rows [tiles::mirror::check_current [dict get $fits units] [tiles::${kind}::wiring $fits $pins] 1e-3 100]
+        lappend result [expr {[lindex $rows 0 3] < 1.0}] \
+            [refused {tiles::${kind}::wiring [tiles::${kind}::plan {-order DABBAD -nx 10 -rating 1.81}] $pins} \
+                "a rated current of 18.100 mA per unit puts 237 % of the kit's limit in wire e:2 e:e metal2 *"]
+    }
+    set result
+} {1 refused 1 refused}

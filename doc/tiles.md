@@ -48,6 +48,8 @@ With `-split 1` the output group gets its own base and emitter ports, as the bia
 | `mirror_nx5` | DABBAD | 5 | 1:1 | 86.66 um x 16.57 um |
 | `mirror_nx10` | DABBAD | 10 (greatest) | 1:1 | 142.16 um x 16.78 um |
 | `mirror_q1` | `interleave 10 50` (DBBBABBBBBA...ABBBD), split ports | 1 | 10:50 | 395.06 um x 20.68 um |
+| `mirror_rmax` | DABBAD, rated 1.81 mA per emitter (greatest at Nx 1) | 1 | 1:1 | 42.26 um x 17.72 um |
+| `mirror_split_rmax` | DABBAD, split ports, rated 1.81 mA per emitter | 1 | 1:1 | 42.26 um x 20.10 um |
 
 `mirror_q1` is Q1 and QR of the bias network at the counts that its schematic chose: ten reference and fifty output units of Nx 1, one instance each, so that the sigma of Q1's current from the kit's mismatch model is about 10 % times sqrt(1/10 + 1/50), or 3.5 %. The cell sizes are the bounding boxes of the GDS that `make views` wrote in the commit that added `mirror_q1`.
 
@@ -89,6 +91,11 @@ The worst element of each cell at its rated current, printed by `benches/mirror_
 | `pair_l` | 0.1 mA | 0.4 mA | side A collector strap to the C1 bus, Metal1 | 0.667 mA/um | 66.7 % |
 | `pair_nx10` | 0.1 mA | 1.0 mA | collector pin's Metal1 beside the strap | 0.999 mA/um | 99.9 % |
 | `pair_long` | 0.1 mA | 0.1 mA | C1 bus, Metal1 | 0.250 mA/um | 25.0 % |
+| `mirror_rmax` | 1.81 mA | 1.81 mA | reference collector strap, Metal1 | 0.998 mA/um | 99.8 % |
+| `mirror_split_rmax` | 1.81 mA | 1.81 mA | reference collector strap, Metal1 | 0.995 mA/um | 99.5 % |
+| `pair_rmax` | 1.81 mA | 1.81 mA | see the `make test` line | | under 100 % |
+
+`mirror_rmax`, `mirror_split_rmax` and `pair_rmax` hold the greatest rating that an Nx 1 unit takes and are signed off in DRC and LVS with the other cells; they have no bench. At Nx 10 the fixed 3.6 um Metal2 emitter strap refuses 1.81 mA per emitter (237 % of its limit, test `current-13`), so the greatest rating there is lower and is found by the same refusal; no cell holds it.
 
 At Q1's 71.1 uA per emitter `mirror_q1` runs at 71 % of the limit in its worst element. Before the rating, `pair_nx10` put 1.67 mA/um in a collector strap, 1.25 mA/um in the C1 bus and 0.5 mA through each Via1 cut at the same 0.1 mA per emitter (design review row T12); `mirror_nx10` and `pair_nx10` are now drawn with wider straps, buses and via arrays, 0.21 um taller than before.
 
@@ -175,6 +182,7 @@ The emitters of both sides share the mirror's Metal2 strap and Metal3 plate, whi
 | `pair_l` | DABBAD | 4 | 8 | 75.56 um x 19.57 um |
 | `pair_nx10` | DABBAD | 10 (greatest) | 20 | 142.16 um x 19.57 um |
 | `pair_long` | DABBAABBAD | 1 | 4 | 67.46 um x 19.57 um |
+| `pair_rmax` | DABBAD, rated 1.81 mA per emitter (greatest at Nx 1) | 1 | 2 | 42.26 um x 20.70 um |
 
 `pair_nx10` holds the procedure's widest unit and `pair_long` an interleaved order, where side B's Metal2 straps cross side A's buses between side A units. Neither is simulated.
 
