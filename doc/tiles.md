@@ -93,7 +93,7 @@ The worst element of each cell at its rated current, printed by `benches/mirror_
 | `pair_long` | 0.1 mA | 0.1 mA | C1 bus, Metal1 | 0.250 mA/um | 25.0 % |
 | `mirror_rmax` | 1.81 mA | 1.81 mA | reference collector strap, Metal1 | 0.998 mA/um | 99.8 % |
 | `mirror_split_rmax` | 1.81 mA | 1.81 mA | reference collector strap, Metal1 | 0.995 mA/um | 99.5 % |
-| `pair_rmax` | 1.81 mA | 1.81 mA | see the `make test` line | | under 100 % |
+| `pair_rmax` | 1.81 mA | 1.81 mA | side B collector strap, Metal1 | 0.995 mA/um | 99.5 % |
 
 `mirror_rmax`, `mirror_split_rmax` and `pair_rmax` hold the greatest rating that an Nx 1 unit takes and are signed off in DRC and LVS with the other cells; they have no bench. At Nx 10 the fixed 3.6 um Metal2 emitter strap refuses 1.81 mA per emitter (237 % of its limit, test `current-13`), so the greatest rating there is lower and is found by the same refusal; no cell holds it.
 
@@ -216,6 +216,7 @@ The emitter strap adds a systematic offset that extraction leaves out, because t
 | `pair_l` | +46.07 uV |
 | `pair_nx10` | +208.39 uV |
 | `pair_long` | -8.18 uV |
+| `pair_rmax` | +7.77 uV |
 
 `pair_long` (DABBAABBAD) comes out slightly negative. All four are small against the mismatch below, and against a 50 uV step of the sweep only `pair_nx10` is larger. Before Via2 was counted `pair_s` read +5.71 uV.
 
