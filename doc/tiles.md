@@ -99,7 +99,7 @@ The worst element of each cell at its rated current, printed by `benches/mirror_
 
 At Q1's 71.1 uA per emitter `mirror_q1` runs at 71 % of the limit in its worst element. Before the rating, `pair_nx10` put 1.67 mA/um in a collector strap, 1.25 mA/um in the C1 bus and 0.5 mA through each Via1 cut at the same 0.1 mA per emitter (design review row T12); `mirror_nx10` and `pair_nx10` are now drawn with wider straps, buses and via arrays, 0.21 um taller than before.
 
-The widths reach nearly their limit by design, since each is the least 0.01 um step above what its current needs. The hand check is test `current-7`: in `mirror_s` the worst element is a reference collector strap of Metal1 0.6 um wide, which carries its unit's 0.1 mA and half of the four units' base currents at beta 100, (0.1 + 0.002) / 0.6 = 0.170 mA/um, and the network gives the same within 2 %. Tests `current-5` and `current-6` hold densities of two unequal paths in both orders and a density just past the limit (1.01 mA/um, refused) and just inside it (0.99 mA/um). Test `current-8` refuses 1.82 mA per emitter at Nx 1, whose 1.85 um collector pin takes a strap for 1.81 mA and its share of base current but no more.
+Where the current sets a width, the element runs near its limit by design, since the width is the least 0.01 um step above what the current needs; where a floor width (0.6 um straps, 0.8 um buses) is wider, it runs below. The hand check is test `current-7`: in `mirror_s` the worst element is a reference collector strap of Metal1 0.6 um wide, which carries its unit's 0.1 mA and half of the four units' base currents at beta 100, (0.1 + 0.002) / 0.6 = 0.170 mA/um, and the network gives the same within 2 %. Tests `current-5` and `current-6` hold densities of two unequal paths in both orders and a density just past the limit (1.01 mA/um, refused) and just inside it (0.99 mA/um). Test `current-8` refuses 1.82 mA per emitter at Nx 1, whose 1.85 um collector pin takes a strap for 1.81 mA and its share of base current but no more.
 
 ### Current ratio
 
