@@ -134,7 +134,7 @@ These terms and the unit figures above were printed by the hand check in the `ma
 
 ### Wiring resistance
 
-`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` solves the emitter network from E and the collector and base network from IN, with the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm per Via1 cut). Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until no unit current moves by more than one part in 10^9. The calculation fails where that takes more than 20 passes. The Via2 array that stitches strap and plate is counted, shared along the row among the emitter taps and the port, with 9 ohm per Via2 cut from the same file. The wiring inside the PCell is not, since it is the same in every unit. Each port is its own net, solved with its port at 0 V. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with every port fed at the centroid; they were printed by `benches/mirror_wiring.tcl` in the `make test` run of the commit that added the current rating.
+`signoff` gives the wires of npn13G2 cells no resistance, so the bench figures leave the wiring out. `tiles::mirror::wiring` therefore returns, beside the shapes that it paints, a resistor description of the same wires (layer, length and width of each wire, and the cut count of each via), and the build writes it to `build/pcell/CELL.wiring`. `benches/mirror_wiring.tcl` splits the network into one net per port (E, IN and OUT; with split ports also BR, BO, ER and EO), solves each from its port, and uses the sheet resistance of each metal and the resistance per via cut from the PDK's typical ITF file (Metal1 0.110 ohm/sq, Metal2 to Metal4 0.088 ohm/sq, 9 ohm per Via1 to Via3 cut). A piece of wiring that reaches no port, or two ports joined by the wiring, fails the calculation. Each unit's current is then set to exp(Vbe / VT) about its nominal value, with the reference units holding the forced current, and the solution is repeated until no unit current moves by more than one part in 10^9. The calculation fails where that takes more than 20 passes. The Via2 array that stitches strap and plate is counted, shared along the row among the emitter taps and the port, with 9 ohm per Via2 cut from the same file. The wiring inside the PCell is not, since it is the same in every unit. Each port is its own net, solved with its port at 0 V. The figures are at 27 C with beta 800 and at the bench's 0.1 mA per emitter, with every port fed at the centroid; they were printed by `benches/mirror_wiring.tcl` in the `make test` run of the commit that added the current rating.
 
 | cell | emitter strap and plate | collector feed and base bus | total | bench at tt | bench and wiring |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ Two faults are planted by `signoff run signoff/tiles.toml`, and the hand check m
 
 The pair is a row of npn13G2 units given by an order string of side A, side B and dummy (D) units, drawn at the mirror's pitch. The string must begin and end with a dummy, the two sides must hold the same number of units, and their centroids must agree within one 5 nm grid step. The signed-off cells use ABBA between the dummies.
 
-The emitters of both sides share the mirror's Metal2 strap and Metal3 plate, which form the tail node E. Side A's collectors and bases reach Metal1 buses above and below the row. Side B's buses run on Metal2 outside them. Each side B strap leaves its pin on Metal1 and drops to Metal2 through two Via1 cuts before it crosses a side A bus, above the row beside the collector pin and below the row in a 1.3 um gap left for it. The dummies have collector, base and emitter shorted to E. The row sits inside a 1 um guard ring 1 um clear of the outer buses, and every label sits at the common centroid.
+The emitters of both sides share the mirror's Metal2 strap and Metal3 plate, which form the tail node E. Side A's collectors and bases reach Metal1 buses above and below the row. Side B's buses run on Metal2 outside them. Each side B strap leaves its pin on Metal1 and drops to Metal2 through a Via1 array (two cuts at the default rating and Nx 1, more where the rated current needs them) before it crosses a side A bus, above the row beside the collector pin and below the row in a 1.3 um gap left for it. The dummies have collector, base and emitter shorted to E. The row sits inside a 1 um guard ring 1 um clear of the outer buses, and every label sits at the common centroid.
 
 | cell | order | Nx | emitters per side | cell size |
 |---|---|---|---|---|
