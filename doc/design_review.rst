@@ -218,7 +218,7 @@ Rows 1 to 12 come from the first review of the plan, whose failing cases were sh
      - fails in the field
      - Each npn13G2 tile takes a rated collector current per emitter (default 0.1 mA, which covers Q1's 71.1 uA), sizes its straps, buses and via arrays from Nx times it with the base current at beta 100, solves its wiring network at that current and refuses a rating that puts an element over the kit's limit or needs a strap wider than the collector pin. The limits are read from the kit's tech LEF, the via figures per cut. The worst density of every mirror and pair cell is printed: at most 99.9 % (``pair_nx10``), and 17.0 % in ``mirror_s``, which the hand check gives. ``mirror_q1`` holds Q1 and QR at the bias network's counts (10 and 50 units of Nx 1) with split base and emitter ports. The temperature at which the kit's figures hold was not found in the kit's text files, and its process specification could not be read here.
      - tests ``current-1`` to ``current-12`` (the kit's limits and garbled LEF cases, nets, densities in both orders, a density just past the limit, the ``mirror_s`` hand check, rating refusals, interleave and split ports); the density lines of ``benches/mirror_wiring.tcl`` and ``benches/pair_hand.tcl`` in ``make test``; ``mirror_q1``, ``mirror_nx10`` and ``pair_nx10`` in ``signoff run signoff/tiles.toml``
-     - closed, but ``mirror_q1``'s single row of 62 units does not match the floorplan's five rows of twelve, and with both emitter ports at 0 V its wiring error is -7.25 % (``part:mirror_q1_rows`` on ``signoff/pending``)
+     - closed, but ``mirror_q1``'s single row of 62 units does not match the floorplan's five rows of twelve, and with both emitter ports at 0 V its wiring error is -7.25 % (on ``signoff/pending`` under ``part:bias``)
    * - T13
      - Every cmim dummy had both plates on MINUS, so the dummies and frame made up about 90 % of MINUS's Metal5. Extraction of one active unit in its ring gave MINUS to substrate 10.1 fF at 5.8 um (20 %) and 23.5 fF at 11.55 um (11.7 %), on the node of the bank's switch.
      - misses rows

@@ -146,7 +146,7 @@ These terms and the unit figures above were printed by the hand check in the `ma
 
 The figures grew by about a tenth over those without the Via2 array (`mirror_s` +0.021 % before).
 
-`mirror_q1` reads -7.25 % with its split ports each at 0 V. Its row is 395 um long, and the fifty output emitters return 3.5 mA through the EO plate to one port at the centre, so the output units far from the centre sit higher than the reference units, whose Metal4 strap carries a fifth of that current. In the bias network ER and EO do not meet at one node: QR returns through its copy resistor and Q1 through its strap, lead and L_e, and the copy is sized for the strap that the floorplan draws, five rows of twelve with a spine (`doc/routes.md`). A single row of 62 units does not match that floorplan, so the bias layout must draw Q1 in rows or size the copy for this row; this stays on `signoff/pending` (`part:mirror_q1_rows`).
+`mirror_q1` reads -7.25 % with its split ports each at 0 V. Its row is 395 um long, and the fifty output emitters return 3.5 mA through the EO plate to one port at the centre, so the output units far from the centre sit higher than the reference units, whose Metal4 strap carries a fifth of that current. In the bias network ER and EO do not meet at one node: QR returns through its copy resistor and Q1 through its strap, lead and L_e, and the copy is sized for the strap that the floorplan draws, five rows of twelve with a spine (`doc/routes.md`). A single row of 62 units does not match that floorplan, so the bias layout must draw Q1 in rows or size the copy for this row; this stays on `signoff/pending` under `part:bias`, the bias layout's row (a new key cannot be added, since `signoff run` holds the pending list to the locked one).
 
 The emitter term is positive because the A units of DABBAD lie further from the centroid than the B units, so their emitters sit higher on the strap. It grows with the current per unit and with the pitch, which is why it matters only for the wide units. The base term is the drop of base current alone and stays under 0.03 %.
 
