@@ -6,10 +6,6 @@ namespace eval mirror_wiring {
     variable temperature 27
 }
 
-proc mirror_wiring::read_description {path} {
-    return [tiles::mirror::read_description $path]
-}
-
 # the worst element of a mirror or pair cell at its rated current, against the kit's limit
 proc mirror_wiring::density_line {cell description} {
     lassign [lindex [tiles::mirror::rated_densities $description] 0] element current density ratio
@@ -28,7 +24,7 @@ proc mirror_wiring::report {folder itf cells} {
     set sheet [tiles::network::sheet $itf]
     set lines {}
     foreach cell $cells {
-        set description [read_description [file join $folder $cell.wiring]]
+        set description [tiles::mirror::read_description [file join $folder $cell.wiring]]
         set current [expr {$emitter_current * [dict get $description nx]}]
         set error [tiles::mirror::wiring_error [dict get $description units] [dict get $description elements] \
             $sheet $current $beta $temperature [dict get $description ports] [dict get $description taps]]

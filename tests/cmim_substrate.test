@@ -43,7 +43,7 @@ test cmim-substrate-3 {agreement: 35 % either way passes, just past it and a fac
         [refused {cmim_substrate::agrees x 1.0} "hand figure 'x'*"]
 } {1 0 1 0 0 0 refused refused}
 
-test cmim-substrate-4 {a line over the plane against Sakurai's formula worked by hand} {
+test cmim-substrate-4 {a line over the plane against Sakurai's formula with its terms written out in the comment} {
     # 2 um by 10 um at 4.46 um, 0.49 um thick, permittivity 4.307: 8.854e-18 x 4.307 x
     # (1.15 x 2 / 4.46 + 2.80 x 0.1099^0.222) x 10 = 0.851 fF
     list [format %.3f [expr {[cmim_substrate::line 2 10 0.49 4.46 4.307] * 1e15}]] \

@@ -169,14 +169,14 @@ test wiring-5 {unit current, beta and temperature limits} {
 
 test wiring-6 {a wiring description that is garbled, incomplete or missing fails} {
     set cases [file join $root tests cases]
-    list [refused {mirror_wiring::read_description [file join $cases odd.wiring]} "*is not a wiring description"] \
-        [refused {mirror_wiring::read_description [file join $cases no_elements.wiring]} "*has no elements"] \
-        [refused {mirror_wiring::read_description [file join $cases empty_elements.wiring]} "*has no elements"] \
-        [refused {mirror_wiring::read_description [file join $cases bad_units.wiring]} "*holds a letter other than D, A and B"] \
-        [refused {mirror_wiring::read_description [file join $cases bad_nx.wiring]} "npn13G2 Nx in * 12 is outside*"] \
-        [refused {mirror_wiring::read_description [file join $cases bad_rating.wiring]} "rated current per emitter in * 0.003 is outside*"] \
-        [refused {mirror_wiring::read_description [file join $cases bad_ports.wiring]} "*ports 'IN' are not pairs of a name and a node"] \
-        [refused {mirror_wiring::read_description [file join $cases absent.wiring]} "couldn't open*"]
+    list [refused {tiles::mirror::read_description [file join $cases odd.wiring]} "*is not a wiring description"] \
+        [refused {tiles::mirror::read_description [file join $cases no_elements.wiring]} "*has no elements"] \
+        [refused {tiles::mirror::read_description [file join $cases empty_elements.wiring]} "*has no elements"] \
+        [refused {tiles::mirror::read_description [file join $cases bad_units.wiring]} "*holds a letter other than D, A and B"] \
+        [refused {tiles::mirror::read_description [file join $cases bad_nx.wiring]} "npn13G2 Nx in * 12 is outside*"] \
+        [refused {tiles::mirror::read_description [file join $cases bad_rating.wiring]} "rated current per emitter in * 0.003 is outside*"] \
+        [refused {tiles::mirror::read_description [file join $cases bad_ports.wiring]} "*ports 'IN' are not pairs of a name and a node"] \
+        [refused {tiles::mirror::read_description [file join $cases absent.wiring]} "couldn't open*"]
 } {refused refused refused refused refused refused refused refused}
 
 test wiring-6b {a description written by draw_row reads back, and its density line names the worst element} {
@@ -188,7 +188,7 @@ test wiring-6b {a description written by draw_row reads back, and its density li
     puts $channel [list units [dict get $plan units] nx 1 rating [dict get $plan rating] \
         ports [dict get $wiring ports] taps [dict get $wiring taps] elements [dict get $wiring elements]]
     close $channel
-    mirror_wiring::density_line mirror_s [mirror_wiring::read_description $path]
+    mirror_wiring::density_line mirror_s [tiles::mirror::read_description $path]
 } {mirror_s current: rated 0.100 mA per emitter, worst metal1 wire via_m1:1-c:1 at 0.170 mA/um, 17.0 % of the kit's limit}
 
 test wiring-7 {E fed at one end gives the error that a hand calculation predicts, negative} {

@@ -172,7 +172,9 @@ proc tiles::cmim::shapes {plan} {
     set columns [dict get $plan columns]
     set shapes {}
 
-    # top plates of neighbouring active units, strapped across each gap
+    # top plates of neighbouring active units, strapped across each gap on TopMetal1, and their bottom
+    # plates joined in their margins only: a Metal5 bar across each gap below a row's MIMs and left of
+    # a column's, clear of the straps, because Metal5 beside a top plate's edge adds to the capacitance
     foreach unit [dict get $plan units] {
         if {![dict get $unit active]} {
             continue
@@ -191,6 +193,15 @@ proc tiles::cmim::shapes {plan} {
             set next [lindex [plate_box $plan [unit_at $plan [expr {$row + 1}] $column]] 1]
             lappend shapes [tiles::rect metal6 [expr {$x - $half}] [expr {$top - $overlap}] \
                 [expr {$x + $half}] [expr {$next + $overlap}]]
+        }
+        lassign [mim_box $plan $unit] left bottom right top
+        if {$column < $columns} {
+            set next [lindex [mim_box $plan [unit_at $plan $row [expr {$column + 1}]]] 0]
+            lappend shapes [tiles::rect metal5 $right [expr {$bottom - $metal5_margin}] $next $bottom]
+        }
+        if {$row < $rows} {
+            set next [lindex [mim_box $plan [unit_at $plan [expr {$row + 1}] $column]] 1]
+            lappend shapes [tiles::rect metal5 [expr {$left - $metal5_margin}] $top $left $next]
         }
     }
 
@@ -224,26 +235,6 @@ proc tiles::cmim::shapes {plan} {
         [tiles::rect metal5 $frame_left $inner_top $frame_right $frame_top] \
         [tiles::rect metal5 $frame_left $inner_bottom $inner_left $inner_top] \
         [tiles::rect metal5 $inner_right $inner_bottom $frame_right $inner_top]
-
-    # active bottom plates joined in their margins only: a bar across each gap below a row's MIMs
-    # and left of a column's, clear of the straps, because Metal5 beside a top plate's edge adds
-    # to the capacitance
-    foreach unit [dict get $plan units] {
-        if {![dict get $unit active]} {
-            continue
-        }
-        set row [dict get $unit row]
-        set column [dict get $unit column]
-        lassign [mim_box $plan $unit] left bottom right top
-        if {$column < $columns} {
-            set next [lindex [mim_box $plan [unit_at $plan $row [expr {$column + 1}]]] 0]
-            lappend shapes [tiles::rect metal5 $right [expr {$bottom - $metal5_margin}] $next $bottom]
-        }
-        if {$row < $rows} {
-            set next [lindex [mim_box $plan [unit_at $plan [expr {$row + 1}] $column]] 1]
-            lappend shapes [tiles::rect metal5 [expr {$left - $metal5_margin}] $top $left $next]
-        }
-    }
 
     # MINUS leaves under the lower dummy row and the frame on Metal4, from a ring under the first
     # active plate's margin with Via4 all round it; a ring, because Metal4 over 30 um wide needs slits

@@ -210,6 +210,22 @@ proc tiles::mirror::stitch {name taps port port_x via_box} {
     return $result
 }
 
+# pin boxes of one unit, their edges and centre lines, and the collector and base straps over the
+# middle of the collector pin, for the row loops of the mirror and the pair
+proc tiles::mirror::unit_frame {pins index half strap} {
+    set collector [dict get $pins $index pins C box]
+    set base [dict get $pins $index pins B box]
+    lassign $collector c_left c_bottom c_right c_top
+    lassign $base b_left b_bottom b_right b_top
+    set middle [lindex [tiles::centre $collector] 0]
+    return [dict create collector $collector base $base emitter [dict get $pins $index pins E box] \
+        c_left $c_left c_bottom $c_bottom c_right $c_right c_top $c_top \
+        b_left $b_left b_bottom $b_bottom b_right $b_right b_top $b_top middle $middle \
+        strap_left [expr {$middle - $half}] strap_right [expr {$middle + $half}] \
+        base_left [expr {$middle - $strap / 2.0}] base_right [expr {$middle + $strap / 2.0}] \
+        c_y [expr {($c_bottom + $c_top) / 2.0}] b_y [expr {($b_bottom + $b_top) / 2.0}]]
+}
+
 # wiring from the pin boxes that the PCell reported
 proc tiles::mirror::wiring {plan pins} {
     variable strap
@@ -288,20 +304,10 @@ proc tiles::mirror::wiring {plan pins} {
     }
 
     foreach unit $units index [indices $units] {
-        set collector [dict get $pins $index pins C box]
-        set base [dict get $pins $index pins B box]
-        set emitter [dict get $pins $index pins E box]
-        lassign $collector c_left c_bottom c_right c_top
-        lassign $base b_left b_bottom b_right b_top
+        set frame [tiles::mirror::unit_frame $pins $index $half $strap]
+        dict with frame {}
         lappend shapes [tiles::rect metal1 {*}$collector] [tiles::rect metal1 {*}$base] \
             [tiles::rect metal2 {*}$emitter]
-        set middle [lindex [tiles::centre $collector] 0]
-        set strap_left [expr {$middle - $half}]
-        set strap_right [expr {$middle + $half}]
-        set base_left [expr {$middle - $strap / 2.0}]
-        set base_right [expr {$middle + $strap / 2.0}]
-        set c_y [expr {($c_bottom + $c_top) / 2.0}]
-        set b_y [expr {($b_bottom + $b_top) / 2.0}]
 
         if {$unit eq "D"} {
             # dummy: collector, base and emitter shorted on Metal1; with split ports it is tied to the ring

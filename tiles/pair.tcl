@@ -101,20 +101,10 @@ proc tiles::pair::wiring {plan pins} {
         [tiles::rect metal3 $row_left $emitter_bottom $row_right $plate_top] [tiles::rect via2 {*}$via_box]
 
     foreach unit $units index [tiles::mirror::indices $units] {
-        set collector [dict get $pins $index pins C box]
-        set base [dict get $pins $index pins B box]
-        set emitter [dict get $pins $index pins E box]
-        lassign $collector c_left c_bottom c_right c_top
-        lassign $base b_left b_bottom b_right b_top
+        set frame [tiles::mirror::unit_frame $pins $index $half $strap]
+        dict with frame {}
         lappend shapes [tiles::rect metal1 {*}$collector] [tiles::rect metal1 {*}$base] \
             [tiles::rect metal2 {*}$emitter]
-        set middle [lindex [tiles::centre $collector] 0]
-        set strap_left [expr {$middle - $half}]
-        set strap_right [expr {$middle + $half}]
-        set base_left [expr {$middle - $strap / 2.0}]
-        set base_right [expr {$middle + $strap / 2.0}]
-        set c_y [expr {($c_bottom + $c_top) / 2.0}]
-        set b_y [expr {($b_bottom + $b_top) / 2.0}]
 
         if {$unit eq "D"} {
             # dummy: collector and base shorted to the emitter on Metal1
