@@ -7,7 +7,7 @@ TILE_CELLS := ring_s ring_l ring_nx10 ring_min ring_max mirror_s mirror_l mirror
 TILE_CELLS += pair_s pair_l pair_nx10 pair_long pair_rmax
 TILE_CELLS += rppd_s rppd_l rppd_min rppd_max
 TILE_CELLS += cmim_s cmim_l cmim_min cmim_max cmim_big cmim_unit_s cmim_unit_l
-TILE_CELLS += spiral_s spiral_l spiral_min spiral_max spiral_tap_min spiral_tap_max
+TILE_CELLS += spiral_s spiral_l spiral_min spiral_max spiral_tap_min spiral_tap_max spiral_1n2 spiral_1n6
 TILE_SOURCES := $(wildcard tiles/*.tcl models/*.tcl)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -16,7 +16,7 @@ XSCHEM := xschem --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -n -s
 
 LNA_SCHEMATICS := lna_core lna_test bias
 
-.PHONY: all views layouts netlists own signoff test procedure routes bias crossings review lock clean
+.PHONY: all views layouts netlists own signoff test procedure routes crowding bias crossings review lock clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -102,6 +102,11 @@ procedure:
 # the route table of the floorplan at the sizing, from the route model
 routes:
 	tclsh design/route_table.tcl design/sizing.tcl doc/route_table.md
+
+# the spiral model's crowding tables from their filament solution, on two worker processes
+# (about 9 minutes, outside CI)
+crowding:
+	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) models/crowding.py table models/crowding.tcl models/crowding.lib
 
 # the bias network's start-up ramps and its mismatch run, outside CI
 bias: $(BUILD)/netlist/bias.spice

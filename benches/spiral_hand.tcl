@@ -5,7 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 
 namespace eval spiral_hand {
     variable tolerance {l 0.01 r 0.01 q 0.01 srf 0.02}
-    variable cells {spiral_s s spiral_l l}
+    variable cells {spiral_s s spiral_l l spiral_1n2 1n2 spiral_1n6 1n6}
     variable command {signoff sim signoff/tiles.toml spiral --corner tt}
 }
 

@@ -10,7 +10,7 @@ namespace eval floorplan {
         lc {pins {-20 104} grows west path {{127 104} {-20 104}} from bj to lc_pin}
         le {pins {110 -20} grows south path {{110 50} {110 -20}} from ef to le_pin}
         lload {pins {280 180} grows east path {{220 180} {280 180}} from c to lload_pin}
-        lmo {pins {390 -40} grows south path {{250 0} {250 -20} {390 -20} {390 -40}} from rfout to lmo_pin}
+        lmo {pins {400 -40} grows south path {{250 0} {250 -20} {400 -20} {400 -40}} from rfout to lmo_pin}
     }
     # leads as wide as the spiral's turns, at least lead_width
     variable lead_layer TopMetal2

@@ -1,10 +1,11 @@
 namespace eval models::spiral {
     variable frequency 5e9
-    # the parasitic data gives no substrate, so the silicon under a coil is taken as 50 ohm cm,
-    # reached through an effective depth of 20 um (this sets its conductance and capacitance per area)
-    variable substrate {resistivity 0.5 depth 20.0 permittivity 11.9}
+    # the substrate of the IHP Open PDK's openEMS examples (SG13_Octagon_L2n0): 3.75 um of epitaxy
+    # at 5 S/m over 280 um of bulk at 2 S/m, grounded at its back
+    variable substrate {epitaxy 3.75 epitaxy_conductivity 5.0 bulk 280.0 bulk_conductivity 2.0 permittivity 11.9}
     variable tc1 3.53e-3
-    # the PCell's leads run 30 um from the pin boxes to the outer turn
+    # the PCell's leads run 30 um from the port plane to the outer turn; a two-turn coil's TopMetal1
+    # leads go on under it to the far edge of the inner turn, 30 + 2 w + s in all
     variable lead 30.0
     variable kinds {inductor2 1 inductor3 2}
     # wider turns need slits at their bends and lead joints (Slt.c), and the PCell's fill
@@ -14,6 +15,8 @@ namespace eval models::spiral {
     variable outline_limit 400.0
     variable pcell_grid 0.01
 }
+
+source [file join [file dirname [file normalize [info script]]] crowding.tcl]
 
 # the inner diameter under which the PCell silently draws a larger coil, as the PCell computes it
 proc models::spiral::minimum_diameter {w s turns} {
@@ -142,17 +145,76 @@ proc models::spiral::line_capacitance {width thickness height permittivity} {
         * (1.15 * $width / $height + 2.80 * pow($thickness / $height, 0.222))}]
 }
 
-# the silicon under an oxide capacitance: the area it stands for under the conductor, and that
-# area's conductance and capacitance through the substrate's effective depth
-proc models::spiral::silicon {oxide conductor} {
+# the silicon under an oxide capacitance: the area it stands for under the conductor, split into
+# parts (the two ends of a coil or route), each a disc of its area on the substrate grounded at its
+# back. A disc of radius a on a slab of depth h and conductivity sigma has the resistance
+# atan(2 h / a) / (2 pi sigma a) to the back, which is 1 / (4 sigma a) on a deep slab and
+# h / (pi a^2 sigma) on a thin one; the layers count in series, and the capacitance follows the
+# conductance by the silicon's permittivity over its conductivity. Returns the area and the
+# conductance and capacitance of all parts side by side.
+proc models::spiral::silicon {oxide conductor {parts 2}} {
     variable substrate
     set area [expr {$oxide / ($::models::stack::eps0 * [dict get $conductor permittivity] / ([dict get $conductor height] * 1e-6)) * 1e12}]
-    set depth [expr {[dict get $substrate depth] * 1e-6}]
-    return [list $area [expr {$area * 1e-12 / ([dict get $substrate resistivity] * $depth)}] \
-        [expr {$area * 1e-12 * $::models::stack::eps0 * [dict get $substrate permittivity] / $depth}]]
+    set depth [expr {([dict get $substrate epitaxy] + [dict get $substrate bulk]) * 1e-6}]
+    set conductivity [expr {$depth * 1e6 / ([dict get $substrate epitaxy] / [dict get $substrate epitaxy_conductivity] \
+        + [dict get $substrate bulk] / [dict get $substrate bulk_conductivity])}]
+    set radius [expr {sqrt($area / $parts / acos(-1)) * 1e-6}]
+    set conductance [expr {$parts * 2 * acos(-1) * $conductivity * $radius / atan(2 * $depth / $radius)}]
+    set capacitance [expr {$conductance * $::models::stack::eps0 * [dict get $substrate permittivity] / $conductivity}]
+    return [list $area $conductance $capacitance]
 }
 
-proc models::spiral::model {stack kind w s d {frequency ""}} {
+# the crowding tables of models/crowding.py at a width, gap and frequency, linear between their
+# points and from DC up to the first frequency: the resistance over DC and the change of
+# inductance per um (H/um)
+proc models::spiral::crowding {table w gap frequency} {
+    variable prepared
+    if {![info exists prepared($table)]} {
+        set data [dict get $models::crowding::tables $table]
+        set axes [list $models::crowding::widths [dict get $data gaps] [list 0.0 {*}$models::crowding::frequencies]]
+        set tables {}
+        foreach name {factor inductance} dc {1.0 0.0} {
+            set rows {}
+            foreach row [dict get $data $name] {
+                lappend rows [lmap column $row {list $dc {*}$column}]
+            }
+            lappend tables $rows
+        }
+        set prepared($table) [list $axes {*}$tables]
+    }
+    lassign $prepared($table) axes factor inductance
+    return [list [interpolate $factor $axes [list $w $gap $frequency] $table] \
+        [interpolate $inductance $axes [list $w $gap $frequency] $table]]
+}
+
+proc models::spiral::interpolate {values axes point table} {
+    if {[llength $axes] == 0} {
+        return $values
+    }
+    set axis [lindex $axes 0]
+    set value [lindex $point 0]
+    set last [expr {[llength $axis] - 1}]
+    if {$last == 0} {
+        return [interpolate [lindex $values 0] [lrange $axes 1 end] [lrange $point 1 end] $table]
+    }
+    if {$value < [lindex $axis 0] - 1e-9 || $value > [lindex $axis end] + 1e-9} {
+        error "crowding table $table holds [lindex $axis 0] to [lindex $axis end], not $value"
+    }
+    set i 0
+    while {$i < $last - 1 && $value > [lindex $axis [expr {$i + 1}]]} {
+        incr i
+    }
+    set low [lindex $axis $i]
+    set high [lindex $axis [expr {$i + 1}]]
+    set share [expr {($value - $low) / double($high - $low)}]
+    set a [interpolate [lindex $values $i] [lrange $axes 1 end] [lrange $point 1 end] $table]
+    set b [interpolate [lindex $values [expr {$i + 1}]] [lrange $axes 1 end] [lrange $point 1 end] $table]
+    return [expr {$a + $share * ($b - $a)}]
+}
+
+# leads: the length drawn from the port plane and the pitch of a two-turn coil's pair, where they
+# differ from the PCell's (a measured coil's, say)
+proc models::spiral::model {stack kind w s d {frequency ""} {leads {}}} {
     variable lead
     if {$frequency eq ""} {
         set frequency $models::spiral::frequency
@@ -162,40 +224,65 @@ proc models::spiral::model {stack kind w s d {frequency ""}} {
     set top [models::stack::conductor $stack TopMetal2]
     set under [models::stack::conductor $stack TopMetal1]
     set via [models::stack::via $stack TopVia2]
+    foreach key [dict keys $leads] {
+        if {$key ni {length pitch}} {
+            error "spiral lead option '$key' is not length or pitch"
+        }
+        if {![string is double -strict [dict get $leads $key]] || [dict get $leads $key] <= 0} {
+            error "spiral lead $key '[dict get $leads $key]' is not a positive number"
+        }
+    }
 
-    # leads: TopMetal2 pair for one turn, TopMetal1 pair under the outer turn for two
+    # leads: TopMetal2 pair for one turn, TopMetal1 pair under the turns for two, whose current
+    # leaves at the middle of the TopVia2 array under the inner turn, w / 2 short of the drawn end
     if {$turns == 1} {
         set lead_layer $top
-        set lead_length $lead
-        set pitch [expr {$w + $s}]
+        set drawn [expr {[dict exists $leads length] ? [dict get $leads length] : $lead}]
+        set lead_length $drawn
+        set pitch [expr {[dict exists $leads pitch] ? [dict get $leads pitch] : $w + $s}]
     } else {
         set lead_layer $under
-        set lead_length [expr {$lead + $w + $s}]
-        set pitch [expr {2 * ($w + $s)}]
+        set drawn [expr {[dict exists $leads length] ? [dict get $leads length] : $lead + 2 * $w + $s}]
+        set lead_length [expr {$drawn - $w / 2.0}]
+        set pitch [expr {[dict exists $leads pitch] ? [dict get $leads pitch] : 2 * ($w + $s)}]
     }
+    if {$pitch <= $w || $lead_length <= 0} {
+        error "spiral leads $drawn um long at pitch $pitch do not fit w $w"
+    }
+    set lead_name [expr {$turns == 1 ? "tm2_leads" : "tm1_leads"}]
     set lead_thickness [dict get $lead_layer thickness]
     set lead_self [models::routes::bar $lead_length $w $lead_thickness]
     set lead_mutual [models::routes::mutual $lead_length $pitch]
     set coil [coil_inductance $shape [dict get $top thickness]]
-    set inductance [expr {$coil + 2 * ($lead_self - $lead_mutual)}]
+
+    # crowding across each turn and between the turns, and between the leads that carry the
+    # current out and back (models/crowding.py)
+    if {$turns == 1} {
+        lassign [crowding tm2_single $w 0 $frequency] top_factor top_change
+        set coil_change [expr {$top_change * [dict get $shape length]}]
+    } else {
+        lassign [crowding tm2_turns $w $s $frequency] top_factor top_change
+        set coil_change [expr {$top_change * [dict get $shape length] / 2}]
+    }
+    lassign [crowding $lead_name $w [expr {$pitch - $w}] $frequency] lead_factor lead_change
+    set lead_inductance [expr {2 * ($lead_self - $lead_mutual) + $lead_change * $lead_length}]
+    set inductance [expr {$coil + $coil_change + $lead_inductance}]
 
     # series resistance at the frequency, TopVia2 arrays at the crossing and at both lead joints
-    set top_skin [models::stack::skin [dict get $top sheet] [dict get $top thickness] $frequency]
-    set lead_skin [models::stack::skin [dict get $lead_layer sheet] $lead_thickness $frequency]
     set coil_dc [expr {[dict get $top sheet] * [dict get $shape length] / $w}]
     set lead_dc [expr {2 * [dict get $lead_layer sheet] * $lead_length / $w}]
     set cuts [vias_across $w]
     set joints [expr {$turns == 1 ? 0 : 4}]
     set via_resistance [expr {$joints * [dict get $via resistance] / ($cuts * $cuts)}]
     set bridge_dc 0.0
-    set bridge_skin 1.0
+    set bridge_factor 1.0
     if {$turns > 1} {
         set bridge [expr {2 * ($w / sqrt(2) + $s / 2.0 + $s * 0.4143 + 0.03) + $w}]
         set bridge_dc [expr {[dict get $under sheet] * $bridge / $w}]
-        set bridge_skin [models::stack::skin [dict get $under sheet] [dict get $under thickness] $frequency]
+        set bridge_factor [lindex [crowding tm1_single $w 0 $frequency] 0]
     }
     set dc [expr {$coil_dc + $lead_dc + $bridge_dc + $via_resistance}]
-    set resistance [expr {$coil_dc * $top_skin + $lead_dc * $lead_skin + $bridge_dc * $bridge_skin + $via_resistance}]
+    set resistance [expr {$coil_dc * $top_factor + $lead_dc * $lead_factor + $bridge_dc * $bridge_factor + $via_resistance}]
 
     # shunt: the turns as one band over the silicon, split between the two ends
     set band [expr {$turns * $w + ($turns - 1) * $s}]
@@ -215,8 +302,8 @@ proc models::spiral::model {stack kind w s d {frequency ""}} {
     }
 
     set result [dict merge $shape [dict create frequency $frequency inductance $inductance coil $coil \
-        lead_inductance [expr {2 * ($lead_self - $lead_mutual)}] resistance $resistance dc $dc via_resistance $via_resistance \
-        skin $top_skin oxide $oxide area $area silicon_conductance $silicon_conductance \
+        coil_change $coil_change lead_length $lead_length lead_pitch $pitch lead_inductance $lead_inductance \
+        resistance $resistance dc $dc via_resistance $via_resistance crowding $top_factor oxide $oxide area $area silicon_conductance $silicon_conductance \
         silicon_capacitance $silicon_capacitance series_capacitance $series_capacitance cuts $cuts]]
 
     # two turns: each half runs once round at the mean diameter, coupled to the other by k

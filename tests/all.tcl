@@ -5,6 +5,26 @@ set root [file dirname $here]
 tcltest::configure -verbose {error}
 source [file join $here helpers.tcl]
 
+# listed misses: test cases that fail and stay in, each named with its reason in tests/misses; one
+# that fails is counted apart from the failures, one that passes or never runs fails the run
+set listed [read_misses [file join $here misses]]
+set missed {}
+rename tcltest::test tcltest::unlisted_test
+proc tcltest::test {name args} {
+    set before $tcltest::numTests(Failed)
+    uplevel 1 [list tcltest::unlisted_test $name {*}$args]
+    if {[dict exists $::listed $name]} {
+        dict set ::listed $name ran 1
+        if {$tcltest::numTests(Failed) > $before} {
+            incr tcltest::numTests(Failed) -1
+            lappend ::missed $name
+        }
+    }
+}
+namespace eval tcltest {
+    namespace export test
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }
@@ -13,9 +33,21 @@ set total $tcltest::numTests(Total)
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set skipped $tcltest::numTests(Skipped)
+set wrong 0
+dict for {name entry} $listed {
+    if {![dict exists $entry ran]} {
+        puts "listed miss $name did not run"
+        set wrong 1
+    } elseif {$name ni $missed} {
+        puts "listed miss $name passes: take it off tests/misses"
+        set wrong 1
+    } else {
+        puts "listed miss $name: [dict get $entry reason]"
+    }
+}
 if {$total == 0} {
     puts "no test ran"
     exit 1
 }
-puts "$passed passed, $failed failed, $skipped skipped"
-exit [expr {$failed > 0 || $skipped > 0}]
+puts "$passed passed, $failed failed, $skipped skipped, [llength $missed] listed misses"
+exit [expr {$failed > 0 || $skipped > 0 || $wrong}]

@@ -317,7 +317,7 @@ test routes-22 {the floorplan gives every lead, both straps and the bank route, 
     set expected [lmap group {lead_lm lead_lc lead_le lead_lload lead_lmo strap_e strap_b bank_base} {floorplan::nodes $group}]
     list [llength $entries] [expr {$chains eq $expected}] \
         [lmap entry $entries {expr {[dict get $entry kind] eq "route" ? [dict get $entry length] : [continue]}}]
-} {10 1 {40 147 70 60 20 140 20 50.0}}
+} {10 1 {40 147 70 60 20 150 20 50.0}}
 
 # 50 units and 10 QR units over five rows: 12 sites of 6.3 um, 75.6 um; a lead is as wide as its
 # spiral's turns, at least 10 um; the two-turn pins on TopMetal1 take as many TopVia2 cuts as the

@@ -70,13 +70,14 @@ test spiral-model-2 {between its pins the model lies within 25 % of the PCell's 
     set one [spiral_model inductor2 2 2.1 15.48]
     set two [spiral_model inductor3 2 2.1 25.84]
     list [spiral_ratio [dict get $one inductance] 33.303e-12] [spiral_ratio [dict get $two inductance] 221.5e-12]
-} {1.197 0.938}
+} {1.192 0.940}
 
 # inductor2 at w 2, s 2.1, d 15.48: centreline 17.48 um across, perimeter 57.93 um, radius 9.220 um,
 # section mean distance 0.2235 x 5 = 1.1175 um, so 4 pi 1e-7 x 9.220e-6 x (ln 66.00 - 2) = 25.37 pH;
-# leads 30 um at 4.1 um pitch: self 18.15 pH, mutual 10.90 pH, pair 14.5 pH
-test spiral-model-3 {by hand the kit's default one-turn coil has 25.4 pH and its leads 14.5 pH} {
-    set model [spiral_model inductor2 2 2.1 15.48]
+# leads 30 um at 4.1 um pitch: self 18.15 pH, mutual 10.90 pH, pair 14.5 pH, at DC where the current
+# is uniform
+test spiral-model-3 {by hand the kit's default one-turn coil has 25.4 pH and its leads 14.5 pH at DC} {
+    set model [models::spiral::model $spiral_stack inductor2 2 2.1 15.48 0]
     list [spiral_ratio [dict get $model coil] 25.37e-12] [spiral_ratio [dict get $model lead_inductance] 14.5e-12]
 } {1.000 0.999}
 
@@ -87,14 +88,19 @@ test spiral-model-4 {the skin effect in TopMetal2 at 5 GHz matches the hand figu
         [format %.3f [models::stack::skin 0.011 3.0 0]]
 } {1.293 1.151 1.000}
 
-# spiral_l by hand: TopMetal2 coil 8 tan(22.5) x (160 + 184.22) um = 1140.6 um, 0.011 x 114.06 x 1.151
-# = 1.444 ohm; TopMetal1 leads and bridge 2 x 42.1 + 28.0 um, 0.018 x 11.22 x 1.026 = 0.207 ohm;
-# four arrays of 25 TopVia2 cuts at 1.1 ohm, 0.176 ohm; with 1.251 nH (Neumann) and 29.8 pH of leads
-# Q = 2 pi 5e9 x 1.281e-9 / 1.827 = 22.0
+# spiral_l by hand at 5 GHz: TopMetal2 coil 8 tan(22.5) x (160 + 184.22) um = 1140.6 um, 0.011 x
+# 114.06 = 1.2547 ohm at DC, times 1.5339 from 'crowding.py solve turns 10 2.1 3 0.011 5e9' (a node
+# of the table) = 1.9246 ohm; TopMetal1 leads 2 x 47.1 um (30 + 1.5 w + s from the pins to the
+# middle of the arrays) at 0.018 x 9.42 = 0.1696 ohm, times 1.2614 between the table's lead gaps of
+# 14 and 20 um at the 14.2 um gap = 0.2139 ohm; the bridge 2 (7.071 + 1.05 + 0.870 + 0.03) + 10 =
+# 28.04 um at 0.018 x 2.804 = 0.0505 ohm, times 1.2054 for a lone 10 um TopMetal1 strip = 0.0608
+# ohm; four arrays of 25 TopVia2 cuts at 1.1 ohm, 0.176 ohm; 2.3753 ohm in all. With 1.251 nH
+# (Neumann), -35.1 pH of crowding (-6.1465e-14 H/um over the 570.3 um pair) and 32.7 pH of leads,
+# Q = 2 pi 5e9 x 1.2486e-9 / 2.3753 = 16.5
 test spiral-model-5 {spiral_l's series resistance and quality factor agree with the hand figures} {
     set model [spiral_model inductor3 10 2.1 150]
-    list [spiral_ratio [dict get $model resistance] 1.827] \
-        [expr {abs([models::spiral::quality $model] / 22.0 - 1) < 0.05}]
+    list [spiral_ratio [dict get $model resistance] 2.3753] \
+        [expr {abs([models::spiral::quality $model] / 16.5 - 1) < 0.05}]
 } {1.000 1}
 
 test spiral-model-6 {the SPICE series branches equal the Tcl model from the least to the greatest geometry} {
@@ -175,3 +181,22 @@ test spiral-model-13 {the Neumann integral refuses garbled sizes} {
     list [catch {spiral_neumann 44 8 2.1 1} message] [catch {spiral_neumann 44 8 x 1 3} message] \
         [catch {spiral_neumann 44 -8 2.1 1 3} message]
 } {1 1 1}
+
+# spiral_l's silicon under one end, by hand from the stack: the end's oxide, 51.64 fF under TopMetal2
+# at 11.63 um in permittivity 4.177, stands for 51.64e-15 x 11.63e-6 / (4.177 x 8.854e-12) = 16239
+# um2, a disc of radius 71.90 um; 3.75 um of epitaxy at 5 S/m over 280 um of bulk at 2 S/m are
+# 283.75 um at 283.75 / (0.75 + 140) = 2.0160 S/m; atan(2 x 283.75 / 71.90) = 1.4447, so the end's
+# resistance to the back is 1.4447 / (2 pi x 2.0160 x 71.90e-6) = 1586.3 ohm, 0.6304 mS, and its
+# capacitance 0.6304e-3 x 11.9 x 8.854e-12 / 2.0160 = 32.95 fF
+test spiral-model-14 {the silicon under one end of spiral_l agrees with the hand figures from the stack} {
+    set model [spiral_model inductor3 10 2.1 150]
+    list [spiral_ratio [expr {[dict get $model oxide] / 2}] 51.64e-15] \
+        [spiral_ratio [expr {[dict get $model silicon_conductance] / 2}] 0.6304e-3] \
+        [spiral_ratio [expr {[dict get $model silicon_capacitance] / 2}] 32.95e-15]
+} {1.000 1.000 1.000}
+
+test spiral-model-15 {the model at DC carries no crowding, and a frequency past the crowding tables is refused} {
+    set model [models::spiral::model $spiral_stack inductor3 10 2.1 150 0]
+    list [expr {abs([dict get $model resistance] / [dict get $model dc] - 1) < 1e-12}] [dict get $model coil_change] \
+        [refused {models::spiral::model $spiral_stack inductor3 10 2.1 150 40e9} {crowding table tm2_turns holds*}]
+} {1 0.0 refused}

@@ -13,7 +13,7 @@ make        # builds every layout and netlist into build/ and runs signoff on bo
 make test   # runs the project's tests, then the same signoff runs
 ```
 
-The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`). The tools it calls are Magic 8.3, KLayout with the SG13_dev PCells, xschem 3.4, ngspice 45, tclsh 8.6 with tcltest, and `signoff`.
+A test case that fails and stays in is a listed miss, named with its reason in `tests/misses`: `make test` prints each listed miss and fails on any other failure, on a listed case that passes and on one that does not run. The Makefile takes the PDK from `PDK_ROOT` (default `/opt/pdk`). The tools it calls are Magic 8.3, KLayout with the SG13_dev PCells, xschem 3.4, ngspice 45, tclsh 8.6 with tcltest, and `signoff`.
 
 ## Sign-off
 
@@ -40,7 +40,7 @@ The bias network is the cell `bias`, drawn at schematic level for now. An sg13_l
 | pair | `pair_s`, `pair_l`, `pair_nx10`, `pair_long` | npn13G2 differential pair with a shared emitter node, the two sides (A and B) in common centroid with a dummy at each end inside a guard ring: DABBAD at Nx 1, 4 and 10, and DABBAABBAD at Nx 1 |
 | rppd array | `rppd_s`, `rppd_l` | straight rppd segments (w 2 um, l 4 um) joined in series, with a dummy at each end tied to the guard ring: 2 and 8 segments |
 | cmim array | `cmim_s`, `cmim_l`, `cmim_unit_s`, `cmim_unit_l` | cap_cmim units with common plates and an outer ring of dummy units with both plates on a port of their own (DUM): 2 x 2 and 4 x 4 units of 20 um (2.4 pF and 9.6 pF), and single units of 5.8 um and 11.55 um, the two ends of the tuning bank's unit sizes |
-| spiral | `spiral_s`, `spiral_l` | SG13_dev inductor PCell inside a ptap tie ring cut open at its top, with the project's own pi model: `inductor2` (1 turn, w 8 um, d 44 um, 0.10 nH) and `inductor3` (2 turns with centre tap, w 10 um, d 150 um, 1.30 nH) |
+| spiral | `spiral_s`, `spiral_l`, `spiral_1n2`, `spiral_1n6` | SG13_dev inductor PCell inside a ptap tie ring cut open at its top, with the project's own pi model: `inductor2` (1 turn, w 8 um, d 44 um, 0.10 nH) and `inductor3` (2 turns with centre tap: w 10 um, d 150 um, 1.31 nH; and the model's best Q at 5 GHz for 1.2 nH and 1.6 nH, w 16.4 um and 20 um) |
 
 The mirror ports are IN (reference collectors on Metal2, and through the diode links every base), OUT (output collectors), E (emitters and dummies, Metal2 strap and Metal3 plate) and SUB (guard ring); with split ports (`mirror_q1`) IN and OUT carry the collectors only, and BR, BO, ER and EO are the reference and output bases and emitters. Every npn13G2 tile takes a rated collector current per emitter (default 0.1 mA), sizes its straps, buses and via arrays from it against the kit's DC current limits, and refuses a rating that it cannot carry; `signoff` checks no current density, so `benches/mirror_wiring.tcl` and `benches/pair_hand.tcl` print each cell's worst density. The pair ports are C1 and B1 (side A, Metal1), C2 and B2 (side B, Metal2), E and SUB. The rppd ports are A and B (the ends of the chain) and SUB, and the cmim ports are PLUS (top plates, TopMetal1), MINUS (bottom plates of the active units, on a Metal4 lead) and DUM (the dummies and frame, Metal5, which the level above grounds). The spiral ports are LA, LB, LC (`inductor3` only) and SUB. Magic extracts no inductance, so the spiral cells are signed off on own netlists that `models/spiral_netlist.tcl` writes from the pi model, and `signoff` takes the model's series branches from `models/spiral.lib`. The extreme sizes of the ring, rppd, cmim and spiral procedures are signed off as cells of their own (`*_min`, `*_max` and the like, listed in `signoff/tiles.toml`). The ring ports are C, B and E of the enclosed device and SUB. Every port is labelled on metal in the top cell. `signoff` gives the wires of npn13G2 cells no resistance, so `benches/mirror_wiring.tcl` computes the mirror's wiring error from the resistor description that the tile writes beside its layout. The datasheet is in `doc/tiles.md`.
 
@@ -52,7 +52,7 @@ The mirror ports are IN (reference collectors on Metal2, and through the diode l
 | `cells/` | one Magic Tcl script per signed-off cell |
 | `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals), `iref` and `bias`, with their generators and the parts they share (`xschem/parts.tcl`) |
 | `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim, spiral and bias benches, the mirror wiring calculation, the `soa` count (`benches/soa.tcl`) and the bias network's start-up ramps |
-| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the writer of the spiral cells' own netlists and the RF route and strap model |
+| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the filament solution of the spiral's current crowding (`models/crowding.py`) and the tables it writes, the writer of the spiral cells' own netlists and the RF route and strap model |
 | `check/` | the project's own layout checks in KLayout Python: ring closure and centroid symmetry (`check/ring_centroid`, on every tile with a closed ring), and the PDK's LU.b and wide-line spacing rules measured by own algorithms (`check/latchup_tie` and `check/wide_metal_space`, on every tile), all run by `make test` |
 | `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`), the sizing it wrote (`sizing.tcl`), the floorplan (`floorplan.tcl`) and the route table's generator (`route_table.tcl`) |
 | `design/review/` | shortest runs behind the design review rows (`make review`, outside CI) |

@@ -12,7 +12,7 @@ The figures of every route and strap of the floorplan are in the route table, [r
 - Series resistance: squares times the sheet resistance at DC, and at 5 GHz times the skin factor of a slab carrying current on both faces, x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) with x = t / 2 delta. TopMetal2 (3 um) has a skin depth of 1.293 um at 5 GHz and a factor of 1.150; Metal2 (0.49 um, depth 1.478 um) keeps its DC figure.
 - Vias: each array in a path adds the cut's resistance over the cut count (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm a cut, from the ITF) and its rise between the two metals as a vertical bar of the landing's section. A count over what the landing holds at the kit's cut space and enclosure (V1.b1 to V4.b1 with V1.c1, TV1.b and TV1.d, TV2.b to TV2.d) is refused.
 - A strap that collects current uniformly along its length, fed from one end, from its centre or from both ends: its effective L is the magnetic energy of that current profile, sum over pieces of I_i I_j M_ij with 40 pieces, and its effective R the dissipation of the profile (exact for the linear profile). Rows of straps at a pitch may be joined at their centres by a spine across them, fed at its own centre (an odd row count); every row carries an equal share and the rows' mutual terms are in the sum. Each row's tap vias carry its share and the feed vias the whole current.
-- A route's capacitance to the substrate: the line-capacitance fit of Sakurai and Tamaru over the oxide under its metal, as the spiral model takes its turns, split between the route's two ends, each half in series with the spiral model's silicon network (50 ohm cm through an effective 20 um). A return lead ends at an AC ground, so only the route's own line is counted. A 147 um by 18 um lead on TopMetal2 has 20.94 fF. A strap lies inside `lna_core`, whose extraction gives its capacitance, so the model adds none.
+- A route's capacitance to the substrate: the line-capacitance fit of Sakurai and Tamaru over the oxide under its metal, as the spiral model takes its turns, split between the route's two ends, each half in series with the spiral model's silicon network (a disc of that half's area on the stack of 3.75 um of epitaxy at 5 S/m over 280 um of bulk at 2 S/m, Tiles datasheet, section Spiral, Pi model). A return lead ends at an AC ground, so only the route's own line is counted. A 147 um by 18 um lead on TopMetal2 has 20.94 fF. A strap lies inside `lna_core`, whose extraction gives its capacitance, so the model adds none.
 - Every series R element carries the metal's temperature coefficient, tc1 = 3.53e-3 (design review row 18).
 
 Accepted ranges, each refused just past its edge (tests `routes-16` to `routes-18`): width from the kit's least (M1.a, Mn.a, TM1.a, TM2.a) to 30 um, over which a line needs slits (Slt.c) that the solid bar does not model; length from the width to 2000 um; a return path at no less than the kit's space for the two lines (M1.b, Mn.b, TM1.b, TM2.b, and the wide-line spaces M1.e, M1.f, Mn.e, Mn.f and TM2.bR); up to 19 rows.

@@ -385,71 +385,136 @@ The PCell silently widens a d under its least, so the procedure refuses it. Tria
 | `spiral_max` | `inductor2` | 20 um | 20 um | 299.98 um | 400 um | extreme |
 | `spiral_tap_min` | `inductor3` | 2 um | 2.1 um | 25.84 um (least) | 98.08 um | extreme |
 | `spiral_tap_max` | `inductor3` | 20 um | 2.1 um | 255.76 um | 400 um | extreme |
+| `spiral_1n2` | `inductor3` | 16.4 um | 2.1 um | 145.12 um | 274.96 um | best Q for 1.2 nH |
+| `spiral_1n6` | `inductor3` | 20 um | 2.1 um | 185.84 um | 330.08 um | best Q for 1.6 nH |
 
 ### Pi model
 
-Magic extracts no inductance, so the spiral's model is the project's own lumped pi network, computed from w, s, d and the turns with the TopMetal2 and TopMetal1 figures of the PDK's ITF stack (`models/stack.tcl` reads it). The series branch is a subcircuit named as the PDK's device, `inductor2` (LA LB SUB) or `inductor3` (LA LC LB SUB, the pin order of the PDK's symbol), in `models/spiral.lib`, which `signoff` includes. The shunt network is written beside each use as plain C and R elements (`models::spiral::shunt_lines`), so that it is counted once and `signoff` sees it as capacitance. `models/spiral.tcl` computes the same figures in Tcl for the netlist writer, the hand check and the procedure.
+Magic extracts no inductance, so the spiral's model is the project's own lumped pi network, computed from w, s, d and the turns with the TopMetal2 and TopMetal1 figures of the PDK's ITF stack (`models/stack.tcl` reads it). The series branch is a subcircuit named as the PDK's device, `inductor2` (LA LB SUB) or `inductor3` (LA LC LB SUB, the pin order of the PDK's symbol), in `models/spiral.lib`, which `signoff` includes. The shunt network is written beside each use as plain C and R elements (`models::spiral::shunt_lines`), so that it is counted once and `signoff` sees it as capacitance. `models/spiral.tcl` computes the same figures in Tcl for the netlist writer, the hand check, the measured-coil check and the procedure, at any frequency from DC to 30 GHz. The SPICE library takes the series branch at 5 GHz (`spiral_f`) at every frequency of a sweep.
 
-- Coil inductance. Each turn is taken as a circle of the same perimeter as its centreline octagon, with the self inductance mu0 r (ln(8 r / g) - 2), where g = 0.2235 (w + t) is the geometric mean distance of the turn's section. Two turns add twice the mutual inductance of coplanar coaxial circles, from the complete elliptic integrals.
-- Leads. The two leads are a pair of antiparallel bars carrying opposite currents, 2 (L_self - M), with the partial self inductance of a bar and the mutual inductance of two parallel bars.
+- Coil inductance. Each turn is taken as a circle of the same perimeter as its centreline octagon, with the self inductance mu0 r (ln(8 r / g) - 2), where g = 0.2235 (w + t) is the geometric mean distance of the turn's section. Two turns add twice the mutual inductance of coplanar coaxial circles, from the complete elliptic integrals. This is the inductance of a uniform current; the crowding below lowers it.
+- Leads. The two leads are a pair of antiparallel bars carrying opposite currents, 2 (L_self - M), with the partial self inductance of a bar and the mutual inductance of two parallel bars. A one-turn coil's TopMetal2 leads are the PCell's 30 um at a pitch of w + s. A two-turn coil's TopMetal1 leads run from the pins under the outer turn to the TopVia2 arrays under the inner turn, 30 + 2 w + s drawn, and the current leaves them at the middle of the arrays, w / 2 short of that; their pitch is the PCell's 2 (w + s). `models::spiral::model` takes another drawn length and pitch where a coil's leads differ (the measured coil's, below).
 - Centre tap. Each half of `inductor3` runs once round at the mean diameter, so its inductance is one turn there, and the halves are coupled by k = L_coil / (2 L_half) - 1 (0.582 for `spiral_l`). LC joins their midpoint through its 30 um TopMetal2 lead.
-- Series resistance. The TopMetal2 turns (0.011 ohm/sq, 3 um), the leads and the TopMetal1 bridge of the crossing (0.018 ohm/sq, 2 um) and four TopVia2 arrays at 1.1 ohm a cut (crossing and lead joints of `inductor3`). The skin effect is that of a slab carrying current on both faces, R/R_dc = x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) with x = t / 2 delta. At 5 GHz the skin depth is 1.293 um in TopMetal2 and 1.35 um in TopMetal1, which gives 1.151 and 1.026. The 5 GHz resistance is used at every frequency, DC included, and carries tc1 = 3.53e-3 /K. Current crowding between neighbouring turns is not modelled, so the quality factor of a two-turn coil is optimistic.
-- Oxide. The band of turns (n w + (n - 1) s wide) is a line over the silicon with Sakurai and Tamaru's fit for a line over a plane, per um C = eps (1.15 w / h + 2.80 (t / h)^0.222). TopMetal2 lies 11.63 um over the silicon, TopMetal1 6.83 um, and the oxide below TopMetal2 has an effective permittivity of 4.18 from the ITF's layers in series. Half the oxide capacitance goes to each end.
-- Silicon. The ITF gives no substrate, so the silicon is taken as 50 ohm cm reached through an effective depth of 20 um over the oxide's equivalent area. This sets the conductance and capacitance under each end. With the oxide, it lowers `spiral_l`'s Q at 5 GHz from 22.4 for the series branch to 18.0 (tt, below).
+- Series resistance. The TopMetal2 turns (0.011 ohm/sq, 3 um), the leads and the TopMetal1 bridge of the crossing (0.018 ohm/sq, 2 um) and four TopVia2 arrays at 1.1 ohm a cut (crossing and lead joints of `inductor3`). At frequency each conductor's DC resistance is multiplied by its crowding factor from a two-dimensional filament solution (`models/crowding.py`, below): a turn of a two-turn coil beside its neighbour carrying the same current, a one-turn coil's TopMetal2 or the bridge's TopMetal1 as a lone strip, and each lead pair as two strips carrying opposite currents at the lead's gap. The same solution gives each conductor's change of inductance per um from the uniform current, which is added to the coil and the leads. The resistance carries tc1 = 3.53e-3 /K.
+- Oxide. The band of turns (n w + (n - 1) s wide) is a line over the silicon with Sakurai and Tamaru's fit for a line over a plane, per um C = eps (1.15 w / h + 2.80 (t / h)^0.222). TopMetal2 lies 11.63 um over the silicon, TopMetal1 6.83 um, and the oxide below TopMetal2 has an effective permittivity of 4.18 from the ITF's layers in series. The leads' oxide is added the same way. Half the oxide capacitance goes to each end.
+- Silicon. The ITF gives no substrate, so the model takes the substrate of IHP's openEMS model of the measured coil (SG13_Octagon_L2n0): 3.75 um of epitaxy at 5 S/m (20 ohm cm) over 280 um of bulk at 2 S/m (50 ohm cm), grounded at its back. Each end's half of the oxide stands for an area (the oxide's capacitance over the plate capacitance per area, fringe included), taken as a disc of radius a on the layered slab. The disc's resistance to the back is atan(2 h / a) / (2 pi sigma a), which is 1 / (4 sigma a) on a deep slab and h / (pi a^2 sigma) on a thin one, with h = 283.75 um and the layers in series, sigma = 283.75 / (3.75 / 5 + 280 / 2) = 2.016 S/m. The silicon's capacitance is that conductance times eps_si / sigma. A disc is the plainest reading of a coil's ring and of a route's strip; a ring or a long strip of the same area conducts more.
 - Turn capacitance. `inductor3` adds, across the coil, the overlaps of its TopMetal1 leads and bridge under TopMetal2, through the 2.8 um of oxide between them.
 
-| cell | L series | coil | leads | R at 5 GHz | R at DC | oxide (both ends) | silicon C, R per end | across the coil | series Q |
-|---|---|---|---|---|---|---|---|---|---|
-| `spiral_s` | 100.1 pH | 85.9 pH | 14.3 pH | 0.368 ohm | 0.319 ohm | 24.6 fF | 20.4 fF, 2585 ohm | none | 8.56 |
-| `spiral_l` | 1.3005 nH | 1.2707 nH | 29.8 pH | 1.827 ohm | 1.633 ohm | 101.9 fF | 84.4 fF, 624 ohm | 4.57 fF | 22.4 |
+| cell | L series | coil | crowding | leads | R at 5 GHz | R at DC | turns' factor | oxide (both ends) | silicon C, R per end | across the coil | series Q |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `spiral_s` | 96.0 pH | 85.9 pH | -1.9 pH | 12.1 pH | 0.457 ohm | 0.319 ohm | 1.320 | 24.6 fF | 15.4 fF, 3395 ohm | none | 6.60 |
+| `spiral_l` | 1.2684 nH | 1.2707 nH | -35.1 pH | 32.7 pH | 2.375 ohm | 1.651 ohm | 1.534 | 103.3 fF | 32.9 fF, 1586 ohm | 4.57 fF | 16.78 |
+| `spiral_1n2` | 1.1476 nH | 1.1560 nH | -45.0 pH | 36.6 pH | 1.666 ohm | 1.041 ohm | 1.700 | 142.7 fF | 39.3 fF, 1329 ohm | 12.29 fF | 21.64 |
+| `spiral_1n6` | 1.4795 nH | 1.5007 nH | -60.1 pH | 38.9 pH | 1.736 ohm | 1.034 ohm | 1.764 | 199.8 fF | 47.4 fF, 1102 ohm | 18.28 fF | 26.77 |
 
-The model's figures were printed by `models::spiral::model` on the PDK's ITF at this commit.
+The model's figures were printed by `models::spiral::model` on the PDK's ITF at this commit, at 5 GHz. Before the crowding and the stack's silicon, the model gave `spiral_l` 1.3005 nH, 1.827 ohm and a series Q of 22.4.
+
+### Crowding tables
+
+`models/crowding.py` splits each strip's section into 40 by 8 filaments, graded towards its edges and faces, each an infinitely long line whose inductance per unit length is -mu0 / (2 pi) times the mean logarithm of its distance to the other (by quadrature for close pairs, and a rectangle's geometric mean distance for itself). The filaments of one strip share its voltage drop per unit length, and the strips carry fixed currents: the two turns the same current, a lead pair equal and opposite ones. Solving the filaments' impedance matrix gives each case's resistance per unit length over DC and its change of inductance per unit length. `make crowding` (about 9 minutes on two worker processes, outside CI) writes the tables over w from 2 um to 20 um, over the space between turns or the gap between leads, and over 1 GHz to 30 GHz, as `models/crowding.tcl` for the Tcl model and `models/crowding.lib` (ngspice functions at 5 GHz, linear between the table's points) for the library. Both say that they are generated. Between its points the model interpolates linearly, from DC (factor 1, no change) up to 1 GHz, and it refuses a width, gap or frequency outside the tables.
+
+At `spiral_l`'s 10 um turns and 2.1 um space the turns' factor is 1.534 at 5 GHz (1.537 and 1.538 at 60 by 12 and 80 by 16 filaments, `crowding.py solve turns 10 2.1 3 0.011 5e9`); the review's filament solution of the same section found 1.60 (1.41 from the crowding across each turn, 1.13 from the neighbour), against the slab's 1.151 that the model used before. A lone 10 um TopMetal2 strip gives 1.39 at 5 GHz.
+
+### Against a measured coil
+
+IHP's Open PDK carries, with its openEMS examples, a two-turn octagonal TopMetal2 coil in SG13G2 (SG13_Octagon_L2n0): 12 um turns at 3 um space, 200 um inside, crossing on TopMetal1 through TopVia2 arrays, TopMetal1 leads 12 um wide drawn 57 um from the port plane, with its openEMS simulation and its de-embedded measurement on two dies. Its figures, as `tests/fixtures/sg13_octagon_l2n0.txt` holds them, are the impedance of one port across the two leads, Z = 50 (1 + S11) / (1 - S11) from the published S11. The source gives the leads' length, which is the PCell's 30 + 2 w + s, but not their pitch, so the check takes the PCell's 2 (w + s) = 30 um.
+
+`benches/spiral_measured.tcl` puts the model at that geometry and those leads, and forms the same port: the series branch in parallel with the turn capacitance and with the two ends' oxide and silicon in series through the substrate, whose back floats as in the measurement. It finds the self-resonance by bisection between 5 GHz and 30 GHz, the tables' reach. Its tolerances are those of the model's repair: L within 5 % and Q within 10 % at 5 GHz, Q within 10 % at 2 GHz and 3 GHz, and the self-resonance within 15 %. `tests/spiral_measured.test` runs it with `make test` and prints its table. The figures below are from `tclsh benches/spiral_measured.tcl tests/fixtures/sg13_octagon_l2n0.txt` at this commit, beside the measurement and the openEMS figures of the source, and the model before its repair (slab resistance, 50 ohm cm through an effective 20 um, as a review ran it).
+
+| figure | model | measured | openEMS | model's error | tolerance | model before |
+|---|---|---|---|---|---|---|
+| L at 2 GHz | 1.753 nH | 1.670 nH | | +5.0 % | | 1.784 nH |
+| R at 2 GHz | 2.151 ohm | 1.85 ohm | | +16.3 % | | 1.982 ohm |
+| Q at 2 GHz | 10.24 | 11.3 | 11.1 | -9.4 % | 10 % | 11.31 |
+| L at 3 GHz | 1.756 nH | 1.674 nH | | +4.9 % | | 1.803 nH |
+| R at 3 GHz | 2.462 ohm | 2.11 ohm | | +16.7 % | | 2.117 ohm |
+| Q at 3 GHz | 13.44 | 15.0 | 14.2 | -10.4 %, misses | 10 % | 16.06 |
+| L at 5 GHz | 1.784 nH | 1.706 nH | 1.728 nH | +4.6 % | 5 % | 1.866 nH |
+| R at 5 GHz | 3.235 ohm | 2.68 ohm | 3.01 ohm | +20.7 % | | 2.613 ohm |
+| Q at 5 GHz | 17.32 | 20.0 | 18.0 | -13.4 %, misses | 10 % | 22.43 |
+| L at 6 GHz | 1.808 nH | 1.732 nH | | +4.4 % | | |
+| Q at 6 GHz | 18.29 | 21.4 | | -14.5 % | | |
+| self-resonance | 27.60 GHz | 25.4 GHz | 22.75 GHz | +8.6 % | 15 % | 22.07 GHz |
+
+The model misses the measured Q at 3 GHz and at 5 GHz. These two cases stay in `make test` as listed misses (`tests/misses`), and the model is used as it stands, so every Q that it gives for a two-turn coil is likely low by 10 % to 13 %. At 5 GHz its series branch reads 1.723 nH, 2.562 ohm and a series Q of 21.1, of which the turns' crowding (factor 1.578) adds 0.98 ohm to their 1.379 ohm at DC; the two ends' silicon (1.534 mS and 80.2 fF for both) and oxide (147.8 fF) take the port's Q down to 17.3. The model sits close to IHP's own EM simulation (R +7.5 %, Q -3.8 % at 5 GHz), and the EM simulation itself reads Q 10.0 % under the measurement. The measured resistance at 2 GHz, 1.85 ohm, is under the model's DC resistance with its vias (1.83 ohm) plus the silicon's share at 2 GHz (about 0.09 ohm), while the filament solution puts the turns' crowding at 1.245 already at 2 GHz. The measured die therefore appears to have less metal resistance than the kit's typical sheet figures, which the model keeps; the source gives no DC resistance that would show it.
+
+Three attempts were made at the misses, each run with the change written into a copy of the model and the check run on it at this commit:
+
+| attempt | Q at 3 GHz | Q at 5 GHz | self-resonance | why it stays out |
+|---|---|---|---|---|
+| 1, the model as it stands | 13.44 (-10.4 %) | 17.32 (-13.4 %) | 27.60 GHz | |
+| 2, the turns' crowding with the coil's far side as two more strips at 200 um (factor 1.585 at 5 GHz against 1.578) | 13.41 (-10.6 %) | 17.27 (-13.7 %) | 27.60 GHz | lowers Q further |
+| 3, the silicon under the drawn metal only (21535 um2 against the oxide's 46481 um2 with fringe) | 13.57 (-9.5 %) | 17.79 (-11.0 %) | over 30 GHz, misses | still misses at 5 GHz, and loses the self-resonance |
+
+A fourth reading, the second lead and the substrate's back both on the port's ground, gave Q 14.69 at 5 GHz and a self-resonance of 21.35 GHz, further off, which supports the floating back. The best figure at 5 GHz is attempt 3's 17.79 (-11.0 %), and at 3 GHz its 13.57 (-9.5 %), bought with a self-resonance outside its tolerance.
+
+The check must fail for the model's old slab-only resistance: `tests/faults/spiral_slab_only.patch` replaces every crowding factor with the slab's and drops the change of inductance, and test `spiral-measured-4` applies it to a copy and runs the check there. The copy reads L 1.837 nH (+7.7 %), R 2.578 ohm, Q 22.38 (+11.9 %) at 5 GHz and Q 16.92 (+12.8 %) at 3 GHz, and misses L at 5 GHz and Q at 3 and 5 GHz. The slab alone lands near the measured resistance (-1.1 % at 2 GHz, -3.8 % at 5 GHz), but only with an inductance 8 % high and a Q 12 % high.
+
+The silicon term moves the measured coil's Q at 5 GHz from 17.32 to 15.46 for twice its conductivity and to 18.71 for half (the check run on a copy with the stack's conductivities scaled), about the size of the tolerance, so `spiral-model-14` checks it apart: the oxide, the conductance and the capacitance under one end of `spiral_l` against the hand calculation from the stack written out in the test (51.64 fF, 0.6304 mS, 32.95 fF), within 0.1 %.
 
 ### Own netlists
 
-`models/spiral_netlist.tcl CELL` reads the cell's plan and writes `build/own/CELL.spice`: the inductor instance with the cell's w, s, d and nr_r, and its shunt network. `signoff/tiles.toml` gives these as the spiral cells' extracted netlists. The PDK's KLayout deck extracts the inductor for LVS (`signoff` notes "extracted by the kit's KLayout deck, for its inductor2" and "for its inductor3"), where the device and its ports match the schematic. For pex the own netlist must also hold at least half of Magic's capacitance, and it holds far more, because Magic treats the inductor marker's metal as non-electrical (its log lists `inductor` among the types it does not extract). The figures are from `signoff run` on a trial configuration of the six spiral cells with `--only drc,lvs,pex`.
+`models/spiral_netlist.tcl CELL` reads the cell's plan and writes `build/own/CELL.spice`: the inductor instance with the cell's w, s, d and nr_r, and its shunt network. `signoff/tiles.toml` gives these as the spiral cells' extracted netlists. The PDK's KLayout deck extracts the inductor for LVS (`signoff` notes "extracted by the kit's KLayout deck, for its inductor2" and "for its inductor3"), where the device and its ports match the schematic. For pex the own netlist must also hold at least half of Magic's capacitance, and it holds far more, because Magic treats the inductor marker's metal as non-electrical (its log lists `inductor` among the types it does not extract). The own netlists' figures are summed from `build/own` at this commit; Magic's are from `signoff run` on a trial configuration of the six first spiral cells with `--only drc,lvs,pex`, before the model's repair, whose layout is unchanged.
 
 | cell | own netlist, every capacitor | Magic |
 |---|---|---|
-| `spiral_s` | 65.4 fF | 6.58 fF |
-| `spiral_l` | 275.2 fF | 44.0 fF |
+| `spiral_s` | 55.4 fF | 6.58 fF |
+| `spiral_l` | 173.7 fF | 44.0 fF |
+| `spiral_1n2` | 233.6 fF | not printed |
+| `spiral_1n6` | 312.9 fF | not printed |
 
 ### Inductance and quality factor
 
-The `spiral` bench drives LA with 1 A of AC, LB and SUB grounded and LC open as the LNA leaves it, on the own netlists. It prints the inductance Im(Z) / omega, the resistance Re(Z) and Q = Im(Z) / Re(Z) at 5 GHz, and the self-resonance where Im(Z) first crosses zero, from a sweep of 1e8 Hz to 1e12 Hz at 100 points a decade. These are effective figures, shunt network included, so the inductance reads above the series one. No row is locked for the spiral, so the figures are datasheet figures. They are from `signoff sim signoff/tiles.toml spiral` at the three corners.
+The `spiral` bench drives LA with 1 A of AC, LB and SUB grounded and LC open as the LNA leaves it, on the own netlists. It prints the inductance Im(Z) / omega, the resistance Re(Z) and Q = Im(Z) / Re(Z) at 5 GHz, and the self-resonance where Im(Z) first crosses zero, from a sweep of 1e8 Hz to 1e12 Hz at 100 points a decade, with the series branch held at its 5 GHz figures. These are effective figures, shunt network included, so the inductance reads above the series one. No row is locked for the spiral, so the figures are datasheet figures. They are from `signoff sim signoff/tiles.toml spiral` at the three corners, at this commit.
 
 | cell | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| `spiral_s` | L | 0.1002 nH | 0.1002 nH | 0.1002 nH |
-| `spiral_s` | R | 0.369 ohm | 0.444 ohm | 0.334 ohm |
-| `spiral_s` | Q | 8.54 | 7.09 | 9.44 |
-| `spiral_s` | self-resonance | 179.4 GHz | 179.5 GHz | 179.3 GHz |
-| `spiral_l` | L | 1.367 nH | 1.367 nH | 1.367 nH |
-| `spiral_l` | R | 2.389 ohm | 2.803 ohm | 2.197 ohm |
-| `spiral_l` | Q | 17.98 | 15.32 | 19.56 |
-| `spiral_l` | self-resonance | 23.13 GHz | 23.13 GHz | 23.13 GHz |
+| `spiral_s` | L | 0.0961 nH | 0.0961 nH | 0.0961 nH |
+| `spiral_s` | R | 0.458 ohm | 0.552 ohm | 0.414 ohm |
+| `spiral_s` | Q | 6.59 | 5.47 | 7.28 |
+| `spiral_s` | self-resonance | 197.8 GHz | 197.7 GHz | 197.8 GHz |
+| `spiral_l` | L | 1.310 nH | 1.310 nH | 1.310 nH |
+| `spiral_l` | R | 2.916 ohm | 3.435 ohm | 2.674 ohm |
+| `spiral_l` | Q | 14.11 | 11.98 | 15.39 |
+| `spiral_l` | self-resonance | 28.43 GHz | 28.43 GHz | 28.43 GHz |
+| `spiral_1n2` | L | 1.200 nH | 1.200 nH | 1.200 nH |
+| `spiral_1n2` | R | 2.250 ohm | 2.624 ohm | 2.077 ohm |
+| `spiral_1n2` | Q | 16.75 | 14.37 | 18.16 |
+| `spiral_1n2` | self-resonance | 24.20 GHz | 24.20 GHz | 24.20 GHz |
+| `spiral_1n6` | L | 1.600 nH | 1.599 nH | 1.600 nH |
+| `spiral_1n6` | R | 3.054 ohm | 3.471 ohm | 2.861 ohm |
+| `spiral_1n6` | Q | 16.46 | 14.48 | 17.58 |
+| `spiral_1n6` | self-resonance | 18.39 GHz | 18.39 GHz | 18.39 GHz |
 
-Only the resistance follows the corners, through its temperature coefficient (85 C and 0 C). The plan asks for a Q of at least 15 at 5 GHz for Lm and Lc, and `spiral_l` holds it at slow_hot by 0.3.
+Only the resistance follows the corners, through its temperature coefficient (85 C and 0 C). With the repaired model `spiral_l` reads Q 11.98 at slow_hot, not the 15.3 that the model gave before its repair. No two-turn coil that the tile draws reaches Q 15 at slow_hot near 1.2 nH or 1.6 nH: the best, `spiral_1n2` and `spiral_1n6`, read 14.37 and 14.48. Against the measured coil the model reads Q about 13 % low at 5 GHz (above), so the drawn coils may do better than these figures.
+
+`spiral_1n2` and `spiral_1n6` are the two-turn geometries of greatest Q at 5 GHz (the bench's Q, shunt network included, at tt) for 1.2 nH and 1.6 nH, from a search of the repaired model over w from 4 um to 20 um and s from 2.1 um to 7 um, with d found for the inductance on the PCell's 10 nm step. Q rises with w at both values: at 1.2 nH until the PCell's least d for the width passes the d that 1.2 nH needs (w 16.4 um at d 145.12 um gives Q 16.75, w 16.5 um at its least d 145.37 um gives 1.202 nH and 16.77), and at 1.6 nH up to the tile's widest turn, 20 um (Q 16.46, against 16.34 at w 18 um). A wider space lowers Q at both. Wider turns gain less than the slab model promised, because their crowding factor grows (1.700 at w 16.4 um, 1.764 at w 20 um) and their oxide and silicon grow with their area.
 
 ### Checks of the model
 
-`tests/spiral_model.test` holds the model against figures found apart from it.
+`tests/spiral_model.test`, `tests/crowding.test` and `tests/spiral_measured.test` hold the model against figures found apart from it.
 
 | check | model | against | tolerance |
 |---|---|---|---|
 | coil of the PDK's default `inductor2` (w 2, s 2.1, d 15.48) | 25.37 pH | 25.17 pH, Neumann integral | 5 % |
 | coil of `spiral_s` | 85.9 pH | 82.75 pH, Neumann integral | 5 % |
 | coil of `spiral_l` | 1.2707 nH | 1.251 nH, Neumann integral | 5 % |
-| default `inductor2` between its pins | 39.85 pH | 33.303 pH, the PCell's lEstim | 25 % |
-| default `inductor3` between its pins | 207.8 pH | 221.5 pH, the PCell's lEstim | 25 % |
-| default `inductor2` coil and leads | 25.37 pH, 14.5 pH | the hand calculation written out in the test | 1 % |
-| skin depth and factor, TopMetal2 at 5 GHz | 1.293 um, 1.151 | the hand calculation written out in the test | 0.1 % |
-| `spiral_l` resistance and series Q | 1.827 ohm, 22.4 | 1.827 ohm and 22.0 from the hand calculation written out in the test, with the Neumann coil | 0.1 %, 5 % |
+| default `inductor2` between its pins at 5 GHz | 39.70 pH | 33.303 pH, the PCell's lEstim | 25 % |
+| default `inductor3` between its pins at 5 GHz | 208.2 pH | 221.5 pH, the PCell's lEstim | 25 % |
+| default `inductor2` coil and leads at DC | 25.37 pH, 14.48 pH | the hand calculation written out in the test | 1 % |
+| skin depth and factor, TopMetal2 at 5 GHz (route model) | 1.293 um, 1.151 | the hand calculation written out in the test | 0.1 % |
+| `spiral_l` resistance and series Q at 5 GHz | 2.375 ohm, 16.78 | 2.3753 ohm and 16.5 from the hand calculation written out in the test, with the solver's factors and the Neumann coil | 0.1 %, 5 % |
+| silicon under one end of `spiral_l` | 51.64 fF, 0.6304 mS, 32.95 fF | the hand calculation from the stack written out in the test | 0.1 % |
+| filament solution, the measured coil's turns at 1 Hz | 1.8333 mohm/um | 2 x 0.011 / 12, the turns' DC resistance | 1e-9 |
+| filament solution, the middle column of a strip 200 um wide and 3 um thick at 5 GHz | 1.146 | 1.151, the slab formula | 1 % |
+| the crowding table at one of its nodes (w 10, s 2.1, 5 GHz) | 1.53393 | the filament solution there | 1e-6 |
 | `models/spiral.lib` against the Tcl model, six geometries from the least to the greatest | | | 0.1 % |
+| the measured-coil check's port, `spiral_l` at 5 GHz, substrate floating | | ngspice on the library with the shunt lines | 0.1 % |
+| the measured coil, SG13_Octagon_L2n0 | the table above | its measurement | as above |
 
 The Neumann integral (`tests/cases/neumann.py`) splits each turn's section into 4 x 2 filaments, cuts the octagons into 256 straight pieces and sums the mutual inductance of every pair, which converges to within 0.6 % of the finer 512-piece, 8 x 4 result (1.2525 nH for `spiral_l`). The lEstim and rEstim of the PCell are fixed defaults, valid only at the default geometry. There the model's DC resistance of the two-turn coil is 6.26 ohm against an rEstim of 1.386 ohm, because the PCell's default width of 2 um takes one TopVia2 cut a joint and the ITF gives 1.1 ohm a cut (4.4 ohm for the four joints). This difference is not resolved. At the tile's 10 um width the four joints hold 25 cuts each and add 0.176 ohm.
 
-`benches/spiral_hand.tcl` (run by `make test`) computes each cell's impedance at LA from the Tcl model by complex arithmetic, series branch in parallel with the turn capacitance and LA's oxide and silicon, and finds the self-resonance by bisection. It compares L, R and Q within 1 % and the self-resonance within 2 % with `signoff sim signoff/tiles.toml spiral --corner tt`. The last run gave agreement to the printed digits for L, R and Q, and 181.6 GHz against 179.4 GHz and 23.11 GHz against 23.13 GHz for the self-resonance, where the bench interpolates between its sweep points.
+`benches/spiral_hand.tcl` (run by `make test`) computes each cell's impedance at LA from the Tcl model by complex arithmetic, series branch in parallel with the turn capacitance and LA's oxide and silicon, and finds the self-resonance by bisection. It compares L, R and Q within 1 % and the self-resonance within 2 % with `signoff sim signoff/tiles.toml spiral --corner tt`. The last run at this commit gave agreement to the printed digits for L, R and Q, and 196.4 GHz against 197.8 GHz, 28.41 GHz against 28.43 GHz, 24.19 GHz against 24.20 GHz and 18.39 GHz against 18.39 GHz for the self-resonance, where the bench interpolates between its sweep points.
 
 ## Ring and centroid check
 
@@ -606,4 +671,4 @@ When the checks were added, three tiles failed them: `ring_l` (60 um span) and `
 
 ## Sign-off status
 
-All twenty-eight cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd and `inductor2` spiral cells with three, the `inductor3` spiral cells with four and the cmim cells with two. The spiral cells pass pex on their own netlists. The ring check passes on every cell with a closed guard ring, the centroid check on every mirror and pair cell, and the latch-up and wide-line checks on every cell. Every tiles row of the locked limits is met at the three corners (`signoff run signoff/tiles.toml` in `make test`). No row is locked for the pair or the spiral. The wide-line rules stand on `signoff/pending` with a `tool:` reason, because the sign-off DRC does not report them on this machine and `check/wide_metal_space` stands in.
+All thirty cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd and `inductor2` spiral cells with three, the `inductor3` spiral cells with four and the cmim cells with two. The spiral cells pass pex on their own netlists. The ring check passes on every cell with a closed guard ring, the centroid check on every mirror and pair cell, and the latch-up and wide-line checks on every cell. Every tiles row of the locked limits is met at the three corners (`signoff run signoff/tiles.toml` in `make test`). No row is locked for the pair or the spiral. The wide-line rules stand on `signoff/pending` with a `tool:` reason, because the sign-off DRC does not report them on this machine and `check/wide_metal_space` stands in.
