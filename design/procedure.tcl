@@ -16,7 +16,7 @@ namespace eval procedure {
     variable collector_targets {0.8e-9 0.9e-9 1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9}
     variable lm_scales {0.8 0.9 1.0 1.12 1.25}
     variable stability_frequencies {}
-    for {set step 0} {$step <= 38} {incr step} {
+    for {set step 0} {$step <= 198} {incr step} {
         lappend stability_frequencies [expr {1e9 + 0.5e9 * $step}]
     }
     variable load_targets {1.0e-9 1.5e-9 2.0e-9}
@@ -850,7 +850,7 @@ proc procedure::summary {design} {
         set mu [tcl::mathfunc::min {*}[lmap f $factors {dict get $f mu}]]
         set delta [tcl::mathfunc::max {*}[lmap f $factors {dict get $f delta}]]
         dict set design stability $corner [dict create k $k mu $mu delta $delta]
-        say [format "  %-9s stability from 1 to 20 GHz: least K %.2f, least mu %.3f, greatest |delta| %.3f%s" $corner $k $mu $delta \
+        say [format "  %-9s stability from 1 to 100 GHz: least K %.2f, least mu %.3f, greatest |delta| %.3f%s" $corner $k $mu $delta \
             [expr {$k > 1 && $delta < 1 ? ", unconditionally stable" : ", NOT unconditionally stable"}]]
     }
 

@@ -1,13 +1,16 @@
 package require tcltest 2.5
 
+# tclsh tests/all.tcl ?SUITE?: every *.test file of SUITE (this folder unless named) with the
+# listed misses of SUITE/misses
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set suite [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : $here}]
 tcltest::configure -verbose {error}
 source [file join $here helpers.tcl]
 
 # listed misses: test cases that fail and stay in, each named with its reason in tests/misses; one
 # that fails is counted apart from the failures, one that passes or never runs fails the run
-set listed [read_misses [file join $here misses]]
+set listed [read_misses [file join $suite misses]]
 set missed {}
 rename tcltest::test tcltest::unlisted_test
 proc tcltest::test {name args} {
@@ -25,7 +28,7 @@ namespace eval tcltest {
     namespace export test
 }
 
-foreach file [lsort [glob -directory $here *.test]] {
+foreach file [lsort [glob -directory $suite *.test]] {
     source $file
 }
 

@@ -6,13 +6,13 @@ Every route and strap of the floorplan at the sizing's spirals and emitter count
 
 | route | kind | from | to | layer | length (um) | width (um) | return path | vias | feed | L (pH) | R at 5 GHz (ohm) | R at DC (ohm) | oxide C (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lead_lm | route | rfin | lm_pin | TopMetal2 | 40 | 11 | 2.0 um away | TopVia2 25 TopVia2 25 | through | 19.44 | 0.1801 | 0.1680 | 4.68 |
-| lead_lc | route | bj | lc_pin | TopMetal2 | 147 | 16 | 5.0 um away | TopVia2 64 TopVia2 64 | through | 86.30 | 0.2670 | 0.2365 | 19.87 |
-| lead_le | route | ef | le_pin | TopMetal2 | 70 | 16 | 5.0 um away | none | through | 37.56 | 0.1108 | 0.0962 | 9.46 |
+| lead_lm | route | rfin | lm_pin | TopMetal2 | 40 | 10 | 2.0 um away | TopVia2 25 TopVia2 25 | through | 19.53 | 0.1893 | 0.1760 | 4.53 |
+| lead_lc | route | bj | lc_pin | TopMetal2 | 147 | 17 | 5.0 um away | TopVia2 64 TopVia2 64 | through | 85.77 | 0.2533 | 0.2246 | 20.41 |
+| lead_le | route | ef | le_pin | TopMetal2 | 70 | 17 | 5.0 um away | none | through | 37.15 | 0.1042 | 0.0906 | 9.72 |
 | lead_lload | route | c | lload_pin | TopMetal2 | 60 | 20 | 5.0 um away | TopVia2 100 TopVia2 100 | through | 32.00 | 0.0979 | 0.0880 | 8.99 |
-| lead_lmo_1 | route | rfout | lmo_bend1 | TopMetal2 | 20 | 10 | 2.0 um away | none | through | 8.09 | 0.0506 | 0.0440 | 2.26 |
-| lead_lmo_2 | route | lmo_bend1 | lmo_bend2 | TopMetal2 | 140 | 10 | 5.0 um away | none | through | 85.27 | 0.3544 | 0.3080 | 15.85 |
-| lead_lmo_3 | route | lmo_bend2 | lmo_pin | TopMetal2 | 20 | 10 | 2.0 um away | TopVia2 25 TopVia2 25 | through | 9.02 | 0.1386 | 0.1320 | 2.26 |
+| lead_lmo_1 | route | rfout | lmo_bend1 | TopMetal2 | 20 | 16 | 2.0 um away | none | through | 7.26 | 0.0316 | 0.0275 | 2.7 |
+| lead_lmo_2 | route | lmo_bend1 | lmo_bend2 | TopMetal2 | 150 | 16 | 5.0 um away | none | through | 86.68 | 0.2373 | 0.2062 | 20.27 |
+| lead_lmo_3 | route | lmo_bend2 | lmo_pin | TopMetal2 | 20 | 16 | 2.0 um away | TopVia2 64 TopVia2 64 | through | 8.73 | 0.0660 | 0.0619 | 2.7 |
 | strap_e | strap | qe | ef | Metal2 | 75.6 | 5 | none | TopVia2 100; taps Via2 420 Via3 420 Via4 420 TopVia1 115 | centre, 5 rows at 12 um, spine TopMetal1 20 um | 2.99 | 0.0543 | 0.0542 | in lna_core |
 | strap_b | strap | bf | qb | Metal3 | 75.6 | 3 | none | TopVia2 25; taps Via3 126 Via4 126 TopVia1 33 | centre, 5 rows at 12 um, spine TopMetal1 10 um | 2.58 | 0.1317 | 0.1315 | in lna_core |
 | bank_base | route | bj | bf | TopMetal2 | 50 | 20 | none | TopVia2 100 TopVia2 100 | through | 22.66 | 0.0536 | 0.0495 | 7.49 |

@@ -671,4 +671,4 @@ When the checks were added, three tiles failed them: `ring_l` (60 um span) and `
 
 ## Sign-off status
 
-All thirty cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd and `inductor2` spiral cells with three, the `inductor3` spiral cells with four and the cmim cells with two. The spiral cells pass pex on their own netlists. The ring check passes on every cell with a closed guard ring, the centroid check on every mirror and pair cell, and the latch-up and wide-line checks on every cell. Every tiles row of the locked limits is met at the three corners (`signoff run signoff/tiles.toml` in `make test`). No row is locked for the pair or the spiral. The wide-line rules stand on `signoff/pending` with a `tool:` reason, because the sign-off DRC does not report them on this machine and `check/wide_metal_space` stands in.
+All thirty-six cells have no DRC violation on the PDK's KLayout deck and match their schematics in LVS: the ring and mirror cells with four ports, the pair cells with six, the rppd and `inductor2` spiral cells with three, the `inductor3` spiral cells with four and the cmim cells with two. The spiral cells pass pex on their own netlists. The ring check passes on every cell with a closed guard ring, the centroid check on every mirror and pair cell, and the latch-up and wide-line checks on every cell. Every tiles row of the locked limits is met at the three corners (`signoff run signoff/tiles.toml` in `make test`). No row is locked for the pair or the spiral. The wide-line rules stand on `signoff/pending` with a `tool:` reason, because the sign-off DRC does not report them on this machine and `check/wide_metal_space` stands in.
