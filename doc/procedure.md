@@ -41,11 +41,11 @@ The floorplan's check finds every spiral's marker clear of the core and of the o
 
 | corner | NF (dB) | NFmin (dB) | S21 (dB) | S11 (dB) | S22 (dB) | least K, 1 to 100 GHz |
 |---|---|---|---|---|---|---|
-| tt | 1.666 | 1.569 | 17.58 | -26.48 | -56.84 | @KTT@ |
-| slow_hot | 2.185 | 2.111 | 15.89 | -15.47 | -14.52 | @KSH@ |
-| fast_cold | 1.520 | 1.362 | 17.94 | -15.98 | -13.19 | @KFC@ |
+| tt | 1.666 | 1.569 | 17.58 | -26.48 | -56.84 | 10.68 |
+| slow_hot | 2.185 | 2.111 | 15.89 | -15.47 | -14.52 | 11.74 |
+| fast_cold | 1.520 | 1.362 | 17.94 | -15.98 | -13.19 | 11.03 |
 
-These are the schematic figures at 5.0 GHz with C_m at the 5.0 GHz band's value of step 4 (395.5 fF). NF takes the source at 290 K. The stability factors are taken from 1 GHz to 100 GHz in steps of 0.5 GHz, with the spirals' series branches held at their 5 GHz figures as the SPICE library holds them. The least mu is @MU@ and the greatest |delta| @DELTA@ over the three corners, so the amplifier is unconditionally stable with these ideal supplies. The specification's rows hold after extraction with the bank and the bias network, so none of these figures meets a row yet.
+These are the schematic figures at 5.0 GHz with C_m at the 5.0 GHz band's value of step 4 (395.5 fF). NF takes the source at 290 K. The stability factors are taken from 1 GHz to 100 GHz in steps of 0.5 GHz, with the spirals' series branches held at their 5 GHz figures as the SPICE library holds them. The least mu is 1.029 and the greatest |delta| 0.897 (fast_cold) over the three corners, so the amplifier is unconditionally stable with these ideal supplies, though mu's margin is small, and above the spirals' self-resonance their loss is the 5 GHz figure, which was not held to any measurement there. The specification's rows hold after extraction with the bank and the bias network, so none of these figures meets a row yet.
 
 Each band is held by one C_m over the three corners, because a code is fixed for every part. With the input so sized:
 
