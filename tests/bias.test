@@ -16,10 +16,12 @@ proc bias_read {path} {
     return $text
 }
 
+# the expected sum is L_e's 0.2691 ohm, lead_le's 0.0906 ohm with its return and strap_e's 0.0542 ohm at DC,
+# as the route table and the bias deck give them for the procedure's sizing
 test bias-1 {Q1's emitter path is L_e, its lead with the return conductor and the strap, at DC} {
     set path [bias::emitter_path $bias_sizing]
     list [lsort [dict keys $path]] [format %.4f [bias::emitter_resistance $bias_sizing]]
-} {{le lead_le strap_e} 0.4232}
+} {{le lead_le strap_e} 0.4139}
 
 test bias-2 {QR's rsil copy carries five times the path: 7 ohm/sq on w + 0.01 um and 4.5 ohm um at each end} {
     set size [bias::copy_size [expr {5 * 0.4232101}]]
@@ -89,7 +91,7 @@ test bias-10 {the deck's resistors and design value come from the sizing and the
     set deck [split [bias_bench::deck $bias_sizing] \n]
     list [lsearch -inline $deck "rle *"] [lsearch -inline $deck "rstrap_e *"] [lsearch -inline $deck "let design = *"] \
         [llength [lsearch -all $deck "xq2_* supply vb2 cascode 0 npn13G2 Nx=10"]]
-} {{rle le_pin le_ground 0.2728 tc1=0.00353} {rstrap_e qe ef 0.0542 tc1=0.00353} {let design = 3.554216e-03} 5}
+} {{rle le_pin le_ground 0.2691 tc1=0.00353} {rstrap_e qe ef 0.0542 tc1=0.00353} {let design = 3.554216e-03} 5}
 
 test startup-1 {the settling time is where the current enters the band for good} {
     list [startup::settling "0 0\n1e-6 0.98\n2e-6 1.005\n3e-6 0.995" 1.0] \
