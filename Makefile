@@ -103,10 +103,11 @@ procedure:
 routes:
 	tclsh design/route_table.tcl design/sizing.tcl doc/route_table.md
 
-# the spiral model's crowding tables from their filament solution, on two worker processes
-# (about 9 minutes, outside CI)
+# the spiral and route models' crowding tables from their filament solution, on two worker processes
+# (about 11 minutes, outside CI)
 crowding:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) models/crowding.py table models/crowding.tcl models/crowding.lib
+	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) models/crowding.py routes models/crowding_routes.tcl
 
 # the bias network's start-up ramps and its mismatch run, outside CI
 bias: $(BUILD)/netlist/bias.spice

@@ -32,13 +32,20 @@ proc spiral_hand::parallel {args} {
     return [inverse $admittance]
 }
 
-# impedance at LA with LB and SUB grounded: series branch and turn capacitance, LA's oxide and substrate
+# impedance at LA with LB and SUB grounded: series branch and turn capacitance, LA's oxide and substrate.
+# The series branch is the library's: its DC resistance, R_x parallel to L_x with omega_0 L_x = R_x =
+# 2 (R - R_dc) at the model's frequency omega_0, and L less (R - R_dc) / omega_0
 proc spiral_hand::impedance {model frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
+    set design [expr {2 * acos(-1) * [dict get $model frequency]}]
     set silicon [inverse [list [expr {[dict get $model silicon_conductance] / 2}] \
         [expr {$omega * [dict get $model silicon_capacitance] / 2}]]]
     set shunt [add [inverse [list 0.0 [expr {$omega * [dict get $model oxide] / 2}]]] $silicon]
-    set series [list [dict get $model resistance] [expr {$omega * [dict get $model inductance]}]]
+    set extra [expr {[dict get $model resistance] - [dict get $model dc]}]
+    set series [list [dict get $model dc] [expr {$omega * ([dict get $model inductance] - $extra / $design)}]]
+    if {$extra > 0} {
+        set series [add $series [parallel [list [expr {2 * $extra}] 0.0] [list 0.0 [expr {2 * $extra * $omega / $design}]]]]
+    }
     set paths [list $series $shunt]
     if {[dict get $model series_capacitance] > 0} {
         lappend paths [inverse [list 0.0 [expr {$omega * [dict get $model series_capacitance]}]]]

@@ -25,8 +25,11 @@ namespace eval bias {
     # the helper's well is its own source, to avoid the body effect that would push QR into saturation
     variable helper {40 0.5 4}
     variable vb2_sink {diode {8 4} sink {8 4} cascode {20 1} resistor {2.0 18.2}}
-    variable feed 2000.0
-    variable bypass {nb {4 5e-12} vb2 {2 5e-12}}
+    # NB's feed and bypass are the ones the LNA's benches stand in (design/circuit.tcl); NB's
+    # bypass has a ground port of its own, GNB, for its ground route to the block's ground point
+    variable feed $circuit::nb_feed
+    variable bypass [list nb $circuit::nb_bypass vb2 {2 5e-12}]
+    variable bypass_ground {nb GNB vb2 GND}
 }
 
 proc bias::reference_units {sizing} {
@@ -38,11 +41,12 @@ proc bias::reference_units {sizing} {
     return [expr {$units / $ratio}]
 }
 
-# Q1's emitter path at DC: L_e, its lead with the lead's return conductor, and the emitter strap
+# Q1's emitter path at DC: the emitter strap, L_e's lead with the lead's return conductor, L_e,
+# and L_e's ground route to the block's ground point
 proc bias::emitter_path {sizing} {
     set stack [circuit::stack]
     set path [dict create le [dict get [circuit::spiral [dict get $sizing le]] dc]]
-    foreach group {lead_le strap_e} {
+    foreach group {lead_le ground_le strap_e} {
         foreach entry [circuit::route_group $sizing $group] {
             dict set path [dict get $entry name] [dict get [models::routes::figures $stack $entry 0] dc]
         }

@@ -10,6 +10,10 @@ namespace eval circuit {
     variable q2 {units 5 nx 10}
     # the bank is not drawn yet, so its on switches stand in as the plan's 0.5 ohm in series with Cm
     variable switch_resistance 0.5
+    # the bias network's feed to NB and NB's bypass, which sits at L_c's return with a ground route
+    # of its own; the benches stand in the rest of the bias network by an ideal source behind the feed
+    variable nb_feed 2000.0
+    variable nb_bypass {4 5e-12}
     variable spiral_space 2.1
     variable stack ""
     variable models {}
@@ -97,11 +101,30 @@ proc circuit::transistors {design} {
     return $lines
 }
 
-# supplies of the bench: VCC, Q2's base, and Q1's base feed at NB, found for the target current
-proc circuit::supplies {} {
+# supplies of the bench: VCC, Q2's base, and Q1's base feed, found for the target current, through
+# the bias network's feed resistor to NB, with NB's bypass to its own ground node nb_gnd. That node
+# reaches the ground point through the ground route ground_nb where the design has L_c and its
+# routes, and directly otherwise; a bench of the netlist finds the route inside the amplifier.
+proc circuit::supplies {{design {}} {ground 1}} {
     variable vcc
     variable drop
-    return [list "vcc vcc 0 $vcc" [format "vb2 vb2 0 %.4f" [expr {$vcc - $drop}]] "vnb nb 0 0.8"]
+    variable nb_feed
+    variable nb_bypass
+    set lines [list "vcc vcc 0 $vcc" [format "vb2 vb2 0 %.4f" [expr {$vcc - $drop}]] "vnb nbs 0 0.8" \
+        [format "rfeed nbs nb %g" $nb_feed]]
+    lassign $nb_bypass count capacitance
+    set side [cmim_side $capacitance]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lines {*}[cmim_lines cnb$i $side nb nb_gnd]
+    }
+    if {$ground} {
+        if {[dict exists $design lc]} {
+            lappend lines {*}[route_lines $design ground_nb]
+        } else {
+            lappend lines "vroute_ground_nb nb_gnd 0 0"
+        }
+    }
+    return $lines
 }
 
 # bias search: NB swept, then set where Q1's collector current meets the target. The sweep starts
@@ -344,13 +367,15 @@ proc circuit::feed_lines {design} {
     return [concat [route_lines $design bank_base] [route_lines $design strap_b] [route_lines $design strap_e]]
 }
 
-# L_e with its lead from the emitter feed, or the feed grounded
+# L_e with its lead from the emitter feed and its ground route from its return to the ground
+# point, or the feed grounded
 proc circuit::emitter_lines {design geometry} {
     if {$geometry eq ""} {
         return [list "ve ef 0 0"]
     }
     set design [dict merge $design [dict create le $geometry]]
-    return [concat [route_lines $design lead_le] [spiral_lines le $geometry le_pin 0]]
+    return [concat [route_lines $design lead_le] [spiral_lines le $geometry le_pin le_gnd] \
+        [route_lines $design ground_le]]
 }
 
 # L_c with its lead from the middle node to NB
@@ -365,16 +390,17 @@ proc circuit::base_coil_lines {design geometry} {
 proc circuit::amplifier {design} {
     set switch_resistance [dict get $design switch_resistance]
     if {[dict exists $design netlist]} {
-        return [list ".include [dict get $design netlist]" "xamp rfin rfout vcc vb2 nb 0 lna_test" \
-            ".save all @q.xamp.x1.xq1_0.qnpn13g2\[ic\]" {*}[supplies]]
+        return [list ".include [dict get $design netlist]" "xamp rfin rfout vcc vb2 nb nb_gnd 0 lna_test" \
+            ".save all @q.xamp.x1.xq1_0.qnpn13g2\[ic\]" {*}[supplies $design 0]]
     }
     set lines [transistors $design]
-    lappend lines {*}[supplies]
+    lappend lines {*}[supplies $design]
     lappend lines {*}[feed_lines $design]
     lappend lines {*}[emitter_lines $design [dict get $design le]]
     lappend lines {*}[cmim_lines cex [dict get $design cex] qb qe]
     if {[dict exists $design lm]} {
-        lappend lines {*}[route_lines $design lead_lm] {*}[spiral_lines lm [dict get $design lm] lm_pin 0]
+        lappend lines {*}[route_lines $design lead_lm] {*}[spiral_lines lm [dict get $design lm] lm_pin lm_gnd] \
+            {*}[route_lines $design ground_lm]
         lappend lines "rswitch rfin bank $switch_resistance[expr {[dict exists $design quiet_switch] ? { noisy=0} : {}}]"
         if {[dict exists $design cm_corner]} {
             # C_m as the kit's cap_cmim network written out, so that a scan can alter its capacitance

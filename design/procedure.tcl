@@ -231,10 +231,12 @@ proc procedure::interpolate {xs ys x} {
     error "$x is outside the samples"
 }
 
-# the emitter path's series inductance beside the coil: L_e's lead and Q1's emitter strap
+# the emitter path's series inductance beside the coil: L_e's lead, Q1's emitter strap and L_e's
+# ground route to the block's ground point
 proc procedure::emitter_route_inductance {design geometry} {
     set design [dict merge $design [dict create le $geometry]]
-    return [expr {[circuit::route_inductance $design lead_le] + [circuit::route_inductance $design strap_e]}]
+    return [expr {[circuit::route_inductance $design lead_le] + [circuit::route_inductance $design strap_e] \
+        + [circuit::route_inductance $design ground_le]}]
 }
 
 # the route model's figures of the floorplan's route groups, as the benches take them
@@ -360,7 +362,7 @@ proc procedure::step3_refine {design} {
     say [format "    Z_in %.2f %+.2fj ohm, Z_OPT %.2f %+.2fj ohm (R_in - R_OPT %+.2f, X_in - X_OPT %+.2f ohm), Fmin %.4f dB, Rn %.3f ohm" \
         {*}[dict get $point zin] [dict get $point ropt] [dict get $point xopt] $f1 $f2 [dict get $point nfmin] [dict get $point rn]]
     set path [expr {[dict get $model inductance] + [emitter_route_inductance $design [list $kind $w $d]]}]
-    say [format "    L_e's lead and Q1's emitter strap add %s (route model), %s in all" \
+    say [format "    L_e's lead, Q1's emitter strap and L_e's ground route add %s (route model), %s in all" \
         [si [expr {$path - [dict get $model inductance]}] H] [si $path H]]
     set approximate [rf::input_resistance_approximation [dict get $point gm] $path \
         [expr {[dict get $point cpi] + [circuit::cmim_capacitance $side]}]]
@@ -458,7 +460,7 @@ proc procedure::step4 {design} {
     variable lm_scales
     set omega [rf::omega $circuit::frequency]
     set device [dict get $design device]
-    say "step 4: L_c from Q1's base to NB (ideal AC ground in this bench), and the pi network's first L section"
+    say "step 4: L_c from Q1's base to NB (NB fed through the bias network's feed resistor and bypassed to its own ground route), and the pi network's first L section"
     say [format "  Q1 with L_e and Cex: Z_in %.2f %+.2fj ohm, Z_OPT %.2f %+.2fj ohm" {*}[dict get $device zin] \
         [dict get $device ropt] [dict get $device xopt]]
     set cases {}
@@ -472,12 +474,13 @@ proc procedure::step4 {design} {
     set nodes [core_points $design $cases]
     set candidates {}
     foreach coil $coils node $nodes {
-        # the equations take L_c with its lead
-        set lc [expr {[dict get $coil inductance] + [circuit::route_inductance [dict merge $design [dict create lc [dict get $coil geometry]]] lead_lc]}]
+        # the equations take L_c with its lead and the ground route of NB's bypass
+        set with [dict merge $design [dict create lc [dict get $coil geometry]]]
+        set lc [expr {[dict get $coil inductance] + [circuit::route_inductance $with lead_lc] + [circuit::route_inductance $with ground_nb]}]
         set xeqv [rf::equivalent_reactance [dict get $device zin] $lc $omega]
         set xopt_ideal [rf::equivalent_reactance [list [dict get $device ropt] [dict get $device xopt]] $lc $omega]
         set zn [dict get $node zin]
-        say [format "  L_c %s (%s, Q %.1f), %s with its lead:" [si [dict get $coil inductance] H] [dict get $coil geometry] [dict get $coil q] [si $lc H]]
+        say [format "  L_c %s (%s, Q %.1f), %s with its lead and ground route:" [si [dict get $coil inductance] H] [dict get $coil geometry] [dict get $coil q] [si $lc H]]
         say [format "    X_eqv %.2f ohm (equation 3.31 with an ideal L_c), X_OPT %.2f ohm (the same with Z_OPT); simulated node Z %.2f %+.2fj ohm, Z_OPT %.2f %+.2fj ohm, Fmin %.4f dB" \
             $xeqv $xopt_ideal {*}$zn [dict get $node ropt] [dict get $node xopt] [dict get $node nfmin]]
         if {[catch {rf::l_section $zn 50.0 $omega} section]} {
@@ -832,7 +835,7 @@ proc procedure::step8 {design} {
 proc procedure::summary {design} {
     variable bands
     set frequency $circuit::frequency
-    say "summary at 5.0 GHz (schematic level, ideal bias at the design current, the switch term as 0.5 ohm)"
+    say "summary at 5.0 GHz (schematic level, NB biased for the design current by a source behind the feed resistor, the switch term as 0.5 ohm)"
     foreach corner {tt slow_hot fast_cold} {
         lassign [sp_points [list $design] $corner [list $frequency]] sp
         set sp [dict get $sp [circuit::key $frequency]]
@@ -856,9 +859,9 @@ proc procedure::summary {design} {
 
     if {![dict exists $design netlist]} {
         say "  routes of the floorplan at the chosen sizes (route model):"
-        say_routes $design {lead_lm bank_base strap_b strap_e lead_lc lead_le lead_lload lead_lmo}
+        say_routes $design {lead_lm ground_lm bank_base strap_b strap_e lead_lc ground_nb lead_le ground_le lead_lload lead_lmo}
         set least [floorplan::check $design [circuit::stack]]
-        say [format "  floorplan: every spiral's marker clear of the core and of the others, the least gap %.2f um (%s to %s)" \
+        say [format "  floorplan: every spiral's marker clear of the core and of the others, every lead and ground route clear of the other spirals' markers, leads and ground routes; the least gap over its limit %.2f um (%s to %s)" \
             [lindex $least 2] [lindex $least 0] [lindex $least 1]]
     }
 

@@ -250,7 +250,7 @@ One reviewer who had no part in the sizing read the requirements, the plan, the 
    * - P1
      - The procedure judged the corners at 5.0 GHz only and the other bands at tt with C_m free, and printed -13.35 dB as the chosen input's worst figure. With one C_m per band held over the three corners, as a fixed code holds it, that input (L_c 1.3 nH) reached -10.34 dB at 6.0 GHz (slow_hot) and -11.98 dB at 4.5 GHz (fast_cold), and the other L_c of its table did no better at 6.0 GHz.
      - misses a row on silicon, report misleads
-     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. With the leads, straps and bank-to-base route of the floorplan in the netlist, the chosen input (L_c 1.2 nH, 1.286 nH with its lead, and L_m 2.093 nH) holds every band at -10 dB over at least 27.0 % of C_m, but its worst corners are -11.70 dB at 5.5 GHz and -10.62 dB at 6.0 GHz, so the plan's -12 dB condition for laying out the bank is not met at schematic level. Finding that margin is left to the bank search.
+     - Step 4 scans C_m at the three corners at once for every candidate, tries L_m off its 5.0 GHz value as well, and takes the candidate whose narrowest -10 dB range of C_m held over the corners is widest. With the leads, ground routes, straps and bank-to-base route of the floorplan in the netlist, the chosen input (L_c 1.1 nH, 1.349 nH with its lead and the ground route of NB's bypass, and L_m 2.195 nH) holds every band at -10 dB over at least 30.2 % of C_m, but its worst corner is -11.19 dB at 6.0 GHz (slow_hot), so the plan's -12 dB condition for laying out the bank is not met at schematic level (``make procedure`` on the commit that added the ground routes). Finding that margin is left to the bank search.
      - step 4 and the band table of ``make procedure`` (doc/procedure.md); tests ``procedure-32``, ``procedure-36`` and ``procedure-37``
      - open
    * - P2
@@ -312,6 +312,52 @@ Rows 22 to 26 come from a review of the plan for the repairs, the bank and the b
      - fails in the field
      - Ramps also at ss with wcs at 0 C and at ff with bcs at 85 C, both at 1.35 V.
      - ``make bias`` (``benches/startup.tcl``): the reference reaches its operating point within 1 % in each of the eight ramps
+     - closed
+
+Review of the input loop and the leads
+--------------------------------------
+
+Rows 28, 29, 36, 48 and 51 come from a review of the route model and the sized schematic, which added paths to the netlist and solved the leads' sections on its own. Its figures before the repair are that review's; every figure after it names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 6
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - 28
+     - Q1's emitter current returned from L_e's ground pin to the input's ground, about 260 um away, through no route; GND was ideal. With 100 pH there and the codes chosen again, worst-corner S11 at 4.5 GHz read -10.37 dB, and with 150 pH -9.37 dB (fast_cold).
+     - misses a row
+     - L_e's ground, L_m's ground and the ground of NB's bypass (at L_c's return) each reach the block's ground point, the RFIN pad's ground, by a drawn ground route that the floorplan gives and the route model carries as a group of its own, with its own ground node in every bench; VCC's source returns at the same point, so L_e's ground route (89 um and 25 um of 20 um TopMetal2, 51.5 pH) lies in Q1's emitter path. The route shunts go to the GND port of ``lna_test``. The procedure sized L_e and L_c again with them: the worst corners read -13.19, -15.49, -12.08 and -11.19 dB at 4.5, 5.0, 5.5 and 6.0 GHz.
+     - ``make procedure`` and ``make routes`` (doc/procedure.md, the route table's loops: Q1's emitter path 225.4 pH and 0.768 ohm at 5 GHz); tests ``routes-22`` to ``routes-25``; the bank search on the ground routes, not built yet
+     - open
+   * - 29
+     - Leads were modelled as lone slabs (1.15 times DC at 5 GHz); a filament solution gives 1.38 times for a lone 150 um by 10 um TopMetal2 bar and 0.541 ohm against 0.380 ohm with its return 5 um away.
+     - figures false
+     - Each route on TopMetal2 or TopMetal1 takes its R and L at the frequency from ``models/crowding.py``'s filament solution of its section, alone or with its return, the same solver as the spiral model's; the slab formula stays as a check on lone lines and for the thin metals. The bar reads 1.393 and the pair 0.556 ohm (1.685 times DC).
+     - tests ``routes-33`` (an own filament solution in the test, within 3 %, and the review's figures, within 5 %), ``routes-34`` (DC exact, the tables at their nodes), ``routes-35`` and ``routes-5``
+     - closed
+   * - 36
+     - lead_lmo_2 passed 5.4 um from L_load's marker, and leads were not checked against markers; 50 um of lead_le and 127 um of lead_lc lay inside the core outline, where extraction would count them again.
+     - double count
+     - ``floorplan::check`` measures every lead part and ground route against every other spiral's marker and against every other spiral's leads and ground routes; a lead's part inside the core runs alone and carries its length as ``inside``, whose shunt the model drops (series L and R kept, since extraction gives neither). S22's worst corner at each band is not printed yet: step 5 of ``make procedure`` prints S22 at tt for the four bands and the summary at the three corners at 5.0 GHz only.
+     - tests ``routes-24``, ``routes-28``, ``routes-31`` and ``routes-32``; the route table's in-core column; the worst-corner S22 per band, not built yet
+     - open
+   * - 48
+     - A ground route drawn beside a lead as its return, modelled again as its own group, would add about 36 pH to Q1's emitter path.
+     - misses rows on silicon
+     - A return drawn beside its lead is modelled once, in that lead's loop; the ground route starts where the return leaves the lead, at the core's edge, and each piece of metal is one route element.
+     - the route table (doc/route_table.md), which lists every conductor once; test ``routes-22``
+     - closed
+   * - 51
+     - The spiral and route elements gave their 5 GHz resistance at DC, so Q1's DC emitter path read 0.479 ohm in the amplifier's netlist where the copy was sized for 0.4232 ohm.
+     - misses a row
+     - Every route and spiral element is its DC resistance in series with R_x parallel to L_x, which give the 5 GHz R and L at 5 GHz and the DC resistance at DC; the copy is sized against the DC path (now 0.4933 ohm with L_e's ground route).
+     - tests ``routes-36`` (ngspice's DC emitter path against the hand sum), ``routes-21`` and ``spiral-model-6`` (DC and 5 GHz figures of the elements); ``bias-1``
      - closed
 
 Review of the route model

@@ -28,7 +28,11 @@ namespace eval models::routes {
     variable feeds {end centre both}
     variable most_rows 19
     variable kinds {route strap}
+    # the layers whose lines models/crowding.py solves as filaments, and their tables' prefix
+    variable solved {TopMetal2 tm2 TopMetal1 tm1}
 }
+
+source [file join [file dirname [file normalize [info script]]] crowding_routes.tcl]
 
 # partial self inductance of a straight bar of rectangular section (Grover's formula)
 proc models::routes::bar {length width thickness} {
@@ -307,18 +311,25 @@ proc models::routes::totals {result inductance dc ac via_l via_r frequency} {
 }
 
 # a straight route and, when given, its parallel return path: loop L, and R at DC and at the
-# frequency (route, return and vias in series)
-proc models::routes::straight {stack layer length width {vias {}} {back_path {}} {frequency ""}} {
+# frequency (route, return and vias in series). On a layer of the filament tables the crowding
+# across the line, and between the line and its return, comes from models/crowding.py; on the
+# thin metals, under a skin depth thick, the slab's factor stands. inside is the length drawn
+# inside lna_core, whose extraction gives its capacitance, so the shunt covers the rest only.
+proc models::routes::straight {stack layer length width {vias {}} {back_path {}} {frequency ""} {inside 0}} {
+    variable solved
     if {$frequency eq ""} {
         set frequency $models::routes::frequency
     }
     metal $stack $layer
     check_line $layer $length $width
+    number "length inside the core" $inside 0.0 $length
     set thickness [dict get [metal $stack $layer] thickness]
     set self [bar $length $width $thickness]
     lassign [resistance $stack $layer $length $width $frequency] dc ac
     lassign [via_figures $stack $vias [list $width $width]] via_l via_r
-    set result [dict create self $self mutual 0.0 return_self 0.0]
+    set filaments [dict exists $solved $layer]
+    set result [dict create self $self mutual 0.0 return_self 0.0 crowding_change 0.0 \
+        solution [expr {$filaments ? "filaments" : "slab"}] inside $inside]
     set inductance [expr {$self + $via_l}]
     if {[llength $back_path]} {
         set back [return_path $back_path $layer $width]
@@ -340,23 +351,62 @@ proc models::routes::straight {stack layer length width {vias {}} {back_path {}}
         lassign [resistance $stack $back_layer $length $back_width $frequency] back_dc back_ac
         set inductance [expr {$inductance + $back_self - 2 * $coupling}]
         set dc [expr {$dc + $back_dc}]
-        set ac [expr {$ac + $back_ac}]
+        if {$filaments} {
+            if {abs($back_width - $width) > 1e-9} {
+                error "a $back_width um return beside a $width um $layer route is not in the filament tables, which hold equal widths"
+            }
+            lassign [crowding [dict get $solved $layer]_route_leads $width $spacing $frequency] factor change
+            set ac [expr {$dc * $factor}]
+            set inductance [expr {$inductance + $change * $length}]
+            dict set result crowding_change [expr {$change * $length}]
+        } else {
+            set ac [expr {$ac + $back_ac}]
+        }
         dict set result mutual $coupling
         dict set result return_self $back_self
         dict set result distance $apart
+    } elseif {$filaments} {
+        lassign [crowding [dict get $solved $layer]_route_single $width 0 $frequency] factor change
+        set ac [expr {$dc * $factor}]
+        set inductance [expr {$inductance + $change * $length}]
+        dict set result crowding_change [expr {$change * $length}]
     }
 
-    # the route's own line over the silicon, as the spiral model takes its turns; a return lead
-    # sits at an AC ground
+    # the route's own line over the silicon outside the core, as the spiral model takes its turns;
+    # a return lead sits at an AC ground
     set conductor [metal $stack $layer]
-    set oxide [expr {$length * [models::spiral::line_capacitance $width $thickness [dict get $conductor height] \
+    set oxide [expr {($length - $inside) * [models::spiral::line_capacitance $width $thickness [dict get $conductor height] \
         [dict get $conductor permittivity]]}]
-    lassign [models::spiral::silicon $oxide $conductor] area conductance capacitance
+    if {$oxide > 0} {
+        lassign [models::spiral::silicon $oxide $conductor] area conductance capacitance
+    } else {
+        lassign {0.0 0.0 0.0} area conductance capacitance
+    }
     dict set result oxide $oxide
     dict set result silicon_conductance $conductance
     dict set result silicon_capacitance $capacitance
     dict set result series_capacitance 0.0
     return [totals $result $inductance $dc $ac $via_l $via_r $frequency]
+}
+
+# the route tables of models/crowding.py at a width, gap and frequency, linear between their
+# points and from DC up to their first frequency: the resistance over DC and the change of
+# inductance per um (H/um)
+proc models::routes::crowding {table w gap frequency} {
+    variable prepared
+    if {![info exists prepared($table)]} {
+        if {![dict exists $models::crowding::route_tables $table]} {
+            error "there is no route crowding table '$table'"
+        }
+        set data [dict get $models::crowding::route_tables $table]
+        set prepared($table) [models::spiral::prepare_table $data [dict get $data widths] [dict get $data frequencies]]
+    }
+    foreach value [list $w $gap $frequency] {
+        if {![string is double -strict $value]} {
+            error "crowding table $table has no point at '$value'"
+        }
+    }
+    return [models::spiral::look_up $prepared($table) $table [list $w $gap $frequency]]
 }
 
 proc models::routes::return_path {description layer width} {
@@ -548,7 +598,7 @@ proc models::routes::strap {stack layer length width feed {vias {}} {rows 1} {pi
 proc models::routes::parse {text {source description}} {
     variable kinds
     set keys {
-        route {required {from to layer length width} optional {vias return}}
+        route {required {from to layer length width} optional {vias return inside}}
         strap {required {from to layer length width feed} optional {vias rows pitch spine tap_vias}}
     }
     set result {}
@@ -638,7 +688,7 @@ proc models::routes::figures {stack entry {frequency ""}} {
     switch [dict get $entry kind] {
         route {
             set result [straight $stack [dict get $entry layer] [dict get $entry length] [dict get $entry width] \
-                [{*}$get $entry vias {}] [{*}$get $entry return {}] $frequency]
+                [{*}$get $entry vias {}] [{*}$get $entry return {}] $frequency [{*}$get $entry inside 0]]
         }
         strap {
             set result [strap $stack [dict get $entry layer] [dict get $entry length] [dict get $entry width] \
@@ -649,18 +699,36 @@ proc models::routes::figures {stack entry {frequency ""}} {
     return $result
 }
 
-# series L and R elements of a list of descriptions for a bench or an own netlist, R at the
-# frequency with the metal's temperature coefficient, and a route's shunt to the substrate
-proc models::routes::elements {stack entries {frequency ""}} {
+# series L and R elements of a list of descriptions for a bench or an own netlist, with the
+# metal's temperature coefficient, and a route's shunt to the substrate node sub. R is the DC
+# figure in series with R_x parallel to L_x, omega L_x = R_x = 2 (R - R_dc) at the frequency, and
+# L less (R - R_dc) / omega, so that the pair gives R and L at the frequency and R_dc at DC
+proc models::routes::elements {stack entries {frequency ""} {sub 0}} {
     variable tc1
     set lines {}
     foreach entry $entries {
         set name [dict get $entry name]
         set result [figures $stack $entry $frequency]
-        lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name [dict get $result inductance]] \
-            [format "rroute_%s route_%s %s %.5e tc1=%g" $name $name [dict get $entry to] [dict get $result resistance] $tc1]
-        if {[dict exists $result oxide]} {
-            lappend lines {*}[models::spiral::shunt_lines $result route_$name [dict get $entry from] [dict get $entry to] 0]
+        set omega [expr {2 * acos(-1) * [dict get $result frequency]}]
+        set extra [expr {[dict get $result resistance] - [dict get $result dc]}]
+        if {$extra < -1e-12} {
+            error "route $name has [dict get $result resistance] ohm at the frequency, under its [dict get $result dc] ohm at DC"
+        }
+        if {$extra <= 1e-12 || $omega <= 0} {
+            lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name [dict get $result inductance]] \
+                [format "rroute_%s route_%s %s %.5e tc1=%g" $name $name [dict get $entry to] [dict get $result dc] $tc1]
+        } else {
+            set series [expr {[dict get $result inductance] - $extra / $omega}]
+            if {$series <= 0} {
+                error "route $name: its [format %.3g [dict get $result inductance]] H less the crowding term leaves no series inductance"
+            }
+            lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name $series] \
+                [format "rroute_%s route_%s route_%s_x %.5e tc1=%g" $name $name $name [dict get $result dc] $tc1] \
+                [format "rroute_%s_x route_%s_x %s %.5e tc1=%g" $name $name [dict get $entry to] [expr {2 * $extra}] $tc1] \
+                [format "lroute_%s_x route_%s_x %s %.5e" $name $name [dict get $entry to] [expr {2 * $extra / $omega}]]
+        }
+        if {[dict exists $result oxide] && [dict get $result oxide] > 0} {
+            lappend lines {*}[models::spiral::shunt_lines $result route_$name [dict get $entry from] [dict get $entry to] $sub]
         }
     }
     distinct $entries $lines
@@ -676,6 +744,7 @@ proc models::routes::distinct {entries lines} {
         lappend outside [dict get $entry from] [dict get $entry to]
         set name [dict get $entry name]
         lappend inner route_$name
+        lappend inner route_${name}_x
         if {[dict get $entry kind] eq "route"} {
             lappend inner route_${name}_a route_${name}_b
         }

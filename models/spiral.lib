@@ -1,6 +1,8 @@
 * series branches of the spiral pi model, under the names and geometry parameters of the kit's
 * inductor PCells; the oxide and substrate network is written beside each use as plain C and R
-* (models/spiral.tcl), never in here
+* (models/spiral.tcl), never in here. The series R is the DC figure in series with R_x parallel to
+* L_x, omega L_x = R_x = 2 (R - R_dc) at spiral_f, and the series L is less (R - R_dc) / omega, so
+* that the branch gives its crowded R and L at spiral_f and its DC resistance at DC
 
 * crowding across the turns and leads at spiral_f, from the tables of models/crowding.py
 .include crowding.lib
@@ -35,8 +37,12 @@
 .param lfactor = {crowding_tm2_leads_factor(wu, su)}
 .param lchange = {crowding_tm2_leads_inductance(wu, su) * spiral_lead}
 .param rseries = {spiral_tm2_rs * (length * cfactor + 2 * spiral_lead * lfactor) / wu}
-l1 la mid {(lcoil + cchange + 2 * (lself - lmutual) + lchange) * turns_ok}
-r1 mid lb r={rseries} tc1={spiral_tc1}
+.param rdc = {spiral_tm2_rs * (length + 2 * spiral_lead) / wu}
+.param rextra = {rseries - rdc}
+l1 la mid {(lcoil + cchange + 2 * (lself - lmutual) + lchange - rextra / (2 * spiral_pi * spiral_f)) * turns_ok}
+r1 mid x r={rdc} tc1={spiral_tc1}
+rx x lb r={2 * rextra} tc1={spiral_tc1}
+lx x lb {2 * rextra / (2 * spiral_pi * spiral_f)}
 .ends
 
 * two turns with centre tap: each half once round at the mean diameter, coupled to the other half,
@@ -80,12 +86,20 @@ r1 mid lb r={rseries} tc1={spiral_tc1}
 .param rcoil = {spiral_tm2_rs * 8 * tan(spiral_pi / 8) * (across1 + across2) / wu * tfactor}
 .param rlow = {spiral_tm1_rs * (2 * leadlength * lfactor + bridge * bfactor) / wu}
 .param rseries = {rcoil + rlow + 4 * spiral_tv2_r / (cuts * cuts)}
+.param rdc = {spiral_tm2_rs * 8 * tan(spiral_pi / 8) * (across1 + across2) / wu + spiral_tm1_rs * (2 * leadlength + bridge) / wu + 4 * spiral_tv2_r / (cuts * cuts)}
+.param rextra = {rseries - rdc}
+.param omega = {2 * spiral_pi * spiral_f}
+.param lless = {rextra / (omega * 2 * (1 + coupling))}
 la1 la a1 {lself - lmutual + (cchange + lchange) / 2}
-ra a1 a2 r={rseries / 2} tc1={spiral_tc1}
-lh1 a2 mid {lhalf * turns_ok}
-lh2 mid b2 {lhalf}
+ra a1 xa r={rdc / 2} tc1={spiral_tc1}
+rxa xa a2 r={rextra} tc1={spiral_tc1}
+lxa xa a2 {rextra / omega}
+lh1 a2 mid {(lhalf - lless) * turns_ok}
+lh2 mid b2 {lhalf - lless}
 kh lh1 lh2 {coupling}
-rb b2 b1 r={rseries / 2} tc1={spiral_tc1}
+rxb b2 xb r={rextra} tc1={spiral_tc1}
+lxb b2 xb {rextra / omega}
+rb xb b1 r={rdc / 2} tc1={spiral_tc1}
 lb1 b1 lb {lself - lmutual + (cchange + lchange) / 2}
 lt lc c1 {ltap}
 rt c1 mid r={spiral_tm2_rs * spiral_lead / wu * sfactor} tc1={spiral_tc1}

@@ -171,20 +171,30 @@ proc models::spiral::crowding {table w gap frequency} {
     variable prepared
     if {![info exists prepared($table)]} {
         set data [dict get $models::crowding::tables $table]
-        set axes [list $models::crowding::widths [dict get $data gaps] [list 0.0 {*}$models::crowding::frequencies]]
-        set tables {}
-        foreach name {factor inductance} dc {1.0 0.0} {
-            set rows {}
-            foreach row [dict get $data $name] {
-                lappend rows [lmap column $row {list $dc {*}$column}]
-            }
-            lappend tables $rows
-        }
-        set prepared($table) [list $axes {*}$tables]
+        set prepared($table) [prepare_table $data $models::crowding::widths $models::crowding::frequencies]
     }
-    lassign $prepared($table) axes factor inductance
-    return [list [interpolate $factor $axes [list $w $gap $frequency] $table] \
-        [interpolate $inductance $axes [list $w $gap $frequency] $table]]
+    return [look_up $prepared($table) $table [list $w $gap $frequency]]
+}
+
+# a crowding table's axes and its factor and inductance grids, with DC (factor 1, no change of
+# inductance) put before its first frequency
+proc models::spiral::prepare_table {data widths frequencies} {
+    set axes [list $widths [dict get $data gaps] [list 0.0 {*}$frequencies]]
+    set tables {}
+    foreach name {factor inductance} dc {1.0 0.0} {
+        set rows {}
+        foreach row [dict get $data $name] {
+            lappend rows [lmap column $row {list $dc {*}$column}]
+        }
+        lappend tables $rows
+    }
+    return [list $axes {*}$tables]
+}
+
+# the factor and the change of inductance of a prepared table at a point {w gap frequency}
+proc models::spiral::look_up {prepared table point} {
+    lassign $prepared axes factor inductance
+    return [list [interpolate $factor $axes $point $table] [interpolate $inductance $axes $point $table]]
 }
 
 proc models::spiral::interpolate {values axes point table} {

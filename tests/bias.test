@@ -16,12 +16,16 @@ proc bias_read {path} {
     return $text
 }
 
-# the expected sum is L_e's 0.2691 ohm, lead_le's 0.0906 ohm with its return and strap_e's 0.0542 ohm at DC,
-# as the route table and the bias deck give them for the procedure's sizing
-test bias-1 {Q1's emitter path is L_e, its lead with the return conductor and the strap, at DC} {
+# the expected sum is L_e's 0.2939 ohm, lead_le's 50 um alone and 20 um with its return at 12 um,
+# 0.011 x (50 + 2 x 20) / 12 = 0.0825 ohm, L_e's ground route of 89 um and 25 um at 20 um, 0.011 x 114 / 20
+# = 0.0627 ohm, and strap_e's 0.0542 ohm at DC, as the route table and the bias deck give them for the
+# procedure's sizing
+test bias-1 {Q1's emitter path is L_e, its lead with the return conductor, L_e's ground route and the strap, at DC} {
     set path [bias::emitter_path $bias_sizing]
-    list [lsort [dict keys $path]] [format %.4f [bias::emitter_resistance $bias_sizing]]
-} {{le lead_le strap_e} 0.4139}
+    list [lsort [dict keys $path]] [format %.4f [bias::emitter_resistance $bias_sizing]] \
+        [format %.4f [expr {[dict get $path lead_le_1] + [dict get $path lead_le_2]}]] \
+        [format %.4f [expr {[dict get $path ground_le_1] + [dict get $path ground_le_2]}]]
+} {{ground_le_1 ground_le_2 le lead_le_1 lead_le_2 strap_e} 0.4933 0.0825 0.0627}
 
 test bias-2 {QR's rsil copy carries five times the path: 7 ohm/sq on w + 0.01 um and 4.5 ohm um at each end} {
     set size [bias::copy_size [expr {5 * 0.4232101}]]
@@ -91,7 +95,7 @@ test bias-10 {the deck's resistors and design value come from the sizing and the
     set deck [split [bias_bench::deck $bias_sizing] \n]
     list [lsearch -inline $deck "rle *"] [lsearch -inline $deck "rstrap_e *"] [lsearch -inline $deck "let design = *"] \
         [llength [lsearch -all $deck "xq2_* supply vb2 cascode 0 npn13G2 Nx=10"]]
-} {{rle le_pin le_ground 0.2691 tc1=0.00353} {rstrap_e qe ef 0.0542 tc1=0.00353} {let design = 3.554216e-03} 5}
+} {{rle le_pin le_gnd 0.2939 tc1=0.00353} {rstrap_e qe ef 0.0542 tc1=0.00353} {let design = 3.554216e-03} 5}
 
 test startup-1 {the settling time is where the current enters the band for good} {
     list [startup::settling "0 0\n1e-6 0.98\n2e-6 1.005\n3e-6 0.995" 1.0] \

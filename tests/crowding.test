@@ -65,3 +65,25 @@ test crowding-6 {the resistance rises and the inductance falls with frequency, a
     list [expr {1 < $low_factor && $low_factor < $high_factor}] [expr {$high_change < $low_change && $low_change < 0}] \
         [expr {1 < $single && $single < $high_factor}]
 } {1 1 1}
+
+# the elements hold the crowding as R_dc in series with R_x parallel to L_x (omega L_x = R_x =
+# 2 (R - R_dc) at 5 GHz), and the resistors carry the metal's tc1 while L_x does not. At 85 C the
+# resistivity is k = 1 + 3.53e-3 x 58 = 1.2047 times, so the branch reads R_dc k + R_x k / (k^2 + 1)
+# and its reactance rises by R_x (k^2 / (k^2 + 1) - 1 / 2). The filament solution at that
+# resistivity, for a pair of turns (w 10 um, s 2.1 um), is the second calculation: the branch's R
+# within 2 % of it (scaling the whole 5 GHz figure by k, as before the split, lands 5.8 % high), and
+# its rise of inductance of the same sign and within 50 %
+test crowding-7 {at 85 C the elements' R and L follow the filament solution at that resistivity} {
+    set k [expr {1 + 3.53e-3 * 58}]
+    set cold [crowding_run solve turns 10 2.1 3 0.011 5e9]
+    set hot [crowding_run solve turns 10 2.1 3 [expr {0.011 * $k}] 5e9]
+    set dc [crowding_figure $cold dc]
+    set extra [expr {[crowding_figure $cold resistance] - $dc}]
+    set omega [expr {2 * acos(-1) * 5e9}]
+    set branch [expr {$dc * $k + 2 * $extra * $k / ($k * $k + 1)}]
+    set rise [expr {2 * $extra / $omega * ($k * $k / ($k * $k + 1) - 0.5)}]
+    set solved [expr {[crowding_figure $hot inductance] - [crowding_figure $cold inductance]}]
+    list [expr {abs($branch / [crowding_figure $hot resistance] - 1) < 0.02}] \
+        [expr {abs([crowding_figure $cold resistance] * $k / [crowding_figure $hot resistance] - 1) > 0.05}] \
+        [expr {$rise > 0 && $solved > 0 && abs(log($rise / $solved)) < log(1.5)}]
+} {1 1 1}

@@ -55,7 +55,7 @@ test soa-2 {comments, continuation lines, spaced parameters and gnd are read as 
 
 test soa-3 {a netlist that instantiates an unknown subcircuit fails} {
     set text [soa::read_file [file join $soa_cases soa_unknown.sp]]
-    refused {soa::flatten "$text\nxb vcc 0 nb qb qc qe vb2 bias"} "xb.xmissing is an instance of unknown subcircuit 'divider'"
+    refused {soa::flatten "$text\nxb vcc 0 nb 0 qb qc qe vb2 bias"} "xb.xmissing is an instance of unknown subcircuit 'divider'"
 } refused
 
 test soa-4 {an instance with the wrong number of nodes fails} {
@@ -137,7 +137,7 @@ test soa-15 {the deck holds the header, the netlist, warn=1 and the bias bench's
     set lines [split $deck \n]
     list [lindex $lines 0] [expr {".include \"/a/header.spice\"" in $lines}] [expr {".include \"/a/cells.spice\"" in $lines}] \
         [expr {".option warn=1 maxwarns=10000" in $lines}] [expr {"vbias vcc 0 1.65" in $lines}] \
-        [expr {"vsupply vcc supply 0" in $lines}] [expr {"xdut vcc 0 nb qb qc qe vb2 bias" in $lines}] \
+        [expr {"vsupply vcc supply 0" in $lines}] [expr {"xdut vcc 0 nb 0 qb qc qe vb2 bias" in $lines}] \
         [llength [lsearch -all $lines "xq2_* supply vb2 cascode 0 npn13G2 Nx=10"]] \
         [llength [lsearch -all $lines "r* tc1=0.00353"]] [lsearch -all $lines "*{vdd}*"] [llength [lsearch -all $lines ".control"]] [lsearch -all $lines "*ic_error*"] \
         [lsearch -inline $lines ".nodeset *"] [lsearch -all $lines ".dc *"]

@@ -3,10 +3,15 @@ namespace import -force tcltest::test
 
 source [file join $root benches spiral_hand.tcl]
 
-# an ideal tank: 1 nH in series with 1 mohm, 0.2 pF of oxide (0.1 pF at LA) over a silicon that shorts
+# an ideal tank: 1 nH in series with 1 mohm, 0.2 pF of oxide (0.1 pF at LA) over a silicon that shorts;
+# its DC resistance is its resistance unless given
 proc spiral_tank {args} {
-    return [dict merge [dict create frequency 5e9 resistance 1e-3 inductance 1e-9 oxide 2e-13 \
+    set tank [dict merge [dict create frequency 5e9 resistance 1e-3 inductance 1e-9 oxide 2e-13 \
         silicon_conductance 1e9 silicon_capacitance 0 series_capacitance 0] $args]
+    if {![dict exists $args dc]} {
+        dict set tank dc [dict get $tank resistance]
+    }
+    return $tank
 }
 
 test spiral-hand-1 {an ideal tank resonates at 1 / (2 pi sqrt(L C)) and reads its inductance well below it} {
@@ -55,3 +60,12 @@ test spiral-hand-5 {the instance line gives the geometry in um} {
     close $channel
     spiral_hand::instance $one
 } {inductor3 10.000 2.100 150.000}
+
+# the library's series branch: 0.5 ohm and 1 nH at 5 GHz where the DC resistance is 0.3 ohm, so
+# R_x = 0.4 ohm parallel to L_x = 0.4 / omega_0, and L less 0.2 / omega_0; the oxide made negligible
+test spiral-hand-6 {the series branch gives its R and L at the model's frequency and its DC resistance at low frequency} {
+    set tank [spiral_tank resistance 0.5 dc 0.3 oxide 1e-24]
+    lassign [spiral_hand::impedance $tank 5e9] re im
+    lassign [spiral_hand::impedance $tank 1e3] low
+    list [format %.4f $re] [format %.4f [expr {$im / (2 * acos(-1) * 5e9) * 1e9}]] [format %.4f $low]
+} {0.5000 1.0000 0.3000}

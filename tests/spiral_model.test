@@ -19,7 +19,7 @@ proc spiral_ratio {a b} {
     return [format %.3f [expr {double($a) / $b}]]
 }
 
-# series branch of the SPICE library at 5 GHz, one instance per geometry
+# series branch of the SPICE library at 5 GHz, and at DC with 1 A through it, one instance per geometry
 proc spiral_spice {geometries} {
     global root
     set folder [file join $root build test spiral_model]
@@ -34,10 +34,14 @@ proc spiral_spice {geometries} {
         } else {
             lappend lines "x$index n$index open$index 0 0 inductor3 $size nr_r=2"
         }
-        lappend lines "i$index 0 n$index dc 0 ac 1"
+        lappend lines "i$index 0 n$index dc 1 ac 1"
         incr index
     }
-    lappend lines ".control" "ac lin 1 5e9 5e9"
+    lappend lines ".control" "op"
+    for {set i 0} {$i < $index} {incr i} {
+        lappend lines "let dc$i = v(n$i)" "print dc$i"
+    }
+    lappend lines "ac lin 1 5e9 5e9"
     for {set i 0} {$i < $index} {incr i} {
         lappend lines "let l$i = imag(v(n$i)) / (2 * pi * 5e9)" "let r$i = real(v(n$i))" "print l$i r$i"
     }
@@ -49,10 +53,11 @@ proc spiral_spice {geometries} {
     set output [exec env OMP_NUM_THREADS=1 ngspice -b $deck 2>@1]
     set result {}
     for {set i 0} {$i < $index} {incr i} {
-        if {![regexp "\nl$i = (\\S+)" $output -> l] || ![regexp "\nr$i = (\\S+)" $output -> r]} {
+        if {![regexp "\nl$i = (\\S+)" $output -> l] || ![regexp "\nr$i = (\\S+)" $output -> r]
+            || ![regexp "\ndc$i = (\\S+)" $output -> dc]} {
             error "ngspice printed no figures for instance $i:\n$output"
         }
-        lappend result [list $l $r]
+        lappend result [list $l $r $dc]
     }
     return $result
 }
@@ -103,7 +108,8 @@ test spiral-model-5 {spiral_l's series resistance and quality factor agree with 
         [expr {abs([models::spiral::quality $model] / 16.5 - 1) < 0.05}]
 } {1.000 1}
 
-test spiral-model-6 {the SPICE series branches equal the Tcl model from the least to the greatest geometry} {
+# the branches give their crowded R and L at 5 GHz and their DC resistance at DC (design review row 51)
+test spiral-model-6 {the SPICE series branches equal the Tcl model from the least to the greatest geometry, at 5 GHz and at DC} {
     set geometries {
         {inductor2 2 2.1 14.76} {inductor2 8 2.1 44} {inductor2 20 20 299.98}
         {inductor3 2 2.1 25.84} {inductor3 10 2.1 150} {inductor3 20 2.1 255.76}
@@ -111,8 +117,9 @@ test spiral-model-6 {the SPICE series branches equal the Tcl model from the leas
     set result {}
     foreach geometry $geometries figures [spiral_spice $geometries] {
         set model [spiral_model {*}$geometry]
-        lassign $figures l r
-        lappend result [expr {abs($l / [dict get $model inductance] - 1) < 1e-3 && abs($r / [dict get $model resistance] - 1) < 1e-3}]
+        lassign $figures l r dc
+        lappend result [expr {abs($l / [dict get $model inductance] - 1) < 1e-3 && abs($r / [dict get $model resistance] - 1) < 1e-3
+            && abs($dc / [dict get $model dc] - 1) < 1e-4 && [dict get $model resistance] > [dict get $model dc]}]
     }
     set result
 } {1 1 1 1 1 1}

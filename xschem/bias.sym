@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 180 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VCC dir=inout}
@@ -19,15 +19,18 @@ T {GND} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=inout}
 L 4 -100 40 -80 40 {}
 T {NB} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=QB dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=GNB dir=inout}
 L 4 -100 60 -80 60 {}
-T {QB} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=QC dir=inout}
+T {GNB} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=QB dir=inout}
 L 4 -100 80 -80 80 {}
-T {QC} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=QE dir=inout}
+T {QB} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=QC dir=inout}
 L 4 -100 100 -80 100 {}
-T {QE} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VB2 dir=inout}
+T {QC} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=QE dir=inout}
 L 4 -100 120 -80 120 {}
-T {VB2} -75 114 0 0 0.15 0.15 {}
+T {QE} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VB2 dir=inout}
+L 4 -100 140 -80 140 {}
+T {VB2} -75 134 0 0 0.15 0.15 {}

@@ -5,7 +5,8 @@ source [file join $here parts.tcl]
 namespace import parts::*
 
 set iref_ports {VCC GND IQR IVB IHELP VA}
-set bias_ports {VCC GND NB QB QC QE VB2}
+# GNB is the ground of NB's bypass, which leaves the cell on a pin of its own for its ground route
+set bias_ports {VCC GND NB GNB QB QC QE VB2}
 
 proc place {column row} {
     return [list [expr {160 * $column}] [expr {160 * $row}]]
@@ -119,7 +120,8 @@ proc bias {design} {
         lassign $bypass count capacitance
         set side [circuit::cmim_side $capacitance]
         for {set i 0} {$i < $count} {incr i} {
-            lappend lines {*}[cmim C[string toupper $node]$i {*}[place $column 12] $side [string toupper $node] GND]
+            lappend lines {*}[cmim C[string toupper $node]$i {*}[place $column 12] $side [string toupper $node] \
+                [dict get $bias::bypass_ground $node]]
             incr column
         }
     }

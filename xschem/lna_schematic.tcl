@@ -11,7 +11,9 @@ namespace import parts::pins parts::ports parts::npn parts::cmim parts::rppd
 # BANK is the pi network's middle node at the bank's output and BASE the centre of Q1's base
 # strap: the bank-to-base route that joins them is drawn in lna, where the route model gives it
 set core_ports {RFIN BANK BASE NB EMITTER COLLECTOR RFOUT VCC VB2 GND}
-set test_ports {RFIN RFOUT VCC VB2 NB GND}
+# NB_GND is the ground of NB's bypass, which the bench holds in the bias network's place; every
+# ground route of the floorplan ends at GND, the block's ground point
+set test_ports {RFIN RFOUT VCC VB2 NB NB_GND GND}
 
 proc core {sizing} {
     set lines [concat [parts::header xschem/lna_schematic.tcl design/sizing.tcl] [ports $::core_ports]]
@@ -65,13 +67,19 @@ proc spiral {name x y geometry la lb} {
     return $lines
 }
 
-# the series L and R of every route of the floorplan and each route's shunt, from the route model, in a row
+# the series L and R of every route of the floorplan and each route's shunt, from the route model, in a
+# row; the shunts go to GND, and a ground route's end at the ground point (node 0) is GND
 proc routes {sizing x y} {
     set lines {}
     set column 0
-    foreach element [models::routes::elements [circuit::stack] [circuit::routes $sizing]] {
+    foreach element [models::routes::elements [circuit::stack] [circuit::routes $sizing] "" GND] {
         set words [split $element]
         lassign $words device plus minus value
+        foreach node {plus minus} {
+            if {[set $node] eq "0"} {
+                set $node GND
+            }
+        }
         set value [join [lrange $words 3 end]]
         set ex [expr {$x + 80 * $column}]
         incr column
@@ -98,7 +106,7 @@ proc test {sizing} {
     lappend lines "C {res.sym} 300 0 0 0 {name=RSWITCH\nvalue=[dict get $sizing switch_resistance]\nm=1}" \
         {*}[pins 300 0 {0 -30 RFIN 0 30 CORE_IN}]
     set y 300
-    foreach {name la lb} {lm LM_PIN GND lc LC_PIN NB le LE_PIN GND lload VCC LLOAD_PIN lmo LMO_PIN GND} {
+    foreach {name la lb} {lm LM_PIN LM_GND lc LC_PIN NB le LE_PIN LE_GND lload VCC LLOAD_PIN lmo LMO_PIN GND} {
         lappend lines {*}[spiral $name 0 $y [dict get $sizing $name] $la $lb]
         incr y 300
     }

@@ -8,7 +8,7 @@ R1 VCC D 1
 XM1 D GND GND GND sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
 
-.subckt bias VCC GND NB QB QC QE VB2
+.subckt bias VCC GND NB GNB QB QC QE VB2
 Xiref VCC GND REF iref
 XQR REF REF GND GND npn13G2 Nx=1
 R1 VCC C 1

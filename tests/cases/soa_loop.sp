@@ -1,5 +1,5 @@
 * a second source across the supply, so the operating point cannot be found
-.subckt bias VCC GND NB QB QC QE VB2
+.subckt bias VCC GND NB GNB QB QC QE VB2
 V1 VCC GND 1.2
 R2 VCC VB2 3k
 R3 VB2 GND 7k

@@ -4,7 +4,7 @@ R1 VCC D 1
 XM1 D GND GND GND sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
 
-.subckt bias VCC GND NB QB QC QE VB2
+.subckt bias VCC GND NB GNB QB QC QE VB2
 Xstress VCC GND stress
 R2 VCC VB2 3k
 R3 VB2 GND 7k

@@ -4,7 +4,7 @@ R1 VCC C 1
 XQ3 C GND GND GND npn13G2 Nx=1
 .ends
 
-.subckt bias VCC GND NB QB QC QE VB2
+.subckt bias VCC GND NB GNB QB QC QE VB2
 Xstress VCC GND stress
 R2 VCC VB2 3k
 R3 VB2 GND 7k

@@ -25,7 +25,7 @@ Sign-off is the command `signoff`, which is installed and tested on the machine 
 
 ## Routes
 
-Magic extracts no wire inductance, and `signoff` gives the wires of a cell holding npn13G2 no resistance, so the project computes the series L and R of every RF route and strap itself. `models/routes.tcl` gives a straight bar's partial inductance, its loop inductance with a parallel return path, its resistance with the skin effect and its vias, and the effective L and R of a strap that collects current along its length from its feed point. `design/floorplan.tcl` is the floorplan the sizing is done against (the core's outline, each spiral's pins and side, each lead's path, Q1's rows and straps), and `make procedure` and the test schematic place its routes at `lna_core`'s ports. `make routes` writes the route table `doc/route_table.md`, and `doc/routes.md` describes the model, its description format and its checks.
+Magic extracts no wire inductance, and `signoff` gives the wires of a cell holding npn13G2 no resistance, so the project computes the series L and R of every RF route and strap itself. `models/routes.tcl` gives a straight bar's partial inductance, its loop inductance with a parallel return path, its resistance and inductance at the frequency from the filament solution of its section (the slab's skin effect on the thin metals) and its vias, and the effective L and R of a strap that collects current along its length from its feed point; every element keeps its DC resistance at DC. `design/floorplan.tcl` is the floorplan the sizing is done against (the core's outline, each spiral's pins and side, each lead's path, the block's ground point and the ground routes of L_e, L_m and NB's bypass to it, Q1's rows and straps), and `make procedure` and the test schematic place its routes at `lna_core`'s ports. `make routes` writes the route table `doc/route_table.md`, and `doc/routes.md` describes the model, its description format and its checks.
 
 ## Bias network
 
@@ -52,7 +52,7 @@ The mirror ports are IN (reference collectors on Metal2, and through the diode l
 | `cells/` | one Magic Tcl script per signed-off cell |
 | `xschem/` | schematics of every cell, the generators of the pair, rppd, cmim and spiral schematics, the symbols of the spiral series branches, `lna_core` and the test schematic `lna_test` (the amplifier with its five spirals), `iref` and `bias`, with their generators and the parts they share (`xschem/parts.tcl`) |
 | `benches/` | ngspice decks that `signoff` runs on extracted netlists, the hand checks of the mirror, pair, rppd, cmim, spiral and bias benches, the mirror wiring calculation, the `soa` count (`benches/soa.tcl`) and the bias network's start-up ramps |
-| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the filament solution of the spiral's current crowding (`models/crowding.py`) and the tables it writes, the writer of the spiral cells' own netlists and the RF route and strap model |
+| `models/` | the ITF stack reader, the spiral pi model (Tcl and its SPICE series branches), the filament solution of the spiral's and the routes' current crowding (`models/crowding.py`) and the tables it writes, the writer of the spiral cells' own netlists and the RF route and strap model |
 | `check/` | the project's own layout checks in KLayout Python: ring closure and centroid symmetry (`check/ring_centroid`, on every tile with a closed ring), and the PDK's LU.b and wide-line spacing rules measured by own algorithms (`check/latchup_tie` and `check/wide_metal_space`, on every tile), all run by `make test` |
 | `design/` | the sizing procedure (`procedure.tcl`, with `rf.tcl`, `circuit.tcl` and `spice.tcl`), its checks on the schematic's netlist (`verify.tcl`), the sizing it wrote (`sizing.tcl`), the floorplan (`floorplan.tcl`) and the route table's generator (`route_table.tcl`) |
 | `design/review/` | shortest runs behind the design review rows (`make review`, outside CI) |

@@ -2,19 +2,35 @@
 
 # Route table
 
-Every route and strap of the floorplan at the sizing's spirals and emitter count, with the route model's series L and R. These are the figures that `make procedure` and the benches place in the netlists. A route's oxide capacitance is split between its two ends, each half over the silicon network of the spiral model, and a strap's capacitance is left to the extraction of lna_core. Written by `make routes`; `make test` fails when this file differs from what the generator writes.
+Every route and strap of the floorplan at the sizing's spirals and emitter count, with the route model's series L and R. These are the figures that `make procedure` and the benches place in the netlists; each element keeps its DC resistance at DC. On TopMetal2 and TopMetal1 a route's R and L at 5 GHz come from the filament solution of its cross-section with its return beside it, or alone (solution 'filaments'); on the thinner metals from the slab formula ('slab'). A route's oxide capacitance over its length outside lna_core is split between its two ends, each half over the silicon network of the spiral model; the length inside lna_core, and a strap, take their capacitance from the extraction of lna_core. Node 0 is the block's ground point. Written by `make routes`; `make test` fails when this file differs from what the generator writes.
 
-| route | kind | from | to | layer | length (um) | width (um) | return path | vias | feed | L (pH) | R at 5 GHz (ohm) | R at DC (ohm) | oxide C (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lead_lm | route | rfin | lm_pin | TopMetal2 | 40 | 10 | 2.0 um away | TopVia2 25 TopVia2 25 | through | 19.53 | 0.1893 | 0.1760 | 4.53 |
-| lead_lc | route | bj | lc_pin | TopMetal2 | 147 | 17 | 5.0 um away | TopVia2 64 TopVia2 64 | through | 85.77 | 0.2533 | 0.2246 | 20.41 |
-| lead_le | route | ef | le_pin | TopMetal2 | 70 | 17 | 5.0 um away | none | through | 37.15 | 0.1042 | 0.0906 | 9.72 |
-| lead_lload | route | c | lload_pin | TopMetal2 | 60 | 20 | 5.0 um away | TopVia2 100 TopVia2 100 | through | 32.00 | 0.0979 | 0.0880 | 8.99 |
-| lead_lmo_1 | route | rfout | lmo_bend1 | TopMetal2 | 20 | 16 | 2.0 um away | none | through | 7.26 | 0.0316 | 0.0275 | 2.7 |
-| lead_lmo_2 | route | lmo_bend1 | lmo_bend2 | TopMetal2 | 150 | 16 | 5.0 um away | none | through | 86.68 | 0.2373 | 0.2062 | 20.27 |
-| lead_lmo_3 | route | lmo_bend2 | lmo_pin | TopMetal2 | 20 | 16 | 2.0 um away | TopVia2 64 TopVia2 64 | through | 8.73 | 0.0660 | 0.0619 | 2.7 |
-| strap_e | strap | qe | ef | Metal2 | 75.6 | 5 | none | TopVia2 100; taps Via2 420 Via3 420 Via4 420 TopVia1 115 | centre, 5 rows at 12 um, spine TopMetal1 20 um | 2.99 | 0.0543 | 0.0542 | in lna_core |
-| strap_b | strap | bf | qb | Metal3 | 75.6 | 3 | none | TopVia2 25; taps Via3 126 Via4 126 TopVia1 33 | centre, 5 rows at 12 um, spine TopMetal1 10 um | 2.58 | 0.1317 | 0.1315 | in lna_core |
-| bank_base | route | bj | bf | TopMetal2 | 50 | 20 | none | TopVia2 100 TopVia2 100 | through | 22.66 | 0.0536 | 0.0495 | 7.49 |
+| route | kind | from | to | layer | length (um) | inside lna_core (um) | width (um) | return path | vias | feed | solution | L (pH) | R at 5 GHz (ohm) | R at DC (ohm) | oxide C (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lead_lm | route | rfin | lm_pin | TopMetal2 | 40 | 0 | 14 | 2.0 um away | TopVia2 49 TopVia2 49 | through | filaments | 14.33 | 0.1953 | 0.1078 | 5.11 |
+| lead_le_1 | route | ef | le_bend1 | TopMetal2 | 50 | 50 | 12 | none | none | through | filaments | 23.84 | 0.0665 | 0.0458 | 0.0 |
+| lead_le_2 | route | le_bend1 | le_pin | TopMetal2 | 20 | 0 | 12 | 2.0 um away | none | through | filaments | 5.62 | 0.0805 | 0.0367 | 2.41 |
+| lead_lc_1 | route | bj | lc_bend1 | TopMetal2 | 100 | 100 | 15 | none | none | through | filaments | 57.15 | 0.1115 | 0.0733 | 0.0 |
+| lead_lc_2 | route | lc_bend1 | lc_pin | TopMetal2 | 20 | 0 | 15 | 2.0 um away | TopVia2 49 TopVia2 49 | through | filaments | 6.22 | 0.1178 | 0.0742 | 2.63 |
+| lead_lload_1 | route | c | lload_bend1 | TopMetal2 | 40 | 40 | 20 | none | none | through | filaments | 14.19 | 0.0354 | 0.0220 | 0.0 |
+| lead_lload_2 | route | lload_bend1 | lload_pin | TopMetal2 | 20 | 0 | 20 | 2.0 um away | TopVia2 100 TopVia2 100 | through | filaments | 5.74 | 0.0866 | 0.0440 | 3.0 |
+| lead_lmo_1 | route | rfout | lmo_bend1 | TopMetal2 | 50 | 0 | 18 | 2.0 um away | none | through | filaments | 15.49 | 0.1687 | 0.0611 | 7.12 |
+| lead_lmo_2 | route | lmo_bend1 | lmo_bend2 | TopMetal2 | 150 | 0 | 18 | 5.0 um away | none | through | filaments | 69.94 | 0.4040 | 0.1833 | 21.37 |
+| lead_lmo_3 | route | lmo_bend2 | lmo_pin | TopMetal2 | 20 | 0 | 18 | 2.0 um away | TopVia2 81 TopVia2 81 | through | filaments | 5.89 | 0.0947 | 0.0516 | 2.85 |
+| ground_le_1 | route | le_gnd | ground_le_bend1 | TopMetal2 | 89 | 0 | 20 | none | none | through | filaments | 44.56 | 0.0787 | 0.0490 | 13.33 |
+| ground_le_2 | route | ground_le_bend1 | 0 | TopMetal2 | 25 | 0 | 20 | none | none | through | filaments | 6.91 | 0.0221 | 0.0137 | 3.74 |
+| ground_lm | route | lm_gnd | 0 | TopMetal2 | 33 | 0 | 20 | none | none | through | filaments | 10.62 | 0.0292 | 0.0181 | 4.94 |
+| ground_nb_1 | route | nb_gnd | ground_nb_bend1 | TopMetal2 | 215 | 0 | 20 | none | none | through | filaments | 144.11 | 0.1902 | 0.1182 | 32.21 |
+| ground_nb_2 | route | ground_nb_bend1 | ground_nb_bend2 | TopMetal2 | 67.5 | 0 | 20 | none | none | through | filaments | 30.31 | 0.0597 | 0.0371 | 10.11 |
+| ground_nb_3 | route | ground_nb_bend2 | 0 | TopMetal2 | 35 | 0 | 20 | none | none | through | filaments | 11.61 | 0.0310 | 0.0192 | 5.24 |
+| strap_e | strap | qe | ef | Metal2 | 75.6 | all | 5 | none | TopVia2 100; taps Via2 420 Via3 420 Via4 420 TopVia1 115 | centre, 5 rows at 12 um, spine TopMetal1 20 um | slab | 2.99 | 0.0543 | 0.0542 | in lna_core |
+| strap_b | strap | bf | qb | Metal3 | 75.6 | all | 3 | none | TopVia2 25; taps Via3 126 Via4 126 TopVia1 33 | centre, 5 rows at 12 um, spine TopMetal1 10 um | slab | 2.58 | 0.1317 | 0.1315 | in lna_core |
+| bank_base | route | bj | bf | TopMetal2 | 50 | 0 | 20 | none | TopVia2 100 TopVia2 100 | through | filaments | 21.65 | 0.0662 | 0.0495 | 7.49 |
 
-The floorplan's check (`floorplan::check`) finds every spiral's marker at least 20.0 um from the core and from every other marker; the least gap is 20.00 um, lc to core.
+Loops at 5 GHz, each the sum of its series elements' L and R (the spirals' series branches from the spiral model; mutual coupling between the loop's pieces is left out):
+
+| loop | pieces | L (pH) | R at 5 GHz (ohm) | R at DC (ohm) |
+|---|---|---|---|---|
+| Q1's emitter path, from Q1's emitters to the ground point | le (inductor2 12 66.64), strap_e, lead_le_1, lead_le_2, ground_le_1, ground_le_2 | 225.36 | 0.7684 | 0.4933 |
+| L_c's path, from the middle node to NB and from NB's bypass to the ground point | lc (inductor3 15 138.5), lead_lc_1, lead_lc_2, ground_nb_1, ground_nb_2, ground_nb_3 | 1349.40 | 2.2273 | 1.4203 |
+
+The floorplan's check (`floorplan::check`) finds every spiral's marker at least 20.0 um from the core and from every other marker, every lead part and ground route at least 20.0 um from every other spiral's marker, and every lead part and ground route at the kit's least space from every other spiral's lead and ground route; the least gap over its limit is 20.00 um, le to core.

@@ -465,28 +465,28 @@ The silicon term moves the measured coil's Q at 5 GHz from 17.32 to 15.46 for tw
 
 ### Inductance and quality factor
 
-The `spiral` bench drives LA with 1 A of AC, LB and SUB grounded and LC open as the LNA leaves it, on the own netlists. It prints the inductance Im(Z) / omega, the resistance Re(Z) and Q = Im(Z) / Re(Z) at 5 GHz, and the self-resonance where Im(Z) first crosses zero, from a sweep of 1e8 Hz to 1e12 Hz at 100 points a decade, with the series branch held at its 5 GHz figures. These are effective figures, shunt network included, so the inductance reads above the series one. No row is locked for the spiral, so the figures are datasheet figures. They are from `signoff sim signoff/tiles.toml spiral` at the three corners, at this commit.
+The `spiral` bench drives LA with 1 A of AC, LB and SUB grounded and LC open as the LNA leaves it, on the own netlists. It prints the inductance Im(Z) / omega, the resistance Re(Z) and Q = Im(Z) / Re(Z) at 5 GHz, and the self-resonance where Im(Z) first crosses zero, from a sweep of 1e8 Hz to 1e12 Hz at 100 points a decade. The series branch is the library's: its DC resistance in series with R_x parallel to L_x, which give its 5 GHz R and L at 5 GHz and its DC resistance at DC. These are effective figures, shunt network included, so the inductance reads above the series one. No row is locked for the spiral, so the figures are datasheet figures. They are from `signoff sim signoff/tiles.toml spiral` at the three corners, at this commit.
 
 | cell | figure | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| `spiral_s` | L | 0.0961 nH | 0.0961 nH | 0.0961 nH |
-| `spiral_s` | R | 0.458 ohm | 0.552 ohm | 0.414 ohm |
-| `spiral_s` | Q | 6.59 | 5.47 | 7.28 |
-| `spiral_s` | self-resonance | 197.8 GHz | 197.7 GHz | 197.8 GHz |
-| `spiral_l` | L | 1.310 nH | 1.310 nH | 1.310 nH |
-| `spiral_l` | R | 2.916 ohm | 3.435 ohm | 2.674 ohm |
-| `spiral_l` | Q | 14.11 | 11.98 | 15.39 |
-| `spiral_l` | self-resonance | 28.43 GHz | 28.43 GHz | 28.43 GHz |
-| `spiral_1n2` | L | 1.200 nH | 1.200 nH | 1.200 nH |
-| `spiral_1n2` | R | 2.250 ohm | 2.624 ohm | 2.077 ohm |
-| `spiral_1n2` | Q | 16.75 | 14.37 | 18.16 |
-| `spiral_1n2` | self-resonance | 24.20 GHz | 24.20 GHz | 24.20 GHz |
-| `spiral_1n6` | L | 1.600 nH | 1.599 nH | 1.600 nH |
-| `spiral_1n6` | R | 3.054 ohm | 3.471 ohm | 2.861 ohm |
-| `spiral_1n6` | Q | 16.46 | 14.48 | 17.58 |
-| `spiral_1n6` | self-resonance | 18.39 GHz | 18.39 GHz | 18.39 GHz |
+| `spiral_s` | L | 0.0961 nH | 0.0969 nH | 0.0956 nH |
+| `spiral_s` | R | 0.458 ohm | 0.521 ohm | 0.427 ohm |
+| `spiral_s` | Q | 6.59 | 5.84 | 7.04 |
+| `spiral_s` | self-resonance | 202.3 GHz | 202.2 GHz | 202.3 GHz |
+| `spiral_l` | L | 1.310 nH | 1.314 nH | 1.308 nH |
+| `spiral_l` | R | 2.916 ohm | 3.267 ohm | 2.742 ohm |
+| `spiral_l` | Q | 14.11 | 12.64 | 14.98 |
+| `spiral_l` | self-resonance | 28.63 GHz | 28.63 GHz | 28.63 GHz |
+| `spiral_1n2` | L | 1.200 nH | 1.204 nH | 1.198 nH |
+| `spiral_1n2` | R | 2.250 ohm | 2.475 ohm | 2.136 ohm |
+| `spiral_1n2` | Q | 16.75 | 15.28 | 17.62 |
+| `spiral_1n2` | self-resonance | 24.36 GHz | 24.35 GHz | 24.36 GHz |
+| `spiral_1n6` | L | 1.600 nH | 1.605 nH | 1.598 nH |
+| `spiral_1n6` | R | 3.054 ohm | 3.295 ohm | 2.931 ohm |
+| `spiral_1n6` | Q | 16.46 | 15.30 | 17.12 |
+| `spiral_1n6` | self-resonance | 18.50 GHz | 18.49 GHz | 18.50 GHz |
 
-Only the resistance follows the corners, through its temperature coefficient (85 C and 0 C). With the repaired model `spiral_l` reads Q 11.98 at slow_hot, not the 15.3 that the model gave before its repair. No two-turn coil that the tile draws reaches Q 15 at slow_hot near 1.2 nH or 1.6 nH: the best, `spiral_1n2` and `spiral_1n6`, read 14.37 and 14.48. Against the measured coil the model reads Q about 13 % low at 5 GHz (above), so the drawn coils may do better than these figures.
+The corners reach the figures through the metal's temperature coefficient (85 C and 0 C), which the branch's resistors carry and L_x does not. So the DC part of R follows the resistivity in full, while the crowding part hardly moves and adds a little inductance as the current spreads, as the filament solution at 85 C's resistivity does: for a pair of turns 10 um wide at 2.1 um, the branch's R at 85 C lies within 2 % of that solution (test `crowding-7`), where scaling the whole 5 GHz figure by the coefficient, as the library did before this split, lands 5.8 % high. With that, `spiral_l` reads Q 12.64 at slow_hot (11.98 with the whole figure scaled), and `spiral_1n2` and `spiral_1n6` read 15.28 and 15.30, over Q 15 by about 2 %. Against the measured coil the model reads Q about 13 % low at 5 GHz (above), so the drawn coils may do better than these figures.
 
 `spiral_1n2` and `spiral_1n6` are the two-turn geometries of greatest Q at 5 GHz (the bench's Q, shunt network included, at tt) for 1.2 nH and 1.6 nH, from a search of the repaired model over w from 4 um to 20 um and s from 2.1 um to 7 um, with d found for the inductance on the PCell's 10 nm step. Q rises with w at both values: at 1.2 nH until the PCell's least d for the width passes the d that 1.2 nH needs (w 16.4 um at d 145.12 um gives Q 16.75, w 16.5 um at its least d 145.37 um gives 1.202 nH and 16.77), and at 1.6 nH up to the tile's widest turn, 20 um (Q 16.46, against 16.34 at w 18 um). A wider space lowers Q at both. Wider turns gain less than the slab model promised, because their crowding factor grows (1.700 at w 16.4 um, 1.764 at w 20 um) and their oxide and silicon grow with their area.
 
@@ -507,14 +507,15 @@ Only the resistance follows the corners, through its temperature coefficient (85
 | silicon under one end of `spiral_l` | 51.64 fF, 0.6304 mS, 32.95 fF | the hand calculation from the stack written out in the test | 0.1 % |
 | filament solution, the measured coil's turns at 1 Hz | 1.8333 mohm/um | 2 x 0.011 / 12, the turns' DC resistance | 1e-9 |
 | filament solution, the middle column of a strip 200 um wide and 3 um thick at 5 GHz | 1.146 | 1.151, the slab formula | 1 % |
+| the library's series branch at 85 C, a pair of turns w 10 um at s 2.1 um, 5 GHz | R_dc k + R_x k / (k^2 + 1) | the filament solution at 1.2047 times the resistivity | 2 % in R; the rise of L within 50 % |
 | the crowding table at one of its nodes (w 10, s 2.1, 5 GHz) | 1.53393 | the filament solution there | 1e-6 |
-| `models/spiral.lib` against the Tcl model, six geometries from the least to the greatest | | | 0.1 % |
+| `models/spiral.lib` against the Tcl model, six geometries from the least to the greatest, at 5 GHz and at DC | | | 0.1 % at 5 GHz, 0.01 % at DC |
 | the measured-coil check's port, `spiral_l` at 5 GHz, substrate floating | | ngspice on the library with the shunt lines | 0.1 % |
 | the measured coil, SG13_Octagon_L2n0 | the table above | its measurement | as above |
 
 The Neumann integral (`tests/cases/neumann.py`) splits each turn's section into 4 x 2 filaments, cuts the octagons into 256 straight pieces and sums the mutual inductance of every pair, which converges to within 0.6 % of the finer 512-piece, 8 x 4 result (1.2525 nH for `spiral_l`). The lEstim and rEstim of the PCell are fixed defaults, valid only at the default geometry. There the model's DC resistance of the two-turn coil is 6.26 ohm against an rEstim of 1.386 ohm, because the PCell's default width of 2 um takes one TopVia2 cut a joint and the ITF gives 1.1 ohm a cut (4.4 ohm for the four joints). This difference is not resolved. At the tile's 10 um width the four joints hold 25 cuts each and add 0.176 ohm.
 
-`benches/spiral_hand.tcl` (run by `make test`) computes each cell's impedance at LA from the Tcl model by complex arithmetic, series branch in parallel with the turn capacitance and LA's oxide and silicon, and finds the self-resonance by bisection. It compares L, R and Q within 1 % and the self-resonance within 2 % with `signoff sim signoff/tiles.toml spiral --corner tt`. The last run at this commit gave agreement to the printed digits for L, R and Q, and 196.4 GHz against 197.8 GHz, 28.41 GHz against 28.43 GHz, 24.19 GHz against 24.20 GHz and 18.39 GHz against 18.39 GHz for the self-resonance, where the bench interpolates between its sweep points.
+`benches/spiral_hand.tcl` (run by `make test`) computes each cell's impedance at LA from the Tcl model by complex arithmetic, the library's series branch (DC resistance, R_x parallel to L_x) in parallel with the turn capacitance and LA's oxide and silicon, and finds the self-resonance by bisection. It compares L, R and Q within 1 % and the self-resonance within 2 % with `signoff sim signoff/tiles.toml spiral --corner tt`. The `make test` run of this commit gave agreement within 0.01 % for L, R and Q, and 201.0 GHz against 202.3 GHz, 28.66 GHz against 28.63 GHz, 24.38 GHz against 24.36 GHz and 18.51 GHz against 18.50 GHz for the self-resonance, where the bench interpolates between its sweep points.
 
 ## Ring and centroid check
 
