@@ -436,8 +436,15 @@ test routes-31 {a missing or garbled lead or ground route fails} {
     dict unset floorplan::grounds ground_le moves
     lappend result [refused {floorplan::check $routes_sizing $routes_stack} {*ground route ground_le gives no moves*}]
     set floorplan::grounds $saved_grounds
+    # a ground route of one 10 um jog, under its 20 um width
+    set saved_point $floorplan::ground_point
+    set floorplan::ground_point {-10 173.5}
+    dict set floorplan::grounds ground_le moves {x -10}
+    lappend result [refused {floorplan::routes $routes_sizing $routes_stack} {*ground route ground_le is shorter than its width*}]
+    set floorplan::ground_point $saved_point
+    set floorplan::grounds $saved_grounds
     set result
-} {refused refused refused refused refused refused refused refused refused refused refused refused}
+} {refused refused refused refused refused refused refused refused refused refused refused refused refused}
 
 # the in-core length: each lead's inside summed over its parts is the floorplan's length of it
 # inside the core's outline (L_e's lead 50 um, L_c's 100 um, L_load's 40 um); the ground routes are
@@ -703,3 +710,24 @@ test routes-36 {the netlist's DC emitter path is the hand sum of its DC resistan
     set hand [expr {0.05418 + 0.058235 + 0.061325 + $le}]
     list [routes_ratio $path $hand] [expr {abs($path - $hand) < 2e-4}]
 } {1.000 1}
+
+
+# the route table's loops by hand: Q1's emitter path is L_e's series branch and the route model's
+# strap_e, lead_le and ground_le pieces, summed; a loop over a group the sizing lacks fails
+test routes-37 {the route table's loop is the sum of its pieces, and a missing group fails} {
+    set design [dict merge $routes_sizing [dict create routes floorplan]]
+    lassign [loop $design {strap_e lead_le ground_le} le] inductance resistance dc names
+    set model [circuit::spiral [dict get $design le]]
+    set hand_l [dict get $model inductance]
+    set hand_r [dict get $model resistance]
+    foreach group {strap_e lead_le ground_le} {
+        foreach entry [circuit::route_group $design $group] {
+            set figures [models::routes::figures $routes_stack $entry]
+            set hand_l [expr {$hand_l + [dict get $figures inductance]}]
+            set hand_r [expr {$hand_r + [dict get $figures resistance]}]
+        }
+    }
+    list [routes_ratio $inductance $hand_l] [routes_ratio $resistance $hand_r] [llength $names] \
+        [expr {$inductance > [dict get $model inductance] + 50e-12}] \
+        [refused {loop [dict create routes floorplan units 50 le {inductor2 17 90.42}] {lead_lc} le} {*no route lead_lc*}]
+} {1.000 1.000 6 1 refused}
