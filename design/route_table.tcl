@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here procedure.tcl]
 
 # a loop's series L and R at 5 GHz and its R at DC: its route groups and one spiral's series branch
-proc loop {sizing groups spiral} {
+proc route_loop {sizing groups spiral} {
     set stack [circuit::stack]
     set model [circuit::spiral [dict get $sizing $spiral]]
     set inductance [dict get $model inductance]
@@ -64,7 +64,7 @@ proc route_table {sizing} {
         "Q1's emitter path, from Q1's emitters to the ground point" {strap_e lead_le ground_le} le
         "L_c's path, from the middle node to NB and from NB's bypass to the ground point" {lead_lc ground_nb} lc
     } {
-        lassign [loop $sizing $groups $spiral] inductance resistance dc names
+        lassign [route_loop $sizing $groups $spiral] inductance resistance dc names
         lappend lines [format "| %s | %s | %.2f | %.4f | %.4f |" $label [join $names ", "] [expr {$inductance * 1e12}] $resistance $dc]
     }
     set least [floorplan::check $sizing $stack]

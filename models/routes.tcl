@@ -700,39 +700,44 @@ proc models::routes::figures {stack entry {frequency ""}} {
 }
 
 # series L and R elements of a list of descriptions for a bench or an own netlist, with the
-# metal's temperature coefficient, and a route's shunt to the substrate node sub. R is the DC
-# figure in series with R_x parallel to L_x, omega L_x = R_x = 2 (R - R_dc) at the frequency, and
-# L less (R - R_dc) / omega, so that the pair gives R and L at the frequency and R_dc at DC
+# metal's temperature coefficient, and a route's shunt to the substrate node sub
 proc models::routes::elements {stack entries {frequency ""} {sub 0}} {
-    variable tc1
     set lines {}
     foreach entry $entries {
         set name [dict get $entry name]
         set result [figures $stack $entry $frequency]
-        set omega [expr {2 * acos(-1) * [dict get $result frequency]}]
-        set extra [expr {[dict get $result resistance] - [dict get $result dc]}]
-        if {$extra < -1e-12} {
-            error "route $name has [dict get $result resistance] ohm at the frequency, under its [dict get $result dc] ohm at DC"
-        }
-        if {$extra <= 1e-12 || $omega <= 0} {
-            lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name [dict get $result inductance]] \
-                [format "rroute_%s route_%s %s %.5e tc1=%g" $name $name [dict get $entry to] [dict get $result dc] $tc1]
-        } else {
-            set series [expr {[dict get $result inductance] - $extra / $omega}]
-            if {$series <= 0} {
-                error "route $name: its [format %.3g [dict get $result inductance]] H less the crowding term leaves no series inductance"
-            }
-            lappend lines [format "lroute_%s %s route_%s %.5e" $name [dict get $entry from] $name $series] \
-                [format "rroute_%s route_%s route_%s_x %.5e tc1=%g" $name $name $name [dict get $result dc] $tc1] \
-                [format "rroute_%s_x route_%s_x %s %.5e tc1=%g" $name $name [dict get $entry to] [expr {2 * $extra}] $tc1] \
-                [format "lroute_%s_x route_%s_x %s %.5e" $name $name [dict get $entry to] [expr {2 * $extra / $omega}]]
-        }
+        lappend lines {*}[series_lines $name [dict get $entry from] [dict get $entry to] [dict get $result inductance] \
+            [dict get $result resistance] [dict get $result dc] [dict get $result frequency]]
         if {[dict exists $result oxide] && [dict get $result oxide] > 0} {
             lappend lines {*}[models::spiral::shunt_lines $result route_$name [dict get $entry from] [dict get $entry to] $sub]
         }
     }
     distinct $entries $lines
     return $lines
+}
+
+# one route's series elements: R is the DC figure in series with R_x parallel to L_x, omega L_x =
+# R_x = 2 (R - R_dc) at the frequency, and L less (R - R_dc) / omega, so that the branch gives R
+# and L at the frequency and R_dc at DC; a route without crowding is L and R_dc alone
+proc models::routes::series_lines {name from to inductance resistance dc frequency} {
+    variable tc1
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set extra [expr {$resistance - $dc}]
+    if {$extra < -1e-12} {
+        error "route $name has $resistance ohm at the frequency, under its $dc ohm at DC"
+    }
+    if {$extra <= 1e-12 || $omega <= 0} {
+        return [list [format "lroute_%s %s route_%s %.5e" $name $from $name $inductance] \
+            [format "rroute_%s route_%s %s %.5e tc1=%g" $name $name $to $dc $tc1]]
+    }
+    set series [expr {$inductance - $extra / $omega}]
+    if {$series <= 0} {
+        error "route $name: its [format %.3g $inductance] H less the crowding term leaves no series inductance"
+    }
+    return [list [format "lroute_%s %s route_%s %.5e" $name $from $name $series] \
+        [format "rroute_%s route_%s route_%s_x %.5e tc1=%g" $name $name $name $dc $tc1] \
+        [format "rroute_%s_x route_%s_x %s %.5e tc1=%g" $name $name $to [expr {2 * $extra}] $tc1] \
+        [format "lroute_%s_x route_%s_x %s %.5e" $name $name $to [expr {2 * $extra / $omega}]]]
 }
 
 # names made from route names can meet (a route x_a beside a route x, or a node called route_x),

@@ -716,7 +716,7 @@ test routes-36 {the netlist's DC emitter path is the hand sum of its DC resistan
 # strap_e, lead_le and ground_le pieces, summed; a loop over a group the sizing lacks fails
 test routes-37 {the route table's loop is the sum of its pieces, and a missing group fails} {
     set design [dict merge $routes_sizing [dict create routes floorplan]]
-    lassign [loop $design {strap_e lead_le ground_le} le] inductance resistance dc names
+    lassign [route_loop $design {strap_e lead_le ground_le} le] inductance resistance dc names
     set model [circuit::spiral [dict get $design le]]
     set hand_l [dict get $model inductance]
     set hand_r [dict get $model resistance]
@@ -729,5 +729,20 @@ test routes-37 {the route table's loop is the sum of its pieces, and a missing g
     }
     list [routes_ratio $inductance $hand_l] [routes_ratio $resistance $hand_r] [llength $names] \
         [expr {$inductance > [dict get $model inductance] + 50e-12}] \
-        [refused {loop [dict create routes floorplan units 50 le {inductor2 17 90.42}] {lead_lc} le} {*no route lead_lc*}]
+        [refused {route_loop [dict create routes floorplan units 50 le {inductor2 17 90.42}] {lead_lc} le} {*no route lead_lc*}]
 } {1.000 1.000 6 1 refused}
+
+# one route's series elements: 0.3 ohm at DC and 0.5 ohm and 100 pH at 5 GHz give L 100 pH less
+# 0.2 / omega, R_x 0.4 ohm and L_x 0.4 / omega; a route without crowding, or at DC, is L and R_dc;
+# an R at the frequency under its DC figure, a crowding term as large as the inductance, and
+# a garbled figure fail
+test routes-38 {a route's series elements split its crowding from its DC resistance, and impossible figures fail} {
+    set omega [expr {2 * acos(-1) * 5e9}]
+    set lines [models::routes::series_lines x a b 100e-12 0.5 0.3 5e9]
+    list [llength $lines] [expr {[lindex $lines 0 3] == [format %.5e [expr {100e-12 - 0.2 / $omega}]]}] \
+        [lindex $lines 1 3] [lindex $lines 2 3] [expr {[lindex $lines 3 3] == [format %.5e [expr {0.4 / $omega}]]}] \
+        [llength [models::routes::series_lines x a b 100e-12 0.3 0.3 5e9]] [lindex [models::routes::series_lines x a b 100e-12 0.3 0.3 0] 1 3] \
+        [refused {models::routes::series_lines x a b 100e-12 0.29 0.3 5e9} {*under its 0.3 ohm at DC*}] \
+        [refused {models::routes::series_lines x a b 6e-12 0.5 0.3 5e9} {*leaves no series inductance*}] \
+        [catch {models::routes::series_lines x a b 100e-12 O.5 0.3 5e9}]
+} {4 1 3.00000e-01 4.00000e-01 1 2 3.00000e-01 refused refused 1}

@@ -75,6 +75,7 @@ Each check is a test of `make test`; the figures are those the tests hold.
 | Q1's emitter path at DC in the benches' netlist (strap, L_e's lead, L_e, L_e's ground route) | ngspice's operating point with 1 A through it | the hand sum of the DC resistances, 0.05418 + 0.058235 + 0.061325 ohm and L_e's DC figure, within 0.2 mohm | `routes-36` |
 | the floorplan's lead and ground route lengths, the in-core length, the least gap | the floorplan's route descriptions and check | hand figures of each run; marker, lead and ground route moved just past their limits fail, and pass at them; missing or garbled leads and ground routes, and a ground route shorter than its width, fail | `routes-22` to `routes-25`, `routes-28`, `routes-31`, `routes-32` |
 | the route table's loops | the sum of the spiral's series branch and its groups' pieces | the pieces summed in the test; a group the sizing lacks fails | `routes-37` |
+| a route's series elements from its R and L at 5 GHz and its DC figure | L less (R - R_dc) / omega, R_dc, R_x = 2 (R - R_dc), L_x = R_x / omega | the same by hand for 0.3 ohm at DC, 0.5 ohm and 100 pH at 5 GHz; an R under its DC figure, a crowding term as large as the inductance and a garbled figure fail | `routes-38` |
 
 The hand figures for the straps assume uniform pickup. One third and one twelfth of the bar's inductance (30.8 pH and 7.7 pH, the figures of design review row 19 and of the plan) take the inductance per length as constant. The energy sum gives less from one end (28.39 pH), because a bar's partial inductance grows faster than its length, and much less from the centre (4.29 pH), because the two halves carry current away from the feed in opposite senses and their mutual term subtracts. By hand, each 55 um half fed from its end has a third of 38.72 pH at half the current, 6.45 pH for the two, and the mutual term -2 x 1e-7 x 55e-6 x 0.5907 / 4 = -1.62 pH takes it to 4.83 pH; the one-third rule over-states each half as it did the whole bar. The plan's 6 pH from the centre is therefore about 1.7 pH too high (design review row R1).
 
